@@ -1,0 +1,99 @@
+erramp loop gain in unity-gain feedback and enable transient
+
+vdda vdda 0 {vdd}
+vdd vdd 0 {vdd}
+ven enx 0 {vdd}
+venb enbx 0 0
+ren enx en 50
+renb enbx enb 50
+
+* bias stand-in
+xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ipb pbias 0 10u
+
+* The series source vinj breaks the loop at AC, and blevel sets OUT to the preset level.
+xdut vdda 0 en enb inp inn out pbias erramp
+vinp inp 0 0.7
+vinj fb out dc 0 ac 1
+blevel fb inn v=v(vop)-0.7
+
+* tail control input, with a copy of its preset unit that sets the operating point of OUT
+xop vop vop vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iop vop 0 40u
+xtail vdd 0 en enb out tail ipre tail
+rtail vdd tail 100
+ipre ipre 0 40u
+
+* enable copy: EN rises at 20 ns with the hold node at VSS, then INP steps above INN at 1 us
+* The bias stand-in copies the bias block: the diode stays on and PBIAS is switched onto it at enable.
+vsen sen 0 pwl(0 0 20n 0 20.1n {vdd})
+vsenb senb 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+rsen sen sen1 50
+rsenb senb senb1 50
+xspb sref sref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ispb sref 0 10u
+sbiason sref spbias sen1 0 swbias
+sbiasoff spbias vdd senb1 0 swbias
+.model swbias sw vt={vdd/2} vh=0 ron=5k roff=1e12
+
+xsdut vdda 0 sen1 senb1 sinp sinn sout spbias erramp
+vsinp sinp 0 pwl(0 0 1u 0 1.001u 0.9)
+vsinn sinn 0 0.7
+
+xstail vdd 0 sen1 senb1 sout stail sipre tail
+rstail vdd stail 100
+isipre sipre 0 40u
+
+.control
+save v(out) v(fb) v(sout) v(xsdut.x) v(xdut.x)
+op
+let xop = v(xdut.x)
+echo "x_op_v = $&xop"
+
+ac dec 40 1k 1g
+let t = -v(out)/v(fb)
+let tdb = db(t)
+let tph = cph(t)*180/pi
+meas ac ugf when tdb=0 fall=1
+meas ac phu find tph at=ugf
+let pm_deg = 180 + phu
+let ugf_mhz = ugf/1e6
+echo "ugf_mhz = $&ugf_mhz"
+echo "pm_deg = $&pm_deg"
+
+* margins left if the rest of the loop adds a gain of 2 or 3, amplifier poles only
+meas ac ugf2 when tdb=-6.02 fall=1
+meas ac ph2 find tph at=ugf2
+meas ac ugf3 when tdb=-9.54 fall=1
+meas ac ph3 find tph at=ugf3
+let pm_x2_deg = 180 + ph2
+let pm_x3_deg = 180 + ph3
+let f_x3_mhz = ugf3/1e6
+echo "pm_x2_deg = $&pm_x2_deg"
+echo "pm_x3_deg = $&pm_x3_deg"
+echo "f_x3_mhz = $&f_x3_mhz"
+
+tran 0.5n 2u
+meas tran out_preset find v(sout) at=19n
+meas tran x_preset find v(xsdut.x) at=19n
+meas tran out_5ns find v(sout) at=25n
+meas tran out_dip min v(sout) from=20n to=35n
+meas tran out_peak max v(sout) from=20n to=35n
+meas tran out_min min v(sout) from=20n to=1u
+meas tran out_max max v(sout) from=1u to=2u
+let first_move_mv = (out_5ns - out_preset)*1e3
+let dip_mv = (out_dip - out_preset)*1e3
+let peak_mv = (out_peak - out_preset)*1e3
+meas tran tfall1 when v(sout)=out_preset-0.1 fall=1
+meas tran tfall2 when v(sout)=out_preset-0.3 fall=1
+let slew_v_us = 0.2/(tfall2 - tfall1)/1e6
+echo "out_preset_v = $&out_preset"
+echo "x_preset_v = $&x_preset"
+echo "first_move_mv = $&first_move_mv"
+echo "dip_15ns_mv = $&dip_mv"
+echo "peak_15ns_mv = $&peak_mv"
+echo "slew_v_us = $&slew_v_us"
+echo "out_min_v = $&out_min"
+echo "out_max_v = $&out_max"
+.endc
+.end

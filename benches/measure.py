@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+"""Figures from the waveforms that the startup, sweep and refstep decks write with wrdata."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    table = {}
+    for name in ["time"] + columns:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}, has {' '.join(header)}")
+        table[name] = data[:, header.index(name)]
+    if np.any(np.diff(table["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return table
+
+
+def crossings(time, value, level, direction):
+    """Interpolated times where value crosses level; direction +1 rising, -1 falling, 0 both."""
+    above = value >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def half_cycle_peaks(time, value):
+    """Peak of |value| between successive zero crossings, with its time."""
+    sign = value >= 0
+    edges = np.nonzero(sign[1:] != sign[:-1])[0] + 1
+    times, peaks = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        segment = np.abs(value[start:stop])
+        if segment.size == 0:
+            continue
+        peak = int(np.argmax(segment))
+        times.append(time[start + peak])
+        peaks.append(segment[peak])
+    return np.array(times), np.array(peaks)
+
+
+def settled_amplitude(times, peaks, window, end):
+    """Mean envelope over the last window before end; fails if the envelope still moves there."""
+    inside = (times >= end - window) & (times <= end)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"only {np.count_nonzero(inside)} tank peaks in the final window")
+    settled = peaks[inside]
+    amplitude = float(np.mean(settled))
+    half = np.count_nonzero(inside) // 2
+    drift = abs(np.mean(settled[half:]) - np.mean(settled[:half])) / amplitude
+    if drift > 0.02:
+        raise MeasureError(f"envelope still moves by {100 * drift:.1f}% in the final window")
+    return amplitude
+
+
+def settle_time(times, peaks, amplitude, start, band=0.1):
+    """Time after start from which every peak stays within band of amplitude."""
+    after = times >= start
+    times, peaks = times[after], peaks[after]
+    outside = np.nonzero(np.abs(peaks - amplitude) > band * amplitude)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= times.size:
+        raise MeasureError("the envelope is outside the band at the end of the run")
+    return float(times[last + 1] - start)
+
+
+def duty_cycle(time, clock, threshold, start, stop):
+    rising = crossings(time, clock, threshold, +1)
+    falling = crossings(time, clock, threshold, -1)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if rising.size < 4:
+        raise MeasureError(f"only {rising.size} clock edges in the window")
+    high = []
+    for first, second in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > first) & (falling < second)]
+        if fall.size != 1:
+            raise MeasureError(f"{fall.size} falling edges in one clock cycle at {first:.4g} s")
+        high.append((fall[0] - first) / (second - first))
+    return 100.0 * float(np.mean(high))
+
+
+def full_swing_edges(time, clock, low, high):
+    """Times of rising passes through high that follow a dip below low."""
+    edges, armed = [], False
+    for moment, value in zip(time, clock):
+        if value < low:
+            armed = True
+        elif value > high and armed:
+            edges.append(moment)
+            armed = False
+    return np.array(edges)
+
+
+def clock_per_tank(time, tank, clock, low, high, start, stop):
+    """Full-swing clock cycles per tank cycle, counted over whole tank cycles in the window."""
+    rising = crossings(time, tank, 0.0, +1)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if rising.size < 4:
+        raise MeasureError(f"only {rising.size} tank cycles in the window")
+    edges = full_swing_edges(time, clock, low, high)
+    count = np.count_nonzero((edges >= rising[0]) & (edges < rising[-1]))
+    return count / (rising.size - 1)
+
+
+def frequency(time, value, start, stop):
+    rising = crossings(time, value, 0.0, +1)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if rising.size < 4:
+        raise MeasureError(f"only {rising.size} tank cycles between {start:.4g} and {stop:.4g} s")
+    return (rising.size - 1) / (rising[-1] - rising[0])
+
+
+def smallest_drop(frequencies):
+    return float(np.min(frequencies[:-1] - frequencies[1:]))
+
+
+def step_overshoot(times, peaks, before, after, settle_window, smooth):
+    """Overshoot of the envelope after a step, in % of the step; before and after are step times."""
+    start = settled_amplitude(times, peaks, settle_window, before)
+    final = settled_amplitude(times, peaks, settle_window, after)
+    step = final - start
+    if abs(step) < 1e-3:
+        raise MeasureError(f"the amplitude moved only {1e3 * step:.2f} mV")
+    inside = (times > before) & (times < after)
+    kernel = np.ones(smooth) / smooth
+    envelope = np.convolve(peaks[inside], kernel, mode="valid")
+    beyond = (envelope - final) / step
+    return max(0.0, 100.0 * float(np.max(beyond)))
+
+
+def startup(args, vdd):
+    table = read_table(args.data, ["vd", "clk", "idd"])
+    time, vd, clock = table["time"], table["vd"], table["clk"]
+    end = time[-1]
+    enable = args.enable_ns * 1e-9
+    window = args.window_ns * 1e-9
+    start = end - window
+    times, peaks = half_cycle_peaks(time, vd)
+    if peaks.size < 20 or np.max(peaks) < 0.05:
+        print(f"amp_v = {np.max(np.abs(vd)):.4f}")
+        raise MeasureError("the tank does not oscillate")
+    amplitude = settled_amplitude(times, peaks, window, end)
+    inside = time >= start
+    figures = {
+        "amp_v": lambda: amplitude,
+        "settle_ns": lambda: 1e9 * settle_time(times, peaks, amplitude, enable),
+        "duty_pct": lambda: duty_cycle(time, clock, vdd / 2, start, end),
+        "clk_per_tank": lambda: clock_per_tank(time, vd, clock, 0.1 * vdd, 0.9 * vdd, start, end),
+        "idd_ma": lambda: 1e3 * np.trapezoid(table["idd"][inside], time[inside]) / window,
+        "f_ghz": lambda: 1e-9 * frequency(time, vd, start, end),
+    }
+    failed = print_figures(figures)
+    if failed:
+        raise MeasureError("; ".join(failed))
+
+
+def print_figures(figures):
+    failed = []
+    for name, compute in figures.items():
+        try:
+            print(f"{name} = {compute():.4f}")
+        except MeasureError as error:
+            failed.append(f"{name}: {error}")
+    return failed
+
+
+def sweep(args, vdd):
+    table = read_table(args.data, ["vd"])
+    dwell = args.dwell_ns * 1e-9
+    count = args.codes
+    lead = args.lead_ns * 1e-9
+    if table["time"][-1] < (lead + count * dwell) * 0.999:
+        raise MeasureError(f"the run ends before code {count - 1} has its dwell")
+    frequencies = []
+    for code in range(count):
+        stop = lead + (code + 1) * dwell
+        start = stop - args.window_ns * 1e-9
+        frequencies.append(frequency(table["time"], table["vd"], start, stop))
+    frequencies = np.array(frequencies)
+    for code, value in enumerate(frequencies):
+        print(f"f{code}_ghz = {1e-9 * value:.4f}")
+    print(f"drop_min_mhz = {1e-6 * smallest_drop(frequencies):.2f}")
+
+
+def refstep(args, vdd):
+    table = read_table(args.data, ["vd"])
+    times, peaks = half_cycle_peaks(table["time"], table["vd"])
+    up, down, end = (value * 1e-9 for value in (args.up_ns, args.down_ns, args.end_ns))
+    window = args.window_ns * 1e-9
+    if table["time"][-1] < end * 0.999:
+        raise MeasureError("the run ends before the last step has settled")
+    print(f"amp_before_v = {settled_amplitude(times, peaks, window, up):.4f}")
+    print(f"overshoot_up_pct = {step_overshoot(times, peaks, up, down, window, args.smooth):.2f}")
+    print(f"overshoot_down_pct = {step_overshoot(times, peaks, down, end, window, args.smooth):.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    sub = parser.add_subparsers(dest="bench", required=True)
+    one = sub.add_parser("startup")
+    one.add_argument("--data", default="startup.dat")
+    one.add_argument("--enable-ns", type=float, default=5.0)
+    one.add_argument("--window-ns", type=float, default=30.0)
+    two = sub.add_parser("sweep")
+    two.add_argument("--data", default="sweep.dat")
+    two.add_argument("--lead-ns", type=float, required=True)
+    two.add_argument("--dwell-ns", type=float, required=True)
+    two.add_argument("--window-ns", type=float, required=True)
+    two.add_argument("--codes", type=int, default=16)
+    three = sub.add_parser("refstep")
+    three.add_argument("--data", default="refstep.dat")
+    three.add_argument("--up-ns", type=float, required=True)
+    three.add_argument("--down-ns", type=float, required=True)
+    three.add_argument("--end-ns", type=float, required=True)
+    three.add_argument("--window-ns", type=float, default=30.0)
+    three.add_argument("--smooth", type=int, default=4)
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        args.data = os.path.join(folder, args.data)
+    if "SIGNOFF_VDD" not in os.environ:
+        print("measure: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 2
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        {"startup": startup, "sweep": sweep, "refstep": refstep}[args.bench](args, vdd)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,19 @@
+* tail current against VCTRL, tail node at the 0.35 V headroom of the cold corner
+xtail vdd 0 en enb vctrl tail ipre tail
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+vtail tail 0 0.35
+ipre vdd ipre 40u
+vctrl vctrl 0 1
+
+.control
+dc vctrl 0.2 1.4 0.01
+let itail_ma = -1000 * i(vtail)
+meas dc imax_ma find itail_ma at=0.3
+meas dc i_v08_ma find itail_ma at=0.8
+meas dc i_v10_ma find itail_ma at=1.0
+let gm = deriv(itail_ma)
+meas dc gm_v10_ms find gm at=1.0
+.endc
+.end

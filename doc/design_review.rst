@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work began by reading it against the specification and working
+concrete cases by hand. No simulation was part of the review. The table keeps each failing case that held,
+how serious it was, what the design does about it, and the bench or run that covers it. Cases R1 to R10
+come from the first review of the plan, and cases S1 and S2 from a second one. A case listed as open has
+no covering run yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With EN low pulling VCTRL to VDD, the amplifier would have to slew about 0.7 V before the control
+       transistor conducts. At a few V/us that alone takes 110 to 370 ns against the 200 ns settling limit.
+     - Serious
+     - A diode-connected unit of the control transistor, at the typical reference current over 16, presets
+       VCTRL through a transmission gate while EN is low and is released when EN rises.
+     - ``startup`` prints ``vctrl_pre_v``, ``vctrl_en20_v`` and ``itail_en20_ma``; the settling row at
+       codes 0, 8 and 15.
+   * - R2
+     - A 10 uA discharge into 2 pF puts the hold pole at 13 to 23 MHz, so a 10 MHz loop crossover loses
+       its margin and step overshoot reaches 25 to 34%.
+     - Serious
+     - The hold node is discharged by 40 uA into 1.75 pF plus the amplifier input, and the replica runs
+       at the current of one follower.
+     - ``detector`` prints ``hold_tau_ns`` (own row ``detector_hold``); ``refstep`` at codes 0 and 15.
+   * - R3
+     - Loop gain is highest at code 0 and the slow cold corner, and a unity-gain margin does not show the
+       margin of a loop that crosses near twice the amplifier's bandwidth.
+     - Serious
+     - Compensation is set at ss_cold. The amplifier's unity-gain margin is kept as its own check only.
+     - ``refstep`` at code 0 and ss_cold; the model's loop-margin rows are not built yet (pending).
+   * - R4
+     - The model's envelope equation without the factor 2 gives half the tank's time constant.
+     - Minor
+     - The model uses 2C dA/dt = I1(A) - A/Rp.
+     - The model is not built yet (pending).
+   * - R5
+     - The frequency plan understated the MIM spread and the capacitance that an off unit keeps.
+     - Minor
+     - Units are sized from on less off capacitance (276 fF a side, a net 128 fF differential).
+     - ``bankunit`` prints on and off capacitance per corner (own rows ``bank_unit_q`` and
+       ``bank_unit_off``); ``sweep`` at every corner.
+   * - R6
+     - The CI run count and the sweep length were understated.
+     - Minor
+     - The sweep dwells 40 ns a code after a 150 ns start. The wall time of each long bench is recorded.
+     - Wall times in the README.
+   * - R7
+     - The clock was never checked at the highest tank frequency and lowest amplitude.
+     - Minor
+     - ``squarer_start`` drives 2.46 GHz at 0.25 V peak, and own rows hold ``clk_per_tank`` at codes 0
+       and 15.
+     - ``squarer_start`` at every corner; own row ``clock_code_ends``.
+   * - R8
+     - With EN high and no oscillation the operating point has the tail at its maximum, about twice the
+       settled current, so a .noise run there is at the wrong bias.
+     - Minor
+     - ``pnoise`` settles the loop first, then forces VCTRL to its settled value for the .noise run, and
+       prints the tail current of both.
+     - ``pnoise`` prints ``itail_ma`` and ``itail_op_ma``.
+   * - R9
+     - A single start pulse decays in 2 Rp C before the pair has gain, so start-up grows from rounding error.
+     - Minor
+     - A seeded trrandom differential current at the tank's thermal level drives LP and LN for the whole
+       run, as a stand-in for device noise.
+     - ``startup`` at code 15 with the source scaled by 0.1 and 10, recorded in the datasheet.
+   * - R10
+     - With plates at VDD, a 7 to 8 code step passes through code 0 and a half-on switch, and an off
+       switch's gate oxide sees 2.28 V at 1.98 V.
+     - Minor now, serious for a trim sequencer
+     - Off plates sit about 0.65 V below VDD through 185 kohm resistors, and switched pull-downs take an on
+       bit's plates to VSS.
+     - The code-step bench is not built yet (pending).
+   * - S1
+     - The VCTRL preset needs bias current while EN is low, which a bias block gated by EN would not give.
+     - Serious
+     - The IBIAS input diode, the NMOS reference, the preset sink and the plate bias stay on while EN is
+       low. Only the PBIAS and NBIAS outputs are gated.
+     - ``startup`` prints ``vctrl_pre_v`` before EN rises.
+   * - S2
+     - The crossings leave out fast and hot at the lowest supply, where coil loss is highest and the
+       headroom is least.
+     - Minor
+     - The crossings target includes ff at 125 C and 1.62 V for every block, beside ss at 125 C and ff at
+       -40 C and 1.62 V.
+     - The crossings target is not built yet (pending).

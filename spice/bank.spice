@@ -1,0 +1,63 @@
+.subckt bank VDD VSS LP LN TRIM0 TRIM1 TRIM2 TRIM3 VPLATE
+
+* fixed capacitance, two MIMs in antiparallel so each tank node sees one bottom plate
+XCF1 LP LN sky130_fd_pr__cap_mim_m3_1 W=22.8 L=22.8 MF=1
+XCF2 LN LP sky130_fd_pr__cap_mim_m3_1 W=22.8 L=22.8 MF=1
+
+* switch drivers
+XD0 TRIM0 g0 VDD VSS bank_driver
+XD1 TRIM1 g1 VDD VSS bank_driver
+XD2 TRIM2 g2 VDD VSS bank_driver
+XD3 TRIM3 g3 VDD VSS bank_driver
+
+* off-plate bias, one resistor a plate net
+* 185 kohm keeps the eight of them under 0.3% of the tank loss and under 7 uA each when the bit is on
+XRA0 pa0 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
+XRB0 pb0 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
+XRA1 pa1 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
+XRB1 pb1 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
+XRA2 pa2 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
+XRB2 pb2 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
+XRA3 pa3 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
+XRB3 pb3 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
+
+* binary units
+XU0 LP LN pa0 pb0 g0 VSS bank_unit
+XU1A LP LN pa1 pb1 g1 VSS bank_unit
+XU1B LP LN pa1 pb1 g1 VSS bank_unit
+XU2A LP LN pa2 pb2 g2 VSS bank_unit
+XU2B LP LN pa2 pb2 g2 VSS bank_unit
+XU2C LP LN pa2 pb2 g2 VSS bank_unit
+XU2D LP LN pa2 pb2 g2 VSS bank_unit
+XU3A LP LN pa3 pb3 g3 VSS bank_unit
+XU3B LP LN pa3 pb3 g3 VSS bank_unit
+XU3C LP LN pa3 pb3 g3 VSS bank_unit
+XU3D LP LN pa3 pb3 g3 VSS bank_unit
+XU3E LP LN pa3 pb3 g3 VSS bank_unit
+XU3F LP LN pa3 pb3 g3 VSS bank_unit
+XU3G LP LN pa3 pb3 g3 VSS bank_unit
+XU3H LP LN pa3 pb3 g3 VSS bank_unit
+.ends bank
+
+.subckt bank_unit LP LN PA PB G VSS
+
+* 276 fF a side, so the net step of on less off is 128 fF differential
+XCA LP PA sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 MF=1
+XCB LN PB sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6 MF=1
+
+* 24 ohm on, for a unit Q above 20 at 2 GHz and 1.62 V
+XMS PA G PB VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=38.3 ps=57.4
+
+* plate pull-downs, so an on bit conducts within a nanosecond instead of after the plate resistor's time constant
+XMA PA G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB PB G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bank_unit
+
+.subckt bank_driver IN OUT VDD VSS
+XN1 mid IN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 mid IN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sized for eight switch gates, about 0.5 pF, in under 100 ps
+XN2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 OUT mid VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.2
+.ends bank_driver

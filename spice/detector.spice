@@ -1,0 +1,39 @@
+.subckt detector VDD VSS EN ENB LP LN VBD VREF VDET VREP NBIAS
+
+* coupling capacitors
+* the bottom plate goes on the tank node, where its substrate capacitance costs little
+XCP gp LP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ 100 fF, about twenty times the gate node for a 0.95 coupling ratio
+XCN gn LN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ matches xcp
+
+* gate bias
+XRP gp vbg VSS sky130_fd_pr__res_high_po W=0.35 L=60 $ 57 kohm, 0.2% of the tank loss through the coupling capacitor
+XRN gn vbg VSS sky130_fd_pr__res_high_po W=0.35 L=60 $ matches xrp
+
+* gate bias gated by enable
+* the followers would otherwise fight the reset switch with a few hundred uA while disabled, so the
+* bias node is opened from VBD and grounded, and the gates fall to VSS through the bias resistors
+XMG vbg ENB VBD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt because a regular pfet is barely on with its source near 1 V
+XMD vbg ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only discharges the coupling capacitors
+
+* followers onto the hold node
+XMFP VDD gp VDET VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 fF on the tank; wider spreads the pulsed vgs more over corners
+XMFN VDD gn VDET VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmfp
+
+* hold capacitor
+XCH VDET VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 $ 1.75 pF, 2 pF with the amplifier and cap high keeps the hold pole above 90 MHz
+
+* discharge sink, 4 units
+XMS1 VDET NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+XMS2 VDET NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+XMS3 VDET NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+XMS4 VDET NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+
+* reset while disabled
+XMR VDET ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears 1.75 pF in a few ns
+
+* replica at the current of one follower
+XMF VDD VREF VREP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ identical to xmfp
+XMS5 VREP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+XMS6 VREP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+XCR VREP VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ 100 fF against noise, pole still above 500 MHz
+.ends detector

@@ -1,0 +1,27 @@
+.subckt purtone VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VREF VBD IBIAS CLK
+
+* tank
+XCOIL LP LN VDD coil
+XPAIR LP LN TAIL VSS pair
+XBANK VDD VSS LP LN TRIM0 TRIM1 TRIM2 TRIM3 VPLATE bank
+
+* amplitude loop
+XTAIL VDD VSS EN ENB VCTRL tailm IPRE tail
+XDET VDD VSS EN ENB LP LN VBD VREF VDET VREP NBIAS detector
+XEA VDD VSS EN ENB VDET VREP VCTRL PBIAS erramp
+XBIAS VDD VSS EN ENB IBIAS NBIAS PBIAS IPRE VPLATE bias
+
+* clock
+XSQ VDD VSS EN LP LN CLK squarer
+
+* estimated wire loads
+* the tail strap from mirror to pair sources is wide metal, 0.2 ohm, which benches also read the tail current from
+CWLP LP VSS 30f
+CWLN LN VSS 30f
+RWT tailm TAIL 0.2
+CWT TAIL VSS 20f
+CWC VCTRL VSS 10f
+CWD VDET VSS 5f
+CWR VREP VSS 5f
+CWK CLK VSS 10f
+.ends purtone

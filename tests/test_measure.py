@@ -1,0 +1,175 @@
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def tank(time, frequency, envelope):
+    return envelope * np.sin(2 * np.pi * frequency * time)
+
+
+def square(time, frequency, duty, low, high, delay=0.0):
+    phase = np.mod((time - delay) * frequency, 1.0)
+    return np.where(phase < duty, high, low)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+class Envelope(unittest.TestCase):
+    def test_settled_amplitude_and_settle_time(self):
+        time = np.arange(0, 300e-9, 5e-12)
+        tau = 20e-9
+        enable = 5e-9
+        envelope = 0.6 * (1 - np.exp(-np.clip(time - enable, 0, None) / tau))
+        times, peaks = measure.half_cycle_peaks(time, tank(time, 2e9, envelope))
+        amplitude = measure.settled_amplitude(times, peaks, 30e-9, time[-1])
+        self.assertAlmostEqual(amplitude, 0.6, delta=0.003)
+        settle = measure.settle_time(times, peaks, amplitude, enable)
+        self.assertAlmostEqual(settle, tau * math.log(10), delta=0.5e-9)
+
+    def test_settle_time_sees_late_overshoot(self):
+        time = np.arange(0, 300e-9, 5e-12)
+        envelope = np.where(time < 50e-9, 0.3, 0.6)
+        envelope = np.where((time > 120e-9) & (time < 140e-9), 0.7, envelope)
+        times, peaks = measure.half_cycle_peaks(time, tank(time, 2e9, envelope))
+        settle = measure.settle_time(times, peaks, 0.6, 5e-9)
+        self.assertAlmostEqual(settle, 135e-9, delta=1e-9)
+
+    def test_moving_envelope_fails(self):
+        time = np.arange(0, 100e-9, 5e-12)
+        envelope = 0.3 + 3e6 * time
+        times, peaks = measure.half_cycle_peaks(time, tank(time, 2e9, envelope))
+        with self.assertRaises(measure.MeasureError):
+            measure.settled_amplitude(times, peaks, 30e-9, time[-1])
+
+
+class Clock(unittest.TestCase):
+    time = np.arange(0, 40e-9, 2e-12)
+
+    def test_duty_both_ways(self):
+        for duty in (0.4, 0.6):
+            clock = square(self.time, 2e9, duty, 0.0, 1.8, delay=0.13e-9)
+            value = measure.duty_cycle(self.time, clock, 0.9, 5e-9, 35e-9)
+            self.assertAlmostEqual(value, 100 * duty, delta=0.5)
+
+    def test_clock_per_tank(self):
+        wave = tank(self.time, 2e9, 0.3)
+        for delay in (0.0, 0.11e-9, 0.37e-9):
+            clock = square(self.time, 2e9, 0.5, 0.0, 1.8, delay=delay)
+            value = measure.clock_per_tank(self.time, wave, clock, 0.18, 1.62, 5e-9, 35e-9)
+            self.assertAlmostEqual(value, 1.0, delta=1e-9)
+        half = square(self.time, 1e9, 0.5, 0.0, 1.8)
+        self.assertAlmostEqual(measure.clock_per_tank(self.time, wave, half, 0.18, 1.62, 5e-9, 35e-9), 0.5,
+                               delta=0.02)
+        weak = square(self.time, 2e9, 0.5, 0.4, 1.4)
+        self.assertEqual(measure.clock_per_tank(self.time, wave, weak, 0.18, 1.62, 5e-9, 35e-9), 0)
+
+    def test_frequency(self):
+        wave = tank(self.time, 2.25e9, 0.3)
+        self.assertAlmostEqual(measure.frequency(self.time, wave, 5e-9, 35e-9), 2.25e9, delta=1e6)
+
+
+class Sweep(unittest.TestCase):
+    def test_smallest_drop_both_orders(self):
+        falling = np.array([2.3e9, 2.25e9, 2.24e9, 2.1e9])
+        self.assertAlmostEqual(measure.smallest_drop(falling), 0.01e9)
+        self.assertAlmostEqual(measure.smallest_drop(falling[::-1]), -0.14e9)
+        rise = np.array([2.3e9, 2.31e9, 2.2e9])
+        self.assertAlmostEqual(measure.smallest_drop(rise), -0.01e9)
+
+
+class Overshoot(unittest.TestCase):
+    def run_step(self, sign, zeta):
+        time = np.arange(0, 400e-9, 5e-12)
+        natural = 2 * np.pi * 10e6
+        damped = natural * math.sqrt(1 - zeta ** 2)
+        since = np.clip(time - 100e-9, 0, None)
+        response = 1 - np.exp(-zeta * natural * since) * (
+            np.cos(damped * since) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * since))
+        envelope = 0.6 + 0.05 * sign * response
+        times, peaks = measure.half_cycle_peaks(time, tank(time, 2e9, envelope))
+        return measure.step_overshoot(times, peaks, 100e-9, 400e-9, 30e-9, 4)
+
+    def test_no_overshoot_is_zero(self):
+        self.assertAlmostEqual(self.run_step(+1, 0.99), 0.0, delta=0.5)
+        self.assertAlmostEqual(self.run_step(-1, 0.99), 0.0, delta=0.5)
+
+    def test_overshoot_both_signs(self):
+        zeta = 0.5
+        expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+        self.assertAlmostEqual(self.run_step(+1, zeta), expected, delta=1.5)
+        self.assertAlmostEqual(self.run_step(-1, zeta), expected, delta=1.5)
+
+
+class Files(unittest.TestCase):
+    def run_main(self, bench, text, *args):
+        with tempfile.TemporaryDirectory() as folder:
+            if text is not None:
+                with open(os.path.join(folder, f"{bench}.dat"), "w") as handle:
+                    handle.write(text)
+            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.8")
+            return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench, *args],
+                                  env=environment, capture_output=True, text=True)
+
+    def test_missing_file_fails(self):
+        result = self.run_main("startup", None)
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_garbled_files_fail(self):
+        for name in sorted(os.listdir(CASES)):
+            if name.startswith("garbled_"):
+                with open(os.path.join(CASES, name)) as handle:
+                    result = self.run_main("startup", handle.read())
+                self.assertNotEqual(result.returncode, 0, name)
+                self.assertIn("measure:", result.stderr, name)
+
+    def test_missing_vdd_fails(self):
+        environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "startup"],
+                                env=environment, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_startup_on_a_known_signal(self):
+        time = np.arange(0, 200e-9, 5e-12)
+        envelope = 0.6 * (1 - np.exp(-np.clip(time - 5e-9, 0, None) / 15e-9))
+        columns = {"time": time, "vd": tank(time, 2e9, envelope),
+                   "clk": square(time, 2e9, 0.48, 0.0, 1.8), "idd": np.full(time.size, 9e-3)}
+        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
+            path = handle.name
+        write_table(path, columns)
+        with open(path) as handle:
+            result = self.run_main("startup", handle.read())
+        os.unlink(path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["amp_v"]), 0.6, delta=0.005)
+        self.assertAlmostEqual(float(figures["settle_ns"]), 15 * math.log(10), delta=0.6)
+        self.assertAlmostEqual(float(figures["duty_pct"]), 48, delta=0.5)
+        self.assertAlmostEqual(float(figures["clk_per_tank"]), 1.0, delta=1e-6)
+        self.assertAlmostEqual(float(figures["idd_ma"]), 9.0, delta=0.05)
+        self.assertAlmostEqual(float(figures["f_ghz"]), 2.0, delta=0.002)
+
+
+if __name__ == "__main__":
+    suite = unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__])
+    result = unittest.TextTestRunner(verbosity=1).run(suite)
+    failed = len(result.failures) + len(result.errors)
+    print(f"{result.testsRun - failed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)
