@@ -18,9 +18,9 @@ renb enbx enb 50
 ibias vdd nbias pulse(0 10u 2n 100p 100p 1 2)
 xmb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* error amplifier inputs
-cdet vdet 0 30f
-crep vrep 0 30f
+* error amplifier inputs, 77 to 89 fF by the ea_ac bench
+cdet vdet 0 90f
+crep vrep 0 90f
 
 * differential peak amplitude of 0.5, 0.6 and 0.7 V, then a 20% step down and back up
 vamp amp 0 pwl(0 0.5 80n 0.5 80.1n 0.6 105n 0.6 105.1n 0.7 130n 0.7 130.1n 0.56 160n 0.56 160.1n 0.7)

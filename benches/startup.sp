@@ -37,6 +37,9 @@ let idd = -i(vsup)
 let itail = (v(xdut.tail) - v(xdut.tailm)) / 0.2
 meas tran vctrl_pre_v find v(xdut.vctrl) at=4.9n
 meas tran vctrl_en20_v find v(xdut.vctrl) at=25n
+meas tran vctrl_end_v avg v(xdut.vctrl) from=220n to=250n
+let preset_offset = 1000 * abs(vctrl_pre_v - vctrl_end_v)
+echo "preset_offset_mv = $&preset_offset"
 let itail_ma = 1000 * itail
 meas tran itail_en20_ma find itail_ma at=25n
 set wr_singlescale

@@ -22,13 +22,13 @@ no covering run yet and stands in ``signoff/pending``.
      - Serious
      - A diode-connected unit of the control transistor, at the typical reference current over 16, presets
        VCTRL through a transmission gate while EN is low and is released when EN rises.
-     - ``startup`` prints ``vctrl_pre_v``, ``vctrl_en20_v`` and ``itail_en20_ma``; the settling row at
-       codes 0, 8 and 15.
+     - ``startup`` prints ``vctrl_pre_v``, ``vctrl_en20_v`` and ``itail_en20_ma``; own row
+       ``preset_offset``; the settling row at codes 0, 8 and 15.
    * - R2
      - A 10 uA discharge into 2 pF puts the hold pole at 13 to 23 MHz, so a 10 MHz loop crossover loses
        its margin and step overshoot reaches 25 to 34%.
      - Serious
-     - The hold node is discharged by 40 uA into 1.75 pF plus the amplifier input, and the replica runs
+     - The hold node is discharged by 40 uA into 1.6 pF plus the amplifier input (under 2 pF at cap high), and the replica runs
        at the current of one follower.
      - ``detector`` prints ``hold_tau_ns`` (own row ``detector_hold``); ``refstep`` at codes 0 and 15.
    * - R3
@@ -84,7 +84,7 @@ no covering run yet and stands in ``signoff/pending``.
      - Serious
      - The IBIAS input diode, the NMOS reference, the preset sink and the plate bias stay on while EN is
        low. Only the PBIAS and NBIAS outputs are gated.
-     - ``startup`` prints ``vctrl_pre_v`` before EN rises.
+     - ``startup`` prints ``vctrl_pre_v`` before EN rises; own row ``preset_offset``.
    * - S2
      - The crossings leave out fast and hot at the lowest supply, where coil loss is highest and the
        headroom is least.

@@ -1,8 +1,8 @@
 .subckt bank VDD VSS LP LN TRIM0 TRIM1 TRIM2 TRIM3 VPLATE
 
 * fixed capacitance, two MIMs in antiparallel so each tank node sees one bottom plate
-XCF1 LP LN sky130_fd_pr__cap_mim_m3_1 W=22.8 L=22.8 MF=1
-XCF2 LN LP sky130_fd_pr__cap_mim_m3_1 W=22.8 L=22.8 MF=1
+XCF1 LP LN sky130_fd_pr__cap_mim_m3_1 W=22.8 L=22.8 MF=1 $ 1.05 pF, sets code 0 near 2.32 GHz with the other blocks on the tank
+XCF2 LN LP sky130_fd_pr__cap_mim_m3_1 W=22.8 L=22.8 MF=1 $ matches xcf1
 
 * switch drivers
 XD0 TRIM0 g0 VDD VSS bank_driver
@@ -12,14 +12,14 @@ XD3 TRIM3 g3 VDD VSS bank_driver
 
 * off-plate bias, one resistor a plate net
 * 185 kohm keeps the eight of them under 0.3% of the tank loss and under 7 uA each when the bit is on
-XRA0 pa0 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
-XRB0 pb0 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
-XRA1 pa1 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
-XRB1 pb1 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
-XRA2 pa2 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
-XRB2 pb2 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
-XRA3 pa3 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
-XRB3 pb3 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200
+XRA0 pa0 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ 185 kohm
+XRB0 pb0 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ 185 kohm
+XRA1 pa1 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ 185 kohm
+XRB1 pb1 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ 185 kohm
+XRA2 pa2 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ 185 kohm
+XRB2 pb2 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ 185 kohm
+XRA3 pa3 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ 185 kohm
+XRB3 pb3 VPLATE VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ 185 kohm
 
 * binary units
 XU0 LP LN pa0 pb0 g0 VSS bank_unit
@@ -54,8 +54,8 @@ XMB PB G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 .ends bank_unit
 
 .subckt bank_driver IN OUT VDD VSS
-XN1 mid IN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1 mid IN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1 mid IN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first driver stage, minimum
+XP1 mid IN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos
 
 * sized for eight switch gates, about 0.5 pF, in under 100 ps
 XN2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -20,7 +20,7 @@ XMFP VDD gp VDET VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 
 XMFN VDD gn VDET VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmfp
 
 * hold capacitor
-XCH VDET VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 $ 1.75 pF, 2 pF with the amplifier and cap high keeps the hold pole above 90 MHz
+XCH VDET VSS sky130_fd_pr__cap_mim_m3_1 W=28.1 L=28.1 MF=1 $ 1.6 pF, under 2 pF with the amplifier input at cap high, for a hold pole above 90 MHz
 
 * discharge sink, 4 units
 XMS1 VDET NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
@@ -29,7 +29,7 @@ XMS3 VDET NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 XMS4 VDET NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 
 * reset while disabled
-XMR VDET ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears 1.75 pF in a few ns
+XMR VDET ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears 1.6 pF in a few ns
 
 * replica at the current of one follower
 XMF VDD VREF VREP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ identical to xmfp

@@ -55,7 +55,7 @@ and carries the estimated wire loads of the long nets.
 | pair | cross-coupled nfet_01v8, 120/0.15 a side |
 | tail | 16-unit lvt PMOS control transistor, 1:8 NMOS mirror of 64/0.5 units, enable clamp, VCTRL preset |
 | bank | fixed antiparallel MIM pair, 15 MIM-switch-MIM units in binary groups, switch drivers, plate pull-downs and 185 kohm plate resistors |
-| detector | two AC-coupled NMOS followers on a 1.75 pF hold capacitor, 40 uA discharge, reset switch, replica follower |
+| detector | two AC-coupled NMOS followers on a 1.6 pF hold capacitor, 40 uA discharge, reset switch, replica follower |
 | erramp | two-stage Miller amplifier, lvt PMOS input pair, 65 dB, 2.8 MHz, 59 uA |
 | squarer | 100 fF coupling capacitor, self-biased lvt inverter with a poly feedback resistor, two more stages, EN gate and driver, matched dummy on LN |
 | bias | IBIAS input diode, gated PBIAS and NBIAS outputs, ungated preset sink and plate bias |
@@ -91,3 +91,8 @@ Leeson's tank response. It leaves out the pair's switching and the tail noise th
 
 The corners in CI are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V,
 125 C, res and cap low). Mismatch runs use 8 fixed seeds at tt.
+
+Before the corners are closed, each block's shortest bench is run once outside CI at the crossings: ss at
+125 C and 1.62 V, ff at -40 C and 1.62 V, and ff at 125 C and 1.62 V, each process also with the opposite
+passive corner. The last of these has the highest coil loss with the least headroom. The crossings target
+is not built yet and stands in `signoff/pending`.
