@@ -27,7 +27,43 @@ bias current and the trim bits come from pins.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic with estimated wire loads, in the `signoff run` of `.ci/run` on a
+clean clone of the circuits, benches and configuration as committed here (SIGNOFF OPEN, 28 of 29 rows
+met). The worst value is
+over the three CI corners, tt, ss_cold and ff_hot, and the mismatch rows over 8 seeds at tt. The model's
+row is open because the model is not built yet.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| CLK cycles per tank cycle, code 8 (clock_tt, clock) | 0.99 to 1.01 | 1.000 | every corner |
+| frequency at code 0 | at least 2.1 GHz | 2.199 GHz | ss_cold |
+| frequency at code 15 | at most 1.9 GHz | 1.806 GHz | ff_hot |
+| smallest drop from one code to the next | at least 0 | 24.9 MHz | ss_cold |
+| settled amplitude, codes 0, 8, 15 | 0.5 to 0.7 V | 0.570 to 0.633 V | ss_cold code 0, ff_hot code 15 |
+| settled amplitude with mismatch | 0.5 to 0.7 V | 0.540 to 0.649 V | tt, 24 runs |
+| settling after enable | at most 200 ns | 108.5 ns | ff_hot code 0 |
+| overshoot after a 20 mV rise of VREF | at most 15% | 3.5% | ss_cold code 15 |
+| overshoot after a 20 mV fall of VREF | at most 15% | 4.1% | ss_cold code 15 |
+| CLK duty cycle into 50 fF | 45 to 55% | 46.9% | ss_cold code 0 |
+| CLK duty cycle with mismatch | 45 to 55% | 49.4 to 51.5% | tt, 24 runs |
+| supply current at 1.8 V, 27 C | at most 12 mA | 6.44 mA | tt code 15 |
+| error amplifier phase margin, unity gain | at least 60 deg | 89.8 deg | ff_hot |
+| squarer start-up at 2.46 GHz, 0.25 V peak | at most 200 ns | 6.5 ns | ss_cold |
+| model against transistors | at most 10% | not built | open |
+| phase noise at 1 MHz, .noise estimate (stretch) | at most -110 dBc/Hz | -120.7 dBc/Hz | ff_hot |
+
+The project's own rows hold the clock at codes 0 and 15 (1.000), the coil's Q from 1.6 to 2.5 GHz at
+27 C (9.91 to 10.09), the tank resistance at codes 0 and 15 (at least 179.9 ohm), the bank unit's Q with
+its switch on (at least 22.8) and the capacitance an off unit keeps (at most 7.0%), the tail current at
+VCTRL = 0.3 V (at least 9.02 mA), the detector's hold time constant (at most 3.50 ns) and balance point
+(0.583 to 0.629 V), the amplifier's gain (at least 63.6 dB), the VCTRL preset against its settled value
+(at most 142 mV), and the squarer's duty at the ends of the tank's range (48.3 to 50.4%). The runs kept
+outside these rows are in `doc/records.rst`.
+
+![Start-up at tt and code 8](doc/startup_tt.png)
+
+The figure shows the differential tank voltage and its envelope after EN rises at 5 ns, at tt and code 8,
+from the schematic (`make sim`). The dashed lines are the 0.5 to 0.7 V amplitude window.
 
 ## Pins
 
