@@ -92,7 +92,7 @@ and carries the estimated wire loads of the long nets.
 | tail | 16-unit lvt PMOS control transistor, 1:8 NMOS mirror of 64/0.5 units, enable clamp, VCTRL preset |
 | bank | fixed antiparallel MIM pair, 15 MIM-switch-MIM units in binary groups, switch drivers, plate pull-downs and 185 kohm plate resistors |
 | detector | two AC-coupled NMOS followers on a 1.6 pF hold capacitor, 40 uA discharge, reset switch, replica follower |
-| erramp | two-stage Miller amplifier, lvt PMOS input pair, 65 dB, 2.8 MHz, 59 uA |
+| erramp | two-stage Miller amplifier, lvt PMOS input pair, 65 dB, 2.8 MHz and 59 uA at tt (ea_ac bench) |
 | squarer | 100 fF coupling capacitor, self-biased lvt inverter with a poly feedback resistor, two more stages, EN gate and driver, matched dummy on LN |
 | bias | IBIAS input diode, gated PBIAS and NBIAS outputs, ungated preset sink and plate bias |
 
