@@ -2,8 +2,12 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CODE ?= 8
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CROSSINGS := ss_hot_1v62,ss_hot_1v62_passives_low,ff_cold_1v62,ff_cold_1v62_passives_high,ff_hot_1v62,ff_hot_1v62_passives_high
+BLOCK_BENCHES := coilq tank bankunit pairgm tailiv detector ea_ac ea_loop squarer_start squarer_duty
 
-.PHONY: all sim test unit signoff pending clean
+.PHONY: all sim test unit layout signoff pending crossings clean
 
 all: test
 
@@ -14,11 +18,24 @@ sim:
 unit:
 	$(PYTHON) tests/test_measure.py
 
-signoff:
+# each script runs in build/layout and writes CELL.gds there
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null
+	test -s $@
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# outside CI: block benches, then start-up at the trim ends, at every crossing
+crossings: layout
+	signoff sim signoff/crossings/purtone.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
+	signoff sim signoff/crossings/purtone.toml startup --corner $(CROSSINGS) --samples 0 --at code=0,15 --out build/crossings/startup
 
 pending:
 	@echo "== signoff/pending"

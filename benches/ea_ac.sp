@@ -2,29 +2,23 @@ erramp open-loop gain around the operating point
 
 vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}
+ibias ibias 0 10u
 ven enx 0 {vdd}
-venb enbx 0 0
 ren enx en 50
-renb enbx enb 50
-
-* bias stand-in
-xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ipb pbias 0 10u
+xbias vdd 0 en enb ibias nbias pbias ipre vplate bias
 
 xdut vdda 0 en enb inp inn out pbias erramp
 
-* The huge inductor closes the loop at DC only, and blevel sets OUT to the preset level.
-vinp inp 0 dc 0.7 ac 1
-lservo out fb 1e9
-blevel fb inn v=v(vop)-0.7
-cservo inn 0 1
-
-* tail control input, with a copy of its preset unit that sets the operating point of OUT
+* The huge inductor closes the loop at DC only, so OUT settles at the preset level on INP.
 xop vop vop vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 iop vop 0 40u
+vinp inp vop dc 0 ac 1
+lservo out inn 1e9
+cservo inn 0 1
+
+* tail control input as load
 xtail vdd 0 en enb out tail ipre tail
 rtail vdd tail 100
-ipre ipre 0 40u
 
 .control
 save v(out) v(inn) i(vdda) i(vinp)

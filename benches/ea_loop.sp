@@ -1,57 +1,47 @@
 erramp loop gain in unity-gain feedback and enable transient
 
-vdda vdda 0 {vdd}
 vdd vdd 0 {vdd}
+ibias ibias 0 10u
 ven enx 0 {vdd}
-venb enbx 0 0
 ren enx en 50
-renb enbx enb 50
+xbias vdd 0 en enb ibias nbias pbias ipre vplate bias
 
-* bias stand-in
-xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ipb pbias 0 10u
-
-* The series source vinj breaks the loop at AC, and blevel sets OUT to the preset level.
-xdut vdda 0 en enb inp inn out pbias erramp
-vinp inp 0 0.7
-vinj fb out dc 0 ac 1
-blevel fb inn v=v(vop)-0.7
-
-* tail control input, with a copy of its preset unit that sets the operating point of OUT
+* OUT drives INN through the probe vinj, and INP sits at the preset level, so OUT settles at the
+* VCTRL that the preset unit gives
+xdut vdd 0 en enb inp inn out pbias erramp
+vinj inn out dc 0 ac 1
 xop vop vop vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 iop vop 0 40u
+rinp vop inp 1k
+
+* tail control input as load
 xtail vdd 0 en enb out tail ipre tail
 rtail vdd tail 100
-ipre ipre 0 40u
 
 * enable copy: EN rises at 20 ns with the hold node at VSS, then INP steps above INN at 1 us
-* The bias stand-in copies the bias block: the diode stays on and PBIAS is switched onto it at enable.
-vsen sen 0 pwl(0 0 20n 0 20.1n {vdd})
-vsenb senb 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-rsen sen sen1 50
-rsenb senb senb1 50
-xspb sref sref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ispb sref 0 10u
-sbiason sref spbias sen1 0 swbias
-sbiasoff spbias vdd senb1 0 swbias
-.model swbias sw vt={vdd/2} vh=0 ron=5k roff=1e12
-
-xsdut vdda 0 sen1 senb1 sinp sinn sout spbias erramp
-vsinp sinp 0 pwl(0 0 1u 0 1.001u 0.9)
-vsinn sinn 0 0.7
-
-xstail vdd 0 sen1 senb1 sout stail sipre tail
+vsen senx 0 pwl(0 0 20n 0 20.1n {vdd})
+rsen senx sen 50
+xsbias vdd 0 sen senb sibias snbias spbias sipre svplate bias
+isbias sibias 0 10u
+xsdut vdd 0 sen senb sinp sinn sout spbias erramp
+vsinp sinpx 0 pwl(0 0 1u 0 1.001u 0.9)
+rsinp sinpx sinp 1k
+vsinn sinnx 0 0.7
+rsinn sinnx sinn 1k
+xstail vdd 0 sen senb sout stail sipre tail
 rstail vdd stail 100
-isipre sipre 0 40u
 
 .control
-save v(out) v(fb) v(sout) v(xsdut.x) v(xdut.x)
+save v(out) v(inn) v(sout) v(xsdut.x) v(xdut.x)
 op
 let xop = v(xdut.x)
+let vout = v(out)
 echo "x_op_v = $&xop"
+echo "out_op_v = $&vout"
 
+* loop broken at vinj: the return ratio is -v(out)/v(inn)
 ac dec 40 1k 1g
-let t = -v(out)/v(fb)
+let t = -v(out)/v(inn)
 let tdb = db(t)
 let tph = cph(t)*180/pi
 meas ac ugf when tdb=0 fall=1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from the waveforms that the startup, sweep and refstep decks write with wrdata."""
+"""Figures from the waveforms that the startup, sweep, refstep and codestep decks write with wrdata."""
 
 import argparse
 import os
@@ -228,6 +228,50 @@ def refstep(args, vdd):
     print(f"overshoot_down_pct = {step_overshoot(times, peaks, down, end, window, args.smooth):.2f}")
 
 
+def cycle_frequencies(time, value, start, stop):
+    """Frequency of each whole tank cycle that starts and ends in the window, with its start time."""
+    rising = crossings(time, value, 0.0, +1)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if rising.size < 4:
+        raise MeasureError(f"only {rising.size} tank cycles between {start:.4g} and {stop:.4g} s")
+    return rising[:-1], 1.0 / np.diff(rising)
+
+
+def codestep(args, vdd):
+    table = read_table(args.data, ["vd", "clk"])
+    time, vd, clock = table["time"], table["vd"], table["clk"]
+    up, down, end = (value * 1e-9 for value in (args.up_ns, args.down_ns, args.end_ns))
+    window = args.window_ns * 1e-9
+    if time[-1] < end * 0.999:
+        raise MeasureError("the run ends before the last step has settled")
+    times, peaks = half_cycle_peaks(time, vd)
+
+    def lowest(start, stop):
+        inside = (times > start) & (times < stop)
+        if np.count_nonzero(inside) < 8:
+            raise MeasureError(f"only {np.count_nonzero(inside)} tank peaks between {start:.4g} and {stop:.4g} s")
+        return float(np.min(peaks[inside]))
+
+    def fastest(start, stop):
+        return float(np.max(cycle_frequencies(time, vd, start, stop)[1]))
+
+    figures = {
+        "f_before_ghz": lambda: 1e-9 * frequency(time, vd, up - window, up),
+        "f_up_ghz": lambda: 1e-9 * frequency(time, vd, down - window, down),
+        "f_down_ghz": lambda: 1e-9 * frequency(time, vd, end - window, end),
+        "f_fastest_up_ghz": lambda: 1e-9 * fastest(up, down),
+        "f_fastest_down_ghz": lambda: 1e-9 * fastest(down, end),
+        "amp_before_v": lambda: settled_amplitude(times, peaks, window, up),
+        "amp_min_up_v": lambda: lowest(up, down),
+        "amp_min_down_v": lambda: lowest(down, end),
+        "amp_max_v": lambda: float(np.max(peaks[(times > up) & (times < end)])),
+        "clk_per_tank": lambda: clock_per_tank(time, vd, clock, 0.1 * vdd, 0.9 * vdd, up - window, end),
+    }
+    failed = print_figures(figures)
+    if failed:
+        raise MeasureError("; ".join(failed))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -248,6 +292,12 @@ def main(argv=None):
     three.add_argument("--end-ns", type=float, required=True)
     three.add_argument("--window-ns", type=float, default=30.0)
     three.add_argument("--smooth", type=int, default=4)
+    four = sub.add_parser("codestep")
+    four.add_argument("--data", default="codestep.dat")
+    four.add_argument("--up-ns", type=float, required=True)
+    four.add_argument("--down-ns", type=float, required=True)
+    four.add_argument("--end-ns", type=float, required=True)
+    four.add_argument("--window-ns", type=float, default=20.0)
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if folder:
@@ -257,7 +307,7 @@ def main(argv=None):
         return 2
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        {"startup": startup, "sweep": sweep, "refstep": refstep}[args.bench](args, vdd)
+        {"startup": startup, "sweep": sweep, "refstep": refstep, "codestep": codestep}[args.bench](args, vdd)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -166,6 +166,34 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(float(figures["idd_ma"]), 9.0, delta=0.05)
         self.assertAlmostEqual(float(figures["f_ghz"]), 2.0, delta=0.002)
 
+    def test_codestep_on_a_known_signal(self):
+        time = np.arange(0, 400e-9, 5e-12)
+        rate = np.where((time >= 200e-9) & (time < 300e-9), 1.9e9, 2.0e9)
+        phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(rate[:-1] * np.diff(time))))
+        envelope = 0.6 - 0.08 * np.exp(-np.abs(time - 215e-9) / 5e-9) - 0.05 * np.exp(-np.abs(time - 320e-9) / 5e-9)
+        columns = {"time": time, "vd": envelope * np.sin(phase),
+                   "clk": np.where(np.sin(phase) >= 0, 1.8, 0.0)}
+        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
+            path = handle.name
+        write_table(path, columns)
+        with open(path) as handle:
+            text = handle.read()
+        os.unlink(path)
+        steps = ("--up-ns", "200", "--down-ns", "300", "--end-ns", "400")
+        result = self.run_main("codestep", text, *steps)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["f_before_ghz"]), 2.0, delta=0.002)
+        self.assertAlmostEqual(float(figures["f_up_ghz"]), 1.9, delta=0.002)
+        self.assertAlmostEqual(float(figures["f_down_ghz"]), 2.0, delta=0.002)
+        self.assertAlmostEqual(float(figures["amp_before_v"]), 0.6, delta=0.003)
+        self.assertAlmostEqual(float(figures["amp_min_up_v"]), 0.52, delta=0.003)
+        self.assertAlmostEqual(float(figures["amp_min_down_v"]), 0.55, delta=0.003)
+        self.assertAlmostEqual(float(figures["clk_per_tank"]), 1.0, delta=1e-6)
+        self.assertLess(float(figures["f_fastest_up_ghz"]), 2.001)
+        without_clock = "\n".join(" ".join(line.split()[:2]) for line in text.splitlines()) + "\n"
+        self.assertNotEqual(self.run_main("codestep", without_clock, *steps).returncode, 0)
+
 
 if __name__ == "__main__":
     suite = unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__])
