@@ -42,6 +42,7 @@ let preset_offset = 1000 * abs(vctrl_pre_v - vctrl_end_v)
 echo "preset_offset_mv = $&preset_offset"
 let itail_ma = 1000 * itail
 meas tran itail_en20_ma find itail_ma at=25n
+meas tran itail_end_ma avg itail_ma from=220n to=250n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vd clk idd
