@@ -1,5 +1,5 @@
-* pair transconductance at the smallest settled tail current
-.param itail=3m
+* pair transconductance at 3.32 mA of tail, the largest settled code-0 tail current over the corners (ff_hot), where gm is lowest
+.param itail=3.32m
 xpair lp ln tail vss pair
 
 * tank nodes held at VDD through a small resistance
@@ -10,7 +10,7 @@ rlp lpsrc lp 1
 rln lnsrc ln 1
 vvss vss 0 dc 0 ac 0
 
-* tail mirror stand-in
+* tail current, set by the bench at the operating point of the row
 itail tail 0 dc {itail} ac 0
 
 * the extracted pair has no device names to probe, so gm, gmb and gds of the device on LP are

@@ -27,8 +27,10 @@ set stripe_pitch 0.48
 
 # A has its drain on LP and its gate on LN, B the reverse
 # the order is common-centroid, and mirrored about the centre it puts A on B
-set order {A B B A B A A B}
-set row_width [expr {7 * $pitch + $unit_width}]
+set order {A B A B B B A A A B A B}
+set units [llength $order]
+set half [expr {$units / 2}]
+set row_width [expr {($units - 1) * $pitch + $unit_width}]
 set xc [expr {$row_width / 2.0}]
 proc mirror {x} { global row_width; return [expr {$row_width - $x}] }
 
@@ -49,9 +51,9 @@ set strap_inner {-1.3 -0.5}
 set x_dummy [expr {-0.43 - $dummy_width}]
 place dummy_left $x_dummy 4 0
 place dummy_right [mirror [expr {$x_dummy + $dummy_width}]] 4 1
-for {set i 0} {$i < 8} {incr i} {
+for {set i 0} {$i < $units} {incr i} {
     set x [expr {$i * $pitch}]
-    place unit$i $x 6 [expr {$i >= 4}]
+    place unit$i $x 6 [expr {$i >= $half}]
 }
 
 # one met1 plate shorts each dummy
@@ -70,9 +72,9 @@ proc unit_tracks {type right} {
     return [list $dlow $gt2 $gb1]
 }
 
-for {set i 0} {$i < 8} {incr i} {
+for {set i 0} {$i < $units} {incr i} {
     set x0 [expr {$i * $pitch}]
-    lassign [unit_tracks [lindex $order $i] [expr {$i >= 4}]] drain top bottom
+    lassign [unit_tracks [lindex $order $i] [expr {$i >= $half}]] drain top bottom
 
     # gate bars and stubs to the gate tracks
     rect metal1 [expr {$x0 + 0.24}] 0.05 [expr {$x0 + 2.93}] 0.28
@@ -95,7 +97,7 @@ for {set i 0} {$i < 8} {incr i} {
 # tail track under a met3 strap
 rect metal2 0 [lindex $tail 0] $row_width [lindex $tail 1]
 rect metal3 0 [lindex $tail 0] $row_width [lindex $tail 1]
-for {set i 0} {$i < 8} {incr i} {
+for {set i 0} {$i < $units} {incr i} {
     set x0 [expr {$i * $pitch}]
     rect via2 [expr {$x0 + 0.3}] [expr {[lindex $tail 0] + 0.1}] [expr {$x0 + 2.87}] [expr {[lindex $tail 1] - 0.1}]
 }
