@@ -2,8 +2,8 @@
 .param code=0
 xcoil lp ln vdd coil
 xbank vdd 0 lp ln trim0 trim1 trim2 trim3 vplate bank
-cwlp lp 0 30f
-cwln ln 0 30f
+cwlp lp 0 25f
+cwln ln 0 25f
 
 vsup vdd 0 {vdd}
 xplate vplate vplate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.2

@@ -14,10 +14,11 @@ XBIAS VDD VSS EN ENB IBIAS NBIAS PBIAS IPRE VPLATE bias
 * clock
 XSQ VDD VSS EN LP LN CLK squarer
 
-* estimated wire loads
+* estimated wire loads between blocks, since pair, tail and bank carry their own extracted wiring
+* LP and LN: 200 um of 3 um met4 to the coil, detector and squarer, and the coupling MIMs' bottom plates
 * the tail strap from mirror to pair sources is wide metal, 0.2 ohm, which benches also read the tail current from
-CWLP LP VSS 30f
-CWLN LN VSS 30f
+CWLP LP VSS 25f
+CWLN LN VSS 25f
 RWT tailm TAIL 0.2
 CWT TAIL VSS 20f
 CWC VCTRL VSS 10f
