@@ -1,8 +1,8 @@
 .subckt bank VDD VSS LP LN TRIM0 TRIM1 TRIM2 TRIM3 VPLATE
 
 * fixed capacitance, two MIMs in antiparallel so each tank node sees one bottom plate
-XCF1 LP LN sky130_fd_pr__cap_mim_m3_1 W=22.8 L=22.8 MF=1 $ 1.05 pF, sets code 0 near 2.32 GHz with the other blocks on the tank
-XCF2 LN LP sky130_fd_pr__cap_mim_m3_1 W=22.8 L=22.8 MF=1 $ matches xcf1
+XCF1 LP LN sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 $ 0.89 pF, centres codes 0 and 15 between their limits with the core extracted
+XCF2 LN LP sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 $ matches xcf1
 
 * switch drivers
 XD0 TRIM0 g0 VDD VSS bank_driver
