@@ -15,6 +15,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
 box = view.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
-width = 900
-height = max(200, int(width * box.height() / box.width()))
+scale = 900 / max(box.width(), box.height())
+width = max(100, int(scale * box.width()))
+height = max(100, int(scale * box.height()))
 view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
