@@ -30,7 +30,8 @@ inoise xdut.lp xdut.ln dc 0 trrandom(2 50p 0 {0.81u*noise_scale} 0)
 
 .control
 save v(xdut.lp) v(xdut.ln) v(clk) i(vsup) v(xdut.vctrl) v(xdut.tailm) v(xdut.tail)
-tran 10p 250n 0 10p
+* 20 ps steps move amplitude by 0.2% and duty by 0.1 points against 10 ps, at half the run time
+tran 20p 250n 0 20p
 let vd = v(xdut.lp) - v(xdut.ln)
 let clk = v(clk)
 let idd = -i(vsup)
