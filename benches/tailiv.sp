@@ -1,10 +1,11 @@
 * tail current against VCTRL, tail node at the 0.35 V headroom of the cold corner
 xtail vdd 0 en enb vctrl tail ipre tail
+xbias vdd 0 en enb ibias nbias pbias ipre vplate bias
 vsup vdd 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
+ven enx 0 {vdd}
+ren enx en 50
+ibias ibias 0 10u
 vtail tail 0 0.35
-ipre vdd ipre 40u
 vctrl vctrl 0 1
 
 .control
