@@ -1,6 +1,6 @@
 * purtone trim step, all four bits at once from code 7 to 8 and back while running
 .include spice/purtone.spice
-.param up=200n down=300n vref_v=1.275 vbd_v=1.1
+.param up=200n down=300n vref_v=1.355 vbd_v=1.1
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk purtone
 

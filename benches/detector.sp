@@ -1,6 +1,7 @@
 * detector gain, balance amplitude, hold and ripple
 
-.param vref=1.275 vbd=1.1 freq=2g
+* VREF balances this bench at 0.6 V at tt; the pin sits 12 mV higher to centre the loop's spread
+.param vref=1.343 vbd=1.1 freq=2g
 
 xdut vdd 0 en enb lp ln vbd vref vdet vrep nbias detector
 
@@ -8,15 +9,11 @@ vdd vdd 0 {vdd}
 vvbd vbd 0 {vbd}
 vvref vref 0 {vref}
 
-* enable through 50 ohm
+* enable through 50 ohm, and the bias block for ENB and NBIAS
 ven enx 0 pulse(0 {vdd} 2n 100p 100p 1 2)
-venb enbx 0 pulse({vdd} 0 2n 100p 100p 1 2)
 ren enx en 50
-renb enbx enb 50
-
-* bias unit standing in for the bias block
-ibias vdd nbias pulse(0 10u 2n 100p 100p 1 2)
-xmb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibias ibias 0 10u
+xbias vdd 0 en enb ibias nbias pbias ipre vplate bias
 
 * error amplifier inputs, 77 to 89 fF by the ea_ac bench
 cdet vdet 0 90f

@@ -114,26 +114,35 @@ def duty_cycle(time, clock, threshold, start, stop):
 
 
 def full_swing_edges(time, clock, low, high):
-    """Times of rising passes through high that follow a dip below low."""
+    """Interpolated times of rising passes through high that follow a dip below low."""
     edges, armed = [], False
-    for moment, value in zip(time, clock):
+    for index, value in enumerate(clock):
         if value < low:
             armed = True
-        elif value > high and armed:
-            edges.append(moment)
+        elif value > high and armed and index > 0:
+            before, after = clock[index - 1], value
+            share = (high - before) / (after - before)
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
             armed = False
     return np.array(edges)
 
 
 def clock_per_tank(time, tank, clock, low, high, start, stop):
-    """Full-swing clock cycles per tank cycle, counted over whole tank cycles in the window."""
+    """Full-swing clock cycles per tank cycle: the mean tank period over the mean full-swing clock period.
+
+    Periods come from the first and last interpolated edge in the window, so the figure does not
+    depend on where the clock edges fall against the window's ends.
+    """
     rising = crossings(time, tank, 0.0, +1)
     rising = rising[(rising >= start) & (rising <= stop)]
     if rising.size < 4:
         raise MeasureError(f"only {rising.size} tank cycles in the window")
+    tank_period = (rising[-1] - rising[0]) / (rising.size - 1)
     edges = full_swing_edges(time, clock, low, high)
-    count = np.count_nonzero((edges >= rising[0]) & (edges < rising[-1]))
-    return count / (rising.size - 1)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        return 0.0
+    return (edges.size - 1) * tank_period / (edges[-1] - edges[0])
 
 
 def frequency(time, value, start, stop):

@@ -1,6 +1,6 @@
 * purtone reference step, 20 mV up and down after settling
 .include spice/purtone.spice
-.param code=0 vref_v=1.275 vbd_v=1.1 up=250n down=400n
+.param code=0 vref_v=1.355 vbd_v=1.1 up=250n down=400n
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk purtone
 

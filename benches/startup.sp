@@ -1,6 +1,6 @@
 * purtone start-up at one trim code
 .include spice/purtone.spice
-.param code=8 noise_scale=1 vref_v=1.275 vbd_v=1.1
+.param code=8 noise_scale=1 vref_v=1.355 vbd_v=1.1
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk purtone
 

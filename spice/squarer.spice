@@ -20,14 +20,14 @@ XM8 third second foot3 VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.43
 XM9 foot3 EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xm3
 
 * enable gate, clk low while en is low
-XM10 gated third VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ raises the driver gate fully at ss cold; its width moves the duty by about 2% a micron
-XM11 gated EN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches xm10
-XM12 gated third stack VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ switching input next to the output
-XM13 stack EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matches xm12
+XM10 gated third VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ keeps the driver's gate edges short at ss cold
+XM11 gated EN VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches xm10
+XM12 gated third stack VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ switching input next to the output, sized with xm10
+XM13 stack EN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches xm12
 
 * output driver
-XM14 CLK gated VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ full swing into 50 ff at 2.5 ghz and ss cold
-XM15 CLK gated VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ 5 um sets the duty to 50% at tt
+XM14 CLK gated VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ twice the width that full swing needs, so the slow pfet at ss cold costs little duty
+XM15 CLK gated VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ 10 um against the 16 um pfet centres the duty over corners
 
 * dummy input on ln: same cap, resistor, stages and load as the real first stage
 XC2 dummyin LN sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ copy of xc1

@@ -74,12 +74,25 @@ class Clock(unittest.TestCase):
         for delay in (0.0, 0.11e-9, 0.37e-9):
             clock = square(self.time, 2e9, 0.5, 0.0, 1.8, delay=delay)
             value = measure.clock_per_tank(self.time, wave, clock, 0.18, 1.62, 5e-9, 35e-9)
-            self.assertAlmostEqual(value, 1.0, delta=1e-9)
+            self.assertAlmostEqual(value, 1.0, delta=1e-3)
         half = square(self.time, 1e9, 0.5, 0.0, 1.8)
         self.assertAlmostEqual(measure.clock_per_tank(self.time, wave, half, 0.18, 1.62, 5e-9, 35e-9), 0.5,
                                delta=0.02)
+        missing = np.where((self.time > 19.9e-9) & (self.time < 20.4e-9), 0.0, square(self.time, 2e9, 0.5, 0.0, 1.8))
+        self.assertLess(measure.clock_per_tank(self.time, wave, missing, 0.18, 1.62, 5e-9, 35e-9), 0.99)
         weak = square(self.time, 2e9, 0.5, 0.4, 1.4)
         self.assertEqual(measure.clock_per_tank(self.time, wave, weak, 0.18, 1.62, 5e-9, 35e-9), 0)
+
+    def test_clock_per_tank_with_edges_near_the_window(self):
+        time = np.arange(0, 40e-9, 20e-12)
+        frequency = 1.79e9
+        wave = tank(time, frequency, 0.3)
+        ramp = 40e-12 * frequency
+        phase = np.mod(time * frequency + (0.9 * 40e-12 + 8e-12) * frequency, 1.0)
+        clock = 1.8 * np.clip(np.minimum(phase / ramp, (0.5 - phase) / ramp + 1.0), 0.0, 1.0)
+        for start in np.arange(5e-9, 6e-9, 0.1e-9):
+            value = measure.clock_per_tank(time, wave, clock, 0.18, 1.62, start, start + 30e-9)
+            self.assertAlmostEqual(value, 1.0, delta=1e-3)
 
     def test_frequency(self):
         wave = tank(self.time, 2.25e9, 0.3)
@@ -162,7 +175,7 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(float(figures["amp_v"]), 0.6, delta=0.005)
         self.assertAlmostEqual(float(figures["settle_ns"]), 15 * math.log(10), delta=0.6)
         self.assertAlmostEqual(float(figures["duty_pct"]), 48, delta=0.5)
-        self.assertAlmostEqual(float(figures["clk_per_tank"]), 1.0, delta=1e-6)
+        self.assertAlmostEqual(float(figures["clk_per_tank"]), 1.0, delta=1e-3)
         self.assertAlmostEqual(float(figures["idd_ma"]), 9.0, delta=0.05)
         self.assertAlmostEqual(float(figures["f_ghz"]), 2.0, delta=0.002)
 
@@ -189,7 +202,7 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(float(figures["amp_before_v"]), 0.6, delta=0.003)
         self.assertAlmostEqual(float(figures["amp_min_up_v"]), 0.52, delta=0.003)
         self.assertAlmostEqual(float(figures["amp_min_down_v"]), 0.55, delta=0.003)
-        self.assertAlmostEqual(float(figures["clk_per_tank"]), 1.0, delta=1e-6)
+        self.assertAlmostEqual(float(figures["clk_per_tank"]), 1.0, delta=1e-3)
         self.assertLess(float(figures["f_fastest_up_ghz"]), 2.001)
         without_clock = "\n".join(" ".join(line.split()[:2]) for line in text.splitlines()) + "\n"
         self.assertNotEqual(self.run_main("codestep", without_clock, *steps).returncode, 0)
