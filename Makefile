@@ -34,8 +34,10 @@ signoff: layout
 
 # outside CI: block benches, then start-up at the trim ends, at every crossing
 crossings: layout
-	signoff sim signoff/crossings/purtone.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
-	signoff sim signoff/crossings/purtone.toml startup --corner $(CROSSINGS) --samples 0 --at code=0,15 --out build/crossings/startup
+	@status=0; \
+	signoff sim signoff/crossings/purtone.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks || status=1; \
+	signoff sim signoff/crossings/purtone.toml startup --corner $(CROSSINGS) --samples 0 --at code=0,15 --out build/crossings/startup || status=1; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
