@@ -3,11 +3,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CODE ?= 8
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_hot_1v62,ss_hot_1v62_passives_low,ff_cold_1v62,ff_cold_1v62_passives_high,ff_hot_1v62,ff_hot_1v62_passives_high
 BLOCK_BENCHES := coilq tank bankunit pairgm tailiv detector ea_ac ea_loop squarer_start squarer_duty
 
-.PHONY: all sim test unit layout signoff pending crossings clean
+.PHONY: all sim test unit layout plots signoff pending crossings clean
 
 all: test
 
@@ -25,6 +27,12 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null
 	test -s $@
+
+# layout pictures for the documents, outside CI
+plots: $(LAYOUTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \
