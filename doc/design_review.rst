@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began by reading it against the specification and working
 concrete cases by hand. No simulation was part of the review. The table keeps each failing case that held,
 how serious it was, what the design does about it, and the bench or run that covers it. Cases R1 to R10
-come from the first review of the plan, and cases S1 and S2 from a second one. A case listed as open has
+come from the first review of the plan, cases S1 and S2 from a second one, and cases T1 to T4 from a
+review of the first whole circuit by reading its netlists and running its benches. A case listed as open has
 no covering run yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -78,7 +79,8 @@ no covering run yet and stands in ``signoff/pending``.
      - Minor now, serious for a trim sequencer
      - Off plates sit about 0.65 V below VDD through 185 kohm resistors, and switched pull-downs take an on
        bit's plates to VSS.
-     - The code-step bench is not built yet (pending).
+     - ``codestep`` steps all four bits from 7 to 8 and back at ss_cold and ff_hot; own row
+       ``codestep_clock``. The lowest amplitude during a step is recorded with its cause.
    * - S1
      - The VCTRL preset needs bias current while EN is low, which a bias block gated by EN would not give.
      - Serious
@@ -91,4 +93,36 @@ no covering run yet and stands in ``signoff/pending``.
      - Minor
      - The crossings target includes ff at 125 C and 1.62 V for every block, beside ss at 125 C and ff at
        -40 C and 1.62 V.
-     - The crossings target is not built yet (pending).
+     - ``make crossings`` runs every block bench and the start-up at codes 0 and 15 at the six crossings,
+       recorded in the runs kept outside the rows.
+   * - T1
+     - The detector's balance point moves from 0.583 V at ss_cold to 0.629 V at ff_hot, because the
+       followers conduct in pulses while the replica runs at their average current, and one-device
+       followers add about 9% of mismatch. One of 8 seeds settles at 0.514 V at ss_cold and code 0.
+     - Serious
+     - The replica runs at three times the followers' average current density, followers and replica
+       are two equal units each, and VREF is 1.355 V, which centres the mismatch spread in the window.
+     - Own row ``detector_balance``; ``amplitude_mismatch`` with 8 seeds at every corner; the start-up
+       at codes 0 and 15 at the crossings.
+   * - T2
+     - The clock duty at ss_cold and code 0 is 46.9%, and 45.9% on one mismatch seed, because CLK rises
+       much more slowly than it falls at 1.62 V and -40 C.
+     - Minor
+     - The enable gate and the output driver are twice as wide at the same ratios.
+     - ``duty_mismatch`` with 8 seeds at every corner; own rows ``squarer_duty_fast`` and
+       ``squarer_duty_slow``.
+   * - T3
+     - The ea_loop bench biases the amplifier through an ideal switch and sets its level with a
+       behavioural source, where the bias block belongs.
+     - Minor
+     - The ea_loop, ea_ac, detector and tailiv benches drive their block from the bias block itself, and
+       the amplifier's unity-gain loop runs at the VCTRL level without a level shift.
+     - ``ea_stability`` at every corner.
+   * - T4
+     - Drawn wiring and the MIMs' bottom plates take part of the 4 to 5% frequency margin of the
+       schematic.
+     - Serious
+     - Pair, tail and bank are drawn and extracted in every whole-circuit bench, and the fixed MIMs went
+       from 22.8 to 21 um after extraction moved code 0 to 2.06 GHz at ss_cold.
+     - ``f_code0``, ``f_code15`` and ``monotonic`` on the extracted core at every corner; the MIM
+       overlap that the extraction adds stands as a tool item in the pending list.
