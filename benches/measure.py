@@ -131,7 +131,8 @@ def clock_per_tank(time, tank, clock, low, high, start, stop):
     """Full-swing clock cycles per tank cycle: the mean tank period over the mean full-swing clock period.
 
     Periods come from the first and last interpolated edge in the window, so the figure does not
-    depend on where the clock edges fall against the window's ends.
+    depend on where the clock edges fall against the window's ends. A clock that stops inside the
+    window is spread over the whole window less one tank period at each end, so it reads low.
     """
     rising = crossings(time, tank, 0.0, +1)
     rising = rising[(rising >= start) & (rising <= stop)]
@@ -142,7 +143,8 @@ def clock_per_tank(time, tank, clock, low, high, start, stop):
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 2:
         return 0.0
-    return (edges.size - 1) * tank_period / (edges[-1] - edges[0])
+    span = max(edges[-1] - edges[0], (stop - start) - 2 * tank_period)
+    return (edges.size - 1) * tank_period / span
 
 
 def frequency(time, value, start, stop):

@@ -80,6 +80,8 @@ class Clock(unittest.TestCase):
                                delta=0.02)
         missing = np.where((self.time > 19.9e-9) & (self.time < 20.4e-9), 0.0, square(self.time, 2e9, 0.5, 0.0, 1.8))
         self.assertLess(measure.clock_per_tank(self.time, wave, missing, 0.18, 1.62, 5e-9, 35e-9), 0.99)
+        stopped = np.where(self.time > 15e-9, 0.0, square(self.time, 2e9, 0.5, 0.0, 1.8))
+        self.assertLess(measure.clock_per_tank(self.time, wave, stopped, 0.18, 1.62, 5e-9, 35e-9), 0.4)
         weak = square(self.time, 2e9, 0.5, 0.4, 1.4)
         self.assertEqual(measure.clock_per_tank(self.time, wave, weak, 0.18, 1.62, 5e-9, 35e-9), 0)
 
