@@ -15,3 +15,6 @@ the mean tank period over the mean clock period between the first and last full-
 so the window's ends no longer count. A test with the edges 8 ps before the tank's crossings at 20 ps
 steps, and one with a missing clock pulse, hold it.
 Shown by `signoff sim signoff/purtone.toml startup --corner ff_hot --at code=15`.
+A clock that stops partway through the window would still read 1 by the first and last edge alone, so
+the clock period is taken over at least the window less one tank period at each end, and a test with
+a clock that stops halfway holds it below 0.4.
