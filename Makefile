@@ -8,8 +8,9 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_hot_1v62,ss_hot_1v62_passives_low,ff_cold_1v62,ff_cold_1v62_passives_high,ff_hot_1v62,ff_hot_1v62_passives_high
 BLOCK_BENCHES := coilq tank bankunit pairgm tailiv detector ea_ac ea_loop squarer_start squarer_duty
+MODEL_CORNERS := tt_m40,tt_27,tt_125,ss_m40,ss_27,ss_125,ff_m40,ff_27,ff_125
 
-.PHONY: all sim test unit layout plots signoff pending crossings clean
+.PHONY: all sim test unit layout plots signoff pending crossings model-sweep clean
 
 all: test
 
@@ -19,6 +20,7 @@ sim:
 
 unit:
 	$(PYTHON) tests/test_measure.py
+	$(PYTHON) tests/test_model.py
 
 # each script runs in build/layout and writes CELL.gds there
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -46,6 +48,11 @@ crossings: layout
 	signoff sim signoff/crossings/purtone.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks || status=1; \
 	signoff sim signoff/crossings/purtone.toml startup --corner $(CROSSINGS) --samples 0 --at code=0,15 --out build/crossings/startup || status=1; \
 	exit $$status
+
+# outside CI: the model at every code, three temperatures a process corner
+model-sweep: layout
+	signoff sim signoff/modelsweep/purtone.toml model_sweep --corner $(MODEL_CORNERS) --samples 0 --out build/model-sweep
+	$(PYTHON) scripts/model_sweep_table.py build/model-sweep > build/model-sweep/table.rst
 
 pending:
 	@echo "== signoff/pending"

@@ -147,6 +147,15 @@ def clock_per_tank(time, tank, clock, low, high, start, stop):
     return (edges.size - 1) * tank_period / span
 
 
+def clock_start(time, clock, low, high, enable):
+    """Time from enable to the first full-swing rising CLK edge."""
+    edges = full_swing_edges(time, clock, low, high)
+    edges = edges[edges > enable]
+    if edges.size == 0:
+        raise MeasureError("no full-swing clock edge after enable")
+    return float(edges[0] - enable)
+
+
 def frequency(time, value, start, stop):
     rising = crossings(time, value, 0.0, +1)
     rising = rising[(rising >= start) & (rising <= stop)]
@@ -191,6 +200,7 @@ def startup(args, vdd):
         "settle_ns": lambda: 1e9 * settle_time(times, peaks, amplitude, enable),
         "duty_pct": lambda: duty_cycle(time, clock, vdd / 2, start, end),
         "clk_per_tank": lambda: clock_per_tank(time, vd, clock, 0.1 * vdd, 0.9 * vdd, start, end),
+        "clk_start_ns": lambda: 1e9 * clock_start(time, clock, 0.1 * vdd, 0.9 * vdd, enable),
         "idd_ma": lambda: 1e3 * np.trapezoid(table["idd"][inside], time[inside]) / window,
         "f_ghz": lambda: 1e-9 * frequency(time, vd, start, end),
     }

@@ -23,6 +23,7 @@ alter vln acphase=180
 ac lin 1 10meg 10meg
 let ydiff = -i(vlp) / (v(lp) - v(ln))
 let gneg_ms = 1000 * real(ydiff)
+let cdiff_ff = 1e15 * imag(ydiff) / (2 * pi * 10e6)
 let a1 = real(v(ln) - v(tail))
 let b1 = real(v(vss) - v(tail))
 let c1 = real(v(lp) - v(tail))
@@ -54,6 +55,7 @@ let gds_ms = 1000 * detgds / det
 echo "gm_ms = $&gm_ms"
 echo "gds_ms = $&gds_ms"
 echo "gneg_ms = $&ac1.gneg_ms"
+echo "cdiff_ff = $&ac1.cdiff_ff"
 
 op
 let vtail_v = v(tail)

@@ -37,12 +37,20 @@ no covering run yet and stands in ``signoff/pending``.
        margin of a loop that crosses near twice the amplifier's bandwidth.
      - Serious
      - Compensation is set at ss_cold. The amplifier's unity-gain margin is kept as its own check only.
-     - ``refstep`` at code 0 and ss_cold; the model's loop-margin rows are not built yet (pending).
+       The model linearises the whole loop at its settled point and reports its crossover and margin.
+     - ``refstep`` at code 0 and ss_cold; own rows ``model_margin_c0`` and ``model_margin_c15`` (the
+       ``model_loop`` bench) at every corner. The fault ``miller_cap_small`` draws the Miller capacitor
+       at a tenth of its size. The amplifier's unity-gain margin still passes at 72.8 deg (tt) while the
+       model's loop margin at code 0 falls to 27.5 deg, and the transistor start-up no longer settles.
    * - R4
      - The model's envelope equation without the factor 2 gives half the tank's time constant.
      - Minor
-     - The model uses 2C dA/dt = I1(A) - A/Rp.
-     - The model is not built yet (pending).
+     - The model steps 2C dA/dt = I1(A) - A/Rp, with C and Rp the tank's differential capacitance and
+       resistance.
+     - ``tests/test_model.py`` (test_growth_below_saturation) runs the model below saturation with a
+       fixed 20 mS pair and 2 pF, 300 ohm tank, and holds the growth rate to (gm/2 - 1/Rp)/(2C) within 1%.
+       Without the factor 2 the rate doubles. The same file holds the envelope pole of the loop margin to
+       1/(2 pi 2 Rp C).
    * - R5
      - The frequency plan understated the MIM spread and the capacitance that an off unit keeps.
      - Minor

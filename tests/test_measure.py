@@ -181,6 +181,34 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(float(figures["idd_ma"]), 9.0, delta=0.05)
         self.assertAlmostEqual(float(figures["f_ghz"]), 2.0, delta=0.002)
 
+    def test_clock_start_after_enable(self):
+        time = np.arange(0, 200e-9, 5e-12)
+        envelope = 0.6 * (1 - np.exp(-np.clip(time - 5e-9, 0, None) / 15e-9))
+        clock = np.where(time >= 17.25e-9, square(time, 2e9, 0.5, 0.0, 1.8), 0.0)
+        half_swing = np.where(time >= 17.25e-9, clock, square(time, 2e9, 0.5, 0.5, 1.3))
+        columns = {"time": time, "vd": tank(time, 2e9, envelope), "clk": clock, "idd": np.full(time.size, 9e-3)}
+        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
+            path = handle.name
+        write_table(path, columns)
+        with open(path) as handle:
+            text = handle.read()
+        columns["clk"] = half_swing
+        write_table(path, columns)
+        with open(path) as handle:
+            half_swing_text = handle.read()
+        columns["clk"] = np.zeros(time.size)
+        write_table(path, columns)
+        with open(path) as handle:
+            stopped_text = handle.read()
+        os.unlink(path)
+        # the clock starts low at 17.25 ns and first rises at 17.5 ns, 12.5 ns after enable
+        for source in (text, half_swing_text):
+            result = self.run_main("startup", source)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+            self.assertAlmostEqual(float(figures["clk_start_ns"]), 12.5, delta=0.02)
+        self.assertNotEqual(self.run_main("startup", stopped_text).returncode, 0)
+
     def test_codestep_on_a_known_signal(self):
         time = np.arange(0, 400e-9, 5e-12)
         rate = np.where((time >= 200e-9) & (time < 300e-9), 1.9e9, 2.0e9)
