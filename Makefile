@@ -8,9 +8,12 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_hot_1v62,ss_hot_1v62_passives_low,ff_cold_1v62,ff_cold_1v62_passives_high,ff_hot_1v62,ff_hot_1v62_passives_high
 BLOCK_BENCHES := coilq tank bankunit pairgm tailiv detector ea_ac ea_loop squarer_start squarer_duty
+comma := ,
+CURVE_CORNERS := tt,ss_cold,ff_hot
+CURVE_RUNS := $(subst $(comma), ,$(CURVE_CORNERS))
 MODEL_CORNERS := tt_m40,tt_27,tt_125,ss_m40,ss_27,ss_125,ff_m40,ff_27,ff_125
 
-.PHONY: all sim test unit layout plots signoff pending crossings model-sweep clean
+.PHONY: all sim test unit layout plots curves conditions signoff pending crossings model-sweep model-params clean
 
 all: test
 
@@ -36,6 +39,13 @@ plots: $(LAYOUTS:%=doc/layout_%.png)
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
+# datasheet curves at the three CI corners, outside CI
+curves: layout
+	signoff sim signoff/purtone.toml sweep --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/curves/sweep
+	signoff sim signoff/purtone.toml startup --corner $(CURVE_CORNERS) --samples 0 --at code=8 -j 2 --out build/curves/startup
+	$(PYTHON) scripts/plot_frequency.py doc/frequency_code.png $(CURVE_RUNS:%=build/curves/sweep/spec/sweep/%/sweep.dat) --lead-ns 150 --dwell-ns 40 --window-ns 20
+	$(PYTHON) scripts/plot_settling.py doc/settling_corners.png $(CURVE_RUNS:%=build/curves/startup/spec/startup/%_code_8.0/startup.dat)
+
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -49,10 +59,30 @@ crossings: layout
 	signoff sim signoff/crossings/purtone.toml startup --corner $(CROSSINGS) --samples 0 --at code=0,15 --out build/crossings/startup || status=1; \
 	exit $$status
 
+# outside CI: the datasheet's operating-condition cases, each run once at tt
+CONDITIONS := signoff sim signoff/conditions/purtone.toml
+conditions: layout
+	@status=0; \
+	$(CONDITIONS) cond_ref --corner tt --samples 0 --at vdiff=0.1,-0.1 --out build/conditions/ref_diff || status=1; \
+	$(CONDITIONS) cond_ref --corner tt --samples 0 --at vbd_v=1.0,1.2 --out build/conditions/ref_cm || status=1; \
+	$(CONDITIONS) cond_ibias_open --corner tt --samples 0 --out build/conditions/ibias_open || status=1; \
+	$(CONDITIONS) cond_enable --corner tt --samples 0 --out build/conditions/enable || status=1; \
+	$(CONDITIONS) cond_ramp --corner tt --samples 0 --out build/conditions/ramp || status=1; \
+	$(CONDITIONS) cond_trim --corner tt --samples 0 --out build/conditions/trim || status=1; \
+	$(CONDITIONS) cond_trim_settle --corner tt --samples 0 --out build/conditions/trim_settle || status=1; \
+	$(CONDITIONS) cond_disabled --corner tt,ss_cold,ff_hot --samples 0 --out build/conditions/disabled || status=1; \
+	$(CONDITIONS) cond_ibias --corner tt --samples 0 --at ibias_a=8u,10u,12u --out build/conditions/ibias || status=1; \
+	exit $$status
+
 # outside CI: the model at every code, three temperatures a process corner
 model-sweep: layout
 	signoff sim signoff/modelsweep/purtone.toml model_sweep --corner $(MODEL_CORNERS) --samples 0 --out build/model-sweep
 	$(PYTHON) scripts/model_sweep_table.py build/model-sweep > build/model-sweep/table.rst
+
+# outside CI: the model's parameter files at the three corners, from their block runs
+model-params: layout
+	signoff sim signoff/purtone.toml model_loop --corner tt,ss_cold,ff_hot --samples 0 --out build/model-params
+	for corner in tt ss_cold ff_hot; do cp build/model-params/spec/model_loop/$$corner/purtone.par model/params/$$corner.par; done
 
 pending:
 	@echo "== signoff/pending"

@@ -40,8 +40,9 @@ no covering run yet and stands in ``signoff/pending``.
        The model linearises the whole loop at its settled point and reports its crossover and margin.
      - ``refstep`` at code 0 and ss_cold; own rows ``model_margin_c0`` and ``model_margin_c15`` (the
        ``model_loop`` bench) at every corner. The fault ``miller_cap_small`` draws the Miller capacitor
-       at a tenth of its size. The amplifier's unity-gain margin still passes at 72.8 deg (tt) while the
-       model's loop margin at code 0 falls to 27.5 deg, and the transistor start-up no longer settles.
+       at a tenth of its size. The amplifier's unity-gain margin still passes (62.4 to 80.3 deg against 60) while the
+       model's loop margin at code 0 falls to 25.4 to 33.8 deg, and the transistor start-up at tt and
+       code 0 still moves by 2.6% in its last 30 ns.
    * - R4
      - The model's envelope equation without the factor 2 gives half the tank's time constant.
      - Minor
@@ -85,7 +86,7 @@ no covering run yet and stands in ``signoff/pending``.
      - With plates at VDD, a 7 to 8 code step passes through code 0 and a half-on switch, and an off
        switch's gate oxide sees 2.28 V at 1.98 V.
      - Minor now, serious for a trim sequencer
-     - Off plates sit about 0.65 V below VDD through 185 kohm resistors, and switched pull-downs take an on
+     - Off plates sit about 0.55 V below VDD (tt) through 185 kohm resistors, and switched pull-downs take an on
        bit's plates to VSS.
      - ``codestep`` steps all four bits from 7 to 8 and back at ss_cold and ff_hot; own row
        ``codestep_clock``. The lowest amplitude during a step is recorded with its cause.

@@ -468,6 +468,447 @@ records three switches tried, and the case stands in ``signoff/pending``. The co
 27 C only, and its Q is 8.6 to 9.3 at 125 C and 10.4 to 10.8 at -40 C from the metal's temperature
 coefficient.
 
+Model sweep
+-----------
+
+``make model-sweep`` runs the ``model_sweep`` bench of ``signoff/modelsweep/purtone.toml`` at tt, ss and
+ff (each with its own passive corner), at -40, 27 and 125 C and 1.8 V. At each corner it runs the tank
+bench at all 16 codes and the detector at each code's frequency, fits the model, runs it at every code,
+and steps VREF by 20 mV up at 250 ns and back down at 400 ns at codes 0 and 15. The tables are typed by
+``scripts/model_sweep_table.py`` from that run, on the commit that added the datasheet, with the core
+extracted. Every figure below is the model's.
+
+.. list-table:: Settled amplitude (V)
+   :header-rows: 1
+
+   * - Code
+     - tt_m40
+     - tt_27
+     - tt_125
+     - ss_m40
+     - ss_27
+     - ss_125
+     - ff_m40
+     - ff_27
+     - ff_125
+   * - 0
+     - 0.636
+     - 0.639
+     - 0.644
+     - 0.632
+     - 0.636
+     - 0.644
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 1
+     - 0.635
+     - 0.639
+     - 0.644
+     - 0.632
+     - 0.636
+     - 0.643
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 2
+     - 0.636
+     - 0.639
+     - 0.644
+     - 0.632
+     - 0.636
+     - 0.642
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 3
+     - 0.636
+     - 0.639
+     - 0.644
+     - 0.632
+     - 0.636
+     - 0.641
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 4
+     - 0.636
+     - 0.639
+     - 0.643
+     - 0.632
+     - 0.636
+     - 0.640
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 5
+     - 0.636
+     - 0.639
+     - 0.643
+     - 0.632
+     - 0.636
+     - 0.638
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 6
+     - 0.636
+     - 0.639
+     - 0.642
+     - 0.632
+     - 0.635
+     - 0.637
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 7
+     - 0.636
+     - 0.639
+     - 0.642
+     - 0.632
+     - 0.635
+     - 0.635
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 8
+     - 0.636
+     - 0.639
+     - 0.641
+     - 0.632
+     - 0.635
+     - 0.633
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 9
+     - 0.636
+     - 0.639
+     - 0.641
+     - 0.632
+     - 0.634
+     - 0.631
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 10
+     - 0.636
+     - 0.639
+     - 0.640
+     - 0.632
+     - 0.634
+     - 0.629
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 11
+     - 0.636
+     - 0.639
+     - 0.639
+     - 0.632
+     - 0.633
+     - 0.627
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 12
+     - 0.636
+     - 0.638
+     - 0.639
+     - 0.632
+     - 0.633
+     - 0.625
+     - 0.638
+     - 0.642
+     - 0.646
+   * - 13
+     - 0.636
+     - 0.638
+     - 0.638
+     - 0.632
+     - 0.633
+     - 0.623
+     - 0.638
+     - 0.642
+     - 0.645
+   * - 14
+     - 0.636
+     - 0.638
+     - 0.637
+     - 0.632
+     - 0.632
+     - 0.621
+     - 0.638
+     - 0.642
+     - 0.645
+   * - 15
+     - 0.636
+     - 0.638
+     - 0.636
+     - 0.632
+     - 0.631
+     - 0.619
+     - 0.638
+     - 0.642
+     - 0.645
+
+.. list-table:: Settling after enable (ns)
+   :header-rows: 1
+
+   * - Code
+     - tt_m40
+     - tt_27
+     - tt_125
+     - ss_m40
+     - ss_27
+     - ss_125
+     - ff_m40
+     - ff_27
+     - ff_125
+   * - 0
+     - 60.1
+     - 77.9
+     - 101.0
+     - 68.2
+     - 86.0
+     - 104.5
+     - 50.1
+     - 66.2
+     - 90.8
+   * - 1
+     - 59.5
+     - 76.2
+     - 96.8
+     - 66.0
+     - 81.8
+     - 95.8
+     - 50.1
+     - 65.8
+     - 89.3
+   * - 2
+     - 58.5
+     - 74.2
+     - 92.0
+     - 63.5
+     - 76.8
+     - 84.8
+     - 50.0
+     - 65.2
+     - 87.3
+   * - 3
+     - 57.5
+     - 72.0
+     - 86.8
+     - 60.6
+     - 71.5
+     - 72.5
+     - 49.9
+     - 64.4
+     - 85.3
+   * - 4
+     - 56.4
+     - 69.2
+     - 80.2
+     - 57.2
+     - 64.6
+     - 55.6
+     - 49.6
+     - 63.5
+     - 82.6
+   * - 5
+     - 55.0
+     - 66.2
+     - 73.0
+     - 53.5
+     - 57.1
+     - 35.1
+     - 49.4
+     - 62.4
+     - 79.7
+   * - 6
+     - 53.8
+     - 63.4
+     - 65.4
+     - 49.7
+     - 49.0
+     - 8.6
+     - 49.0
+     - 61.4
+     - 76.8
+   * - 7
+     - 52.4
+     - 60.1
+     - 56.6
+     - 45.5
+     - 39.5
+     - 9.2
+     - 48.8
+     - 60.2
+     - 73.5
+   * - 8
+     - 50.8
+     - 56.3
+     - 45.8
+     - 40.6
+     - 27.5
+     - 10.0
+     - 48.3
+     - 59.0
+     - 69.7
+   * - 9
+     - 49.1
+     - 52.2
+     - 33.0
+     - 35.2
+     - 8.5
+     - 10.8
+     - 48.0
+     - 57.5
+     - 65.5
+   * - 10
+     - 47.3
+     - 47.6
+     - 8.8
+     - 28.8
+     - 9.1
+     - 11.8
+     - 47.5
+     - 56.0
+     - 60.9
+   * - 11
+     - 45.5
+     - 43.0
+     - 9.3
+     - 21.8
+     - 9.6
+     - 12.8
+     - 47.0
+     - 54.5
+     - 56.2
+   * - 12
+     - 43.6
+     - 38.0
+     - 9.9
+     - 8.8
+     - 10.2
+     - 14.2
+     - 46.6
+     - 53.0
+     - 51.1
+   * - 13
+     - 41.6
+     - 32.1
+     - 10.4
+     - 9.2
+     - 10.8
+     - 16.3
+     - 46.0
+     - 51.4
+     - 45.1
+   * - 14
+     - 39.5
+     - 25.8
+     - 11.1
+     - 9.7
+     - 11.4
+     - 20.7
+     - 45.6
+     - 49.5
+     - 38.8
+   * - 15
+     - 37.4
+     - 8.8
+     - 11.7
+     - 10.1
+     - 12.1
+     - 31.2
+     - 45.1
+     - 47.7
+     - 31.9
+
+.. list-table:: Loop margin and 20 mV reference steps
+   :header-rows: 1
+
+   * - Corner
+     - Margin, code 0 (deg)
+     - Margin, code 15 (deg)
+     - Step up, code 0 (%)
+     - Step down, code 0 (%)
+     - Step up, code 15 (%)
+     - Step down, code 15 (%)
+   * - tt_m40
+     - 81.5
+     - 82.9
+     - 0.5
+     - 0.5
+     - 1.1
+     - 1.1
+   * - tt_27
+     - 83.0
+     - 84.4
+     - 1.3
+     - 1.3
+     - 2.4
+     - 2.4
+   * - tt_125
+     - 84.4
+     - 85.8
+     - 2.8
+     - 2.7
+     - 4.3
+     - 4.4
+   * - ss_m40
+     - 82.6
+     - 84.1
+     - 1.1
+     - 1.0
+     - 2.2
+     - 2.1
+   * - ss_27
+     - 83.8
+     - 85.4
+     - 2.2
+     - 2.1
+     - 3.6
+     - 3.7
+   * - ss_125
+     - 85.0
+     - 86.7
+     - 4.0
+     - 3.7
+     - 5.4
+     - 6.2
+   * - ff_m40
+     - 80.4
+     - 81.5
+     - 0.2
+     - 0.2
+     - 0.4
+     - 0.4
+   * - ff_27
+     - 81.9
+     - 83.2
+     - 0.7
+     - 0.6
+     - 1.3
+     - 1.2
+   * - ff_125
+     - 83.3
+     - 84.7
+     - 1.8
+     - 1.7
+     - 3.0
+     - 3.0
+
+
+The model settles at 0.619 to 0.646 V over every code and corner, and within 104.5 ns of enable. Its
+loop margin is 80.4 to 86.7 deg, lowest at ff and -40 C, where the loop crosses highest (5.6 MHz at
+code 0). The model's overshoot after a reference step is 0.2 to 6.2%. At tt and 27 C it is 1.3% for the
+rise and the fall at code 0 and 2.4% at code 15, where the transistors' refstep bench gives 4.4 and 3.3%
+at code 0 and 3.1 and 3.4% at code 15. The model reads low on overshoot, as its settling after enable
+at code 0 reads 10 to 20% short, and its settled amplitude reads 0 to 5% above the transistors' (the
+``model`` bench).
+
 Step limit of the start-up benches
 ----------------------------------
 
@@ -484,4 +925,6 @@ One ngspice thread a run. The whole of ``.ci/run`` on a clean clone took 20 min 
 startup, 3 sweep, 6 refstep, 2 codestep and 3 pnoise runs, the block benches, the faults, and the three
 cells' DRC, LVS and extraction). Single runs with the extracted core, timed with ``time signoff sim`` while
 other runs shared the machine: startup at code 8 about 1 min at the 20 ps limit (2 min 25 s at 10 ps),
-sweep about 7 min, codestep 1 min 23 s on the schematic.
+sweep about 7 min, codestep 1 min 23 s on the schematic. The ``model`` bench takes 4 min 20 s at one
+corner (its block decks, the model, and three start-up runs in turn), ``model_loop`` about 1 min, and
+``make model-sweep`` about 20 min on two cores.

@@ -28,9 +28,9 @@ XNP2 IPRE nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 p
 XNP3 IPRE nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XNP4 IPRE nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 
-* plate bias, about 0.65 V below VDD, always on so the off plates are settled at enable
+* plate bias, about 0.55 V below VDD at tt, always on so the off plates are settled at enable
 * the diode only sources, which suits the plate resistors of on bits that draw from it
-XVP VPLATE VPLATE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.2 $ lvt for about 0.65 V at 10 uA
+XVP VPLATE VPLATE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.2 $ lvt for about 0.55 V at 10 uA and tt
 XVN VPLATE nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XVC VPLATE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 $ 1.8 pF, holds the plate bias while bits switch
 .ends bias

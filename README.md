@@ -8,6 +8,11 @@ replica follower feed a two-stage Miller error amplifier, whose output VCTRL set
 self-biased inverter squarer, AC-coupled from one tank node, delivers the CMOS clock. The references, the
 bias current and the trim bits come from pins.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual: operating conditions and
+what happens outside them, electrical characteristics, curves, and the real-number model of the
+amplitude loop (`model/purtone.sv`), which a microcontroller testbench can run in Icarus Verilog in place
+of the transistors.
+
 ```
                  VDD (centre tap)
                       |
@@ -28,12 +33,13 @@ bias current and the trim bits come from pins.
 ## Results
 
 The figures come from the `signoff run` of `.ci/run` on a clean clone of the commit that added the
-layout pictures (SIGNOFF OPEN, 29 of 30 rows met, 20 min 33 s on 8 cores). Every whole-circuit bench
+layout pictures (20 min 33 s on 8 cores), except the model's, which come from
+`signoff sim signoff/purtone.toml model --corner tt,ss_cold,ff_hot` on the commit that added the
+datasheet. The circuits did not change between the two. Every whole-circuit bench
 runs the extracted core (pair, tail and bank, capacitance only) with the other blocks as schematics and
 estimated wire loads between blocks. The block rows are schematic except where the bench holds a drawn
 cell. The worst value is over the three CI corners, tt, ss_cold and ff_hot, and the mismatch rows over 8
-seeds at every corner and codes 0, 8 and 15 (72 runs). The model's row is open because the model is not
-built yet.
+seeds at every corner and codes 0, 8 and 15 (72 runs).
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
@@ -51,7 +57,7 @@ built yet.
 | supply current at 1.8 V, 27 C | at most 12 mA | 6.78 mA | tt code 15 | extracted core |
 | error amplifier phase margin, unity gain | at least 60 deg | 89.7 deg | ff_hot | schematic |
 | squarer start-up at 2.46 GHz, 0.25 V peak | at most 200 ns | 6.5 ns | ss_cold | schematic |
-| model against transistors | at most 10% | not built | open | |
+| settled amplitude of the model against the transistors, codes 0, 8, 15 | at most 10% | 4.80% | ss_cold | model and extracted core |
 | phase noise at 1 MHz, .noise estimate (stretch) | at most -110 dBc/Hz | -120.7 dBc/Hz | ff_hot | extracted core |
 
 The project's own rows hold the clock at codes 0 and 15 (0.9999 to 1.0001) and through a code step from 7
@@ -60,8 +66,10 @@ codes 0 and 15 (at least 178.0 ohm, extracted bank), the bank unit's Q with its 
 and the capacitance an off unit keeps (at most 7.0%), the tail current at VCTRL = 0.3 V (at least 9.008 mA,
 extracted tail), the pair's gm at 3.32 mA of tail (at least 20.72 mS, extracted pair), the detector's hold
 time constant (at most 3.44 ns) and balance point (0.601 to 0.612 V), the amplifier's gain (at least
-64.5 dB), the VCTRL preset against its settled value (at most 156 mV), and the squarer's duty at the ends
-of the tank's range (49.0 to 50.4%). The frequency rows count the MIM overlap that the extraction adds
+64.5 dB), the VCTRL preset against its settled value (at most 156 mV), the squarer's duty at the ends
+of the tank's range (49.0 to 50.4%), the model's loop phase margin at codes 0 and 15 (at least 83.1 deg
+against 50 deg), and the model's settling time at code 0 against the transistors' (0.796 to 0.899 of it,
+against 0.67 to 1.5). The frequency rows count the MIM overlap that the extraction adds
 (see the Layout section), which lowers both ends by about 2% (the tank bench on a copy of the extracted bank without those
 capacitors, with the earlier 22.8 um fixed MIMs). The runs kept outside these rows, the
 crossings among them, are in `doc/records.rst`.
@@ -142,11 +150,14 @@ A run that ends `SIGNOFF OPEN` has every failure on the pending list in `signoff
 | `make layout` | the GDS of pair, tail and bank from their Magic scripts, into `build/layout/` |
 | `make crossings` | every block bench, then the start-up at codes 0 and 15, at the six crossings (outside CI) |
 | `make plots` | the layout pictures in `doc/` (outside CI, needs KLayout) |
+| `make curves` | the datasheet's frequency and settling curves in `doc/` (outside CI) |
+| `make model-params` | the model's parameter files `model/params/CORNER.par` at the three CI corners (outside CI) |
+| `make model-sweep` | the model at every code and at -40, 27 and 125 C at each process corner, with its reference steps (outside CI) |
 | `signoff sim signoff/purtone.toml BENCH --corner tt` | one bench at one corner while designing |
 
 `.ci/run` installs what the tests use and runs `make test`. Python 3 with NumPy is needed for the
-measurement script, Matplotlib for the plot of `make sim`, and Magic with the sky130A PDK under
-`PDK_ROOT` (default `/opt/pdk`) for the layout.
+measurement script, Matplotlib for the plots, Icarus Verilog 12 or later for the model, and Magic with
+the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`) for the layout.
 
 ## Verification
 
@@ -159,9 +170,27 @@ differential current across LP and LN for the whole run. It stands in for device
 thermal level, 8 pA per root hertz for 250 ohm.
 
 `benches/measure.py` reads the waveforms that the startup, sweep, refstep and codestep decks write and
-prints their figures. Its tests are in `tests/test_measure.py`. The phase noise figure is an estimate from .noise, with
-the loop opened at the settled VCTRL and the tank shorted through a noiseless 1 ohm, taken through
-Leeson's tank response. It leaves out the pair's switching and the tail noise that the pair mixes up.
+prints their figures. Its tests are in `tests/test_measure.py`.
+
+The `model` bench is one command, `benches/model.py`, that runs the block decks (tank, pairgm,
+tailiv, detector, ea_ac, ea_loop) at the corner through the sign-off's header and netlist, writes the
+model's parameter file, runs the model in Icarus at codes 0, 8 and 15, runs the transistor start-up at
+the same codes, and prints the worst amplitude error. The `model_loop` bench is the same without the
+transistors, for the model's loop margin. The model and the fitting code are tested in
+`tests/test_model.py`: the envelope's growth below saturation against exp(t (gm/2 - 1/Rp)/(2C)), a
+fixed tail against (2/pi) I Rp, the loop's settled point and phase margin against a hand calculation,
+and missing or garbled parameter files.
+
+The phase noise figure is an estimate from .noise, with the loop opened at the settled VCTRL and the
+tank shorted through a noiseless 1 ohm, taken through Leeson's tank response. It leaves out the pair's
+switching and the tail noise that the pair mixes up.
+
+Three planted faults in `tests/faults/` are patches that `signoff run` applies to a copy and must see
+fail: a one-unit replica follower (the detector_balance row), a unit-order typo in the pair's layout that
+gives one device seven units and the other five (LVS of the pair), and the Miller capacitor drawn at a
+tenth of its size (the model's loop margin at code 0). The last one leaves the amplifier's own
+unity-gain margin at 62.4 to 80.3 deg, above its 60 deg row, while the model's loop margin at code 0
+falls to 25.4 to 33.8 deg over the three corners.
 
 The corners in CI are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V,
 125 C, res and cap low). Mismatch runs use 8 fixed seeds at every corner. The codestep bench steps all
