@@ -119,6 +119,13 @@ def tank_runs(folder, codes):
     return tanks
 
 
+def detector_timing(rows):
+    """Mean attack and longest hold time constant over the detector runs, as (attack, hold) rows."""
+    if not rows:
+        raise BenchError("no detector run")
+    return sum(row[0] for row in rows) / len(rows), max(row[1] for row in rows)
+
+
 def block_runs(folder, tanks):
     """Parameter lines of the model from the block decks at this corner."""
     lines = []
@@ -151,9 +158,7 @@ def block_runs(folder, tanks):
         replica = values[6]
         timing.append(values[7:9])
     lines.append(f"replica {VREF} {replica:.6g} {VBD}")
-    attack = sum(row[0] for row in timing) / len(timing)
-    hold = max(row[1] for row in timing)
-    lines.append(f"hold {attack:.4g} {hold:.4g}")
+    lines.append("hold {:.4g} {:.4g}".format(*detector_timing(timing)))
 
     figures = simulate(os.path.join(folder, "ea_ac"), "benches/ea_ac.sp")
     gain, p1, p2 = need(figures, ["gain_db", "p1_hz", "p2_mhz"], "ea_ac")

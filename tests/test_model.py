@@ -191,6 +191,13 @@ class Fitting(unittest.TestCase):
         with self.assertRaises(model.BenchError):
             model.read_table(os.path.join(WORK, "none.dat"), ["v-sweep"])
 
+    def test_longest_hold_in_both_orders(self):
+        self.assertEqual(model.detector_timing([[2.0, 3.0], [1.0, 3.4], [3.0, 2.9]]), (2.0, 3.4))
+        self.assertEqual(model.detector_timing([[3.0, 2.9], [1.0, 3.4], [2.0, 3.0]]), (2.0, 3.4))
+        self.assertEqual(model.detector_timing([[1.0, 3.4], [2.0, 3.0]])[1], 3.4)
+        with self.assertRaises(model.BenchError):
+            model.detector_timing([])
+
     def test_worst_amplitude_error_in_both_orders(self):
         transistors = {0: 0.60, 8: 0.62, 15: 0.64}
         high_first = {0: 0.66, 8: 0.62, 15: 0.64}
