@@ -119,6 +119,14 @@ def tank_runs(folder, codes):
     return tanks
 
 
+def control_for(tail, current):
+    """VCTRL at which the tail table, VCTRL rising and current falling, gives current (mA)."""
+    for (v0, i0), (v1, i1) in zip(tail[:-1], tail[1:]):
+        if i0 >= current >= i1 and i0 != i1:
+            return v0 + (v1 - v0) * (i0 - current) / (i0 - i1)
+    raise BenchError(f"the tail table never gives {current:.3f} mA")
+
+
 def detector_timing(rows):
     """Mean attack and longest hold time constant over the detector runs, as (attack, hold) rows."""
     if not rows:
@@ -142,8 +150,20 @@ def block_runs(folder, tanks):
     lines.append(f"pair_cap {settled[3]:.5g}")
     vtail = settled[2]
     simulate(os.path.join(folder, "tailiv"), "benches/tailiv.sp", {"vtail": f"{vtail:.4f}"})
-    for vctrl, current in read_table(os.path.join(folder, "tailiv", "tailiv.dat"), ["v-sweep", "itail_ma"]):
+    tail = read_table(os.path.join(folder, "tailiv", "tailiv.dat"), ["v-sweep", "itail_ma"])
+    for vctrl, current in tail:
         lines.append(f"tail {vctrl:.4f} {max(current, 0.0):.6g}")
+
+    # the core open loop, at the VCTRL where a fully switched pair would hold 0.6 V
+    for code in CHECK_CODES:
+        current = 1e3 * 0.6 * math.pi / (2 * tanks[code][2])
+        vctrl = control_for(tail, current)
+        figures = simulate(os.path.join(folder, f"pairsat_{code}"), "benches/pairsat.sp",
+                           {"code": code, "vctrl_v": f"{vctrl:.4f}"})
+        amplitude, current, drift = need(figures, ["amp_v", "itail_ma", "drift_pct"], f"pairsat at code {code}")
+        if abs(drift) > 2:
+            raise BenchError(f"pairsat at code {code}: the amplitude still moves by {drift:.1f}%")
+        lines.append(f"saturation {code} {amplitude:.5g} {current:.5g}")
 
     replica = None
     timing = []

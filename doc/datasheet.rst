@@ -394,8 +394,8 @@ Icarus Verilog 12 or later with ``-g2012``:
 
 The module parameters are ``PARAM_FILE`` (the parameter file, default ``purtone.par``, which the
 plusarg ``+purtone_params`` overrides) and ``STEP_NS`` (the fixed time step, 5 ps). A missing parameter
-file, an unknown key, a line with too few or too many fields, a field that is not a number, or a missing
-key stops the simulation with ``$fatal``.
+file, an unknown key, a line with too few or too many fields, a field that is not a number, a missing
+key, or a saturation run that gives k_sat outside 0.5 to 2 stops the simulation with ``$fatal``.
 
 Equations
 ~~~~~~~~~
@@ -406,9 +406,13 @@ The model steps the amplitude envelope A of the tank (differential peak) by forw
   tank's differential parallel resistance at the trim code. C and 1/Rp are linear in code between the
   codes that the parameter file gives, and the frequency is 1/(2 pi sqrt(L C)).
 - Pair: I1 is the describing function of the saturating pair (Casha, Predicting the Behaviour of
-  Oscillators Using Describing Functions, Section 4.1): with x = I/(gm A), I1 = gm A/2 for x of 1 or
-  more, and I1 = (gm A/pi) (asin x + x sqrt(1 - x^2)) below. Fully switched, I1 = (2/pi) I. The pair's
-  gm per device follows the tail current I, straight in log-log between the pair runs.
+  Oscillators Using Describing Functions, Section 4.1), saturating at k_sat I/2: with x = k_sat I/(gm A),
+  I1 = gm A/2 for x of 1 or more, and I1 = (gm A/pi) (asin x + x sqrt(1 - x^2)) below. Fully switched,
+  I1 = (2/pi) k_sat I. The pair's gm per device follows the tail current I, straight in log-log between
+  the pair runs. k_sat is solved at each code with a saturation run so that the describing function
+  holds the amplitude that the core holds there with the loop open, and is linear in code between
+  them. It is 1.009 to 1.181 over the three corners, largest at code 0, because the core holds more swing
+  per tail current than a square tail current would give.
 - Detector: VDET moves toward the level that the followers settle to at A with the attack time constant
   when rising and the hold time constant when falling. That level is the detector table at A, shifted by
   VBD - 1.1 V. The replica gives VREP = VREF - (1.355 V - VREP at 1.355 V).
@@ -439,6 +443,9 @@ The parameter file holds one key a line, with ``#`` starting a comment.
      - tank bench at that code: coil, bank and wire loads
    * - ``pair ITAIL_MA GM_MS``, two or more
      - pairgm bench at 1, 2, 3.32, 5, 7 and 9 mA of tail
+   * - ``saturation CODE AMP_V ITAIL_MA``, codes 0 and 15 at least
+     - pairsat bench at codes 0, 8 and 15: coil, pair, bank, tail and bias oscillating with the loop
+       open, at the VCTRL where (2/pi) I Rp would be 0.6 V
    * - ``pair_cap CDIFF_FF``
      - pairgm bench at 3.32 mA, the pair's differential capacitance at 10 MHz
    * - ``detector CODE AMP_V VDET_V``, two or more at codes 0 and 15
@@ -479,87 +486,90 @@ signoff/purtone.toml model --corner tt,ss_cold,ff_hot``, with the extracted core
      - Frequency, transistors (GHz)
      - Loop margin, model (deg)
    * - tt, 0
-     - 0.639
+     - 0.638
      - 0.615
-     - 78.2
+     - 80.7
      - 98.2
      - 2.275
      - 2.287
-     - 83.1
+     - 82.7
    * - tt, 8
      - 0.639
      - 0.629
-     - 56.8
+     - 66.2
      - 74.8
      - 1.904
      - 1.914
-     - 84.1
+     - 83.8
    * - tt, 15
      - 0.638
      - 0.632
-     - 8.8
+     - 37.6
      - 35.1
      - 1.700
      - 1.705
-     - 84.5
+     - 84.3
    * - ss_cold, 0
-     - 0.634
+     - 0.633
      - 0.605
-     - 68.4
+     - 76.7
      - 76.1
      - 2.175
      - 2.192
-     - 83.3
+     - 82.6
    * - ss_cold, 8
-     - 0.633
+     - 0.634
      - 0.617
-     - 8.8
+     - 26.1
      - 22.7
      - 1.812
      - 1.825
-     - 84.9
+     - 84.4
    * - ss_cold, 15
-     - 0.629
+     - 0.631
      - 0.617
-     - 15.4
+     - 12.3
      - 59.1
      - 1.613
      - 1.621
-     - 85.7
+     - 85.3
    * - ff_hot, 0
      - 0.645
      - 0.631
-     - 91.2
+     - 92.2
      - 113.4
      - 2.386
      - 2.387
-     - 83.2
+     - 82.9
    * - ff_hot, 8
      - 0.646
      - 0.641
-     - 75.8
+     - 78.9
      - 100.3
      - 2.009
      - 2.008
-     - 84.1
+     - 84.0
    * - ff_hot, 15
      - 0.645
      - 0.645
-     - 50.9
+     - 53.3
      - 80.9
      - 1.798
      - 1.795
-     - 84.4
+     - 84.5
 
 The bench prints amp_error_pct, the worst amplitude error of the three codes, against the specification's
-model_agreement limit of 10%: 3.85% at tt, 4.80% at ss_cold and 2.22% at ff_hot. The own row
+model_agreement limit of 10%: 3.82% at tt, 4.73% at ss_cold and 2.17% at ff_hot. The own row
 model_settling holds the ratio of the model's settling to the transistors' at code 0 within 0.67 to
-1.5: 0.796 at tt, 0.899 at ss_cold and 0.804 at ff_hot.
+1.5: 0.821 at tt, 1.008 at ss_cold and 0.813 at ff_hot.
 
-The model's settled amplitude reads 0 to 5% above the transistors', most at code 0, where the
-transistors settle lower. Its frequency is within 0.8%. Its settling at code 0 is 10 to 20% shorter,
-because its peak after enable is lower (1.06 V against 1.16 V at tt) and falls sooner. The loop
-margin is 83 to 86 deg at every code and corner, with a crossover of 2.0 to 3.4 MHz.
+The model's settled amplitude reads 0.1 to 4.7% above the transistors', most at code 0, where the
+transistors settle lower. Its frequency is within 0.8%. Its settling at code 0 is 0.81 to 1.01 times
+the transistors', and at tt it is within 9 ns of theirs at codes 8 and 15. Where the transistors come into the band
+from below or ring on the way (ss_cold and ff_hot at code 15), the model settles sooner: 12.4 against
+59.1 ns and 53.3 against 80.9 ns. After enable its peak is 1.21 V against the transistors' 1.16 V at tt
+and code 0. The loop margin is 82.6 to 85.3 deg at every code and corner, with a crossover of 2.2 to
+3.6 MHz.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~

@@ -41,7 +41,7 @@ no covering run yet and stands in ``signoff/pending``.
      - ``refstep`` at code 0 and ss_cold; own rows ``model_margin_c0`` and ``model_margin_c15`` (the
        ``model_loop`` bench) at every corner. The fault ``miller_cap_small`` draws the Miller capacitor
        at a tenth of its size. The amplifier's unity-gain margin still passes (62.4 to 80.3 deg against 60) while the
-       model's loop margin at code 0 falls to 25.4 to 33.8 deg, and the transistor start-up at tt and
+       model's loop margin at code 0 falls to 24.0 to 30.0 deg, and the transistor start-up at tt and
        code 0 still moves by 2.6% in its last 30 ns.
    * - R4
      - The model's envelope equation without the factor 2 gives half the tank's time constant.

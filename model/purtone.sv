@@ -25,8 +25,8 @@ module purtone #(
   // parameters from the block runs
   string corner;
   real   vdd, temp_c;
-  bit    tank_given[CODES];
-  real   tank_f[CODES], tank_c[CODES], tank_rp[CODES];
+  bit    tank_given[CODES], sat_given[CODES];
+  real   tank_f[CODES], tank_c[CODES], tank_rp[CODES], sat_amp[CODES], sat_i[CODES], sat_k[CODES];
   int    pair_count;
   real   pair_i[POINTS], pair_gm[POINTS], pair_c;
   int    det_count[CODES];
@@ -41,7 +41,7 @@ module purtone #(
 
   // state
   real vdet, vrep, vctrl, stage1, itail, i1;
-  real c_tank, rp_tank, f_tank, a_noise;
+  real c_tank, rp_tank, f_tank, k_sat, a_noise;
 
   // parameter file
   function automatic void fail(string what);
@@ -62,6 +62,7 @@ module purtone #(
     tail_count = 0;
     for (int k = 0; k < CODES; k++) begin
       tank_given[k] = 0;
+      sat_given[k] = 0;
       det_count[k] = 0;
     end
     lines = 0;
@@ -89,6 +90,13 @@ module purtone #(
         tank_f[code] = a * 1e9;
         tank_c[code] = b * 1e-12;
         tank_rp[code] = c;
+      end else if (key == "saturation") begin
+        n = $sscanf(line, "%s %d %f %f %s", key, code, a, b, extra);
+        if (n != 4 || code < 0 || code >= CODES || a <= 0 || b <= 0)
+          fail($sformatf("%s line %0d: saturation CODE AMP_V ITAIL_MA", path, lines));
+        sat_given[code] = 1;
+        sat_amp[code] = a;
+        sat_i[code] = b * 1e-3;
       end else if (key == "pair") begin
         n = $sscanf(line, "%s %f %f %s", key, a, b, extra);
         if (n != 3 || a <= 0 || b <= 0 || pair_count == POINTS)
@@ -144,6 +152,7 @@ module purtone #(
     if (!have_vdd || !have_temp || !have_rep || !have_hold || !have_amp || !have_preset || !have_pair_c)
       fail($sformatf("%s: vdd, temp, pair_cap, replica, hold, amplifier and preset are all needed", path));
     if (!tank_given[0] || !tank_given[CODES - 1]) fail($sformatf("%s: tank needs codes 0 and 15", path));
+    if (!sat_given[0] || !sat_given[CODES - 1]) fail($sformatf("%s: saturation needs codes 0 and 15", path));
     if (det_count[0] < 2 || det_count[CODES - 1] < 2)
       fail($sformatf("%s: detector needs two amplitudes at codes 0 and 15", path));
     if (pair_count < 2) fail($sformatf("%s: pair needs two tail currents", path));
@@ -155,6 +164,29 @@ module purtone #(
       if (pair_i[j] <= pair_i[j - 1]) fail($sformatf("%s: pair currents must rise", path));
 
     coil_l = 1.0 / ((2 * PI * tank_f[0]) ** 2 * tank_c[0]);
+    for (int k = 0; k < CODES; k++)
+      if (sat_given[k]) begin
+        if (!tank_given[k]) fail($sformatf("%s: saturation at code %0d has no tank run", path, k));
+        sat_k[k] = saturation_factor(sat_amp[k], sat_i[k], tank_rp[k]);
+        // a pair on a current tail gives about 1; far from it the core run did not oscillate as it should
+        if (sat_k[k] < 0.5 || sat_k[k] > 2)
+          fail($sformatf("%s: saturation at code %0d gives k_sat = %g, outside 0.5 to 2", path, k, sat_k[k]));
+      end
+  endfunction
+
+  // k_sat that makes the describing function hold amplitude a with tail current i on rp
+  function automatic real saturation_factor(real a, real i, real rp);
+    real gm, low, high, x;
+    gm = pair_gm_at(i);
+    if (a / rp >= gm * a / 2) fail($sformatf("saturation: %g V at %g mA needs more than the pair's gm", a, 1e3 * i));
+    low = 0;
+    high = 1;
+    repeat (60) begin
+      x = (low + high) / 2;
+      if (gm * a / PI * ($asin(x) + x * $sqrt(1 - x * x)) < a / rp) low = x;
+      else high = x;
+    end
+    return x * gm * a / i;
   endfunction
 
   // tables, straight between points and beyond the ends
@@ -182,12 +214,13 @@ module purtone #(
     return $exp(line_through($ln(i), $ln(pair_i[j - 1]), $ln(pair_i[j]), $ln(pair_gm[j - 1]), $ln(pair_gm[j])));
   endfunction
 
-  // describing function of the saturating pair: fundamental of the differential tank current
+  // describing function of the saturating pair: fundamental of the differential tank current, with
+  // the pair saturating at k_sat I / 2, k_sat from the core run open loop at that code
   function automatic real pair_fundamental(real a, real i);
     real gm, x;
     gm = pair_gm_at(i);
     if (a <= 0 || gm <= 0) return 0;
-    x = i / (gm * a);
+    x = k_sat * i / (gm * a);
     if (x >= 1) return gm * a / 2;
     return gm * a / PI * ($asin(x) + x * $sqrt(1 - x * x));
   endfunction
@@ -203,6 +236,12 @@ module purtone #(
     w = (high == low) ? 0 : real'(code - low) / real'(high - low);
     c_tank = (1 - w) * tank_c[low] + w * tank_c[high] + pair_c;
     rp_tank = 1.0 / ((1 - w) / tank_rp[low] + w / tank_rp[high]);
+    low = code;
+    high = code;
+    while (!sat_given[low]) low--;
+    while (!sat_given[high]) high++;
+    w = (high == low) ? 0 : real'(code - low) / real'(high - low);
+    k_sat = (1 - w) * sat_k[low] + w * sat_k[high];
     f_tank = 1.0 / (2 * PI * $sqrt(coil_l * c_tank));
     a_noise = $sqrt(2 * BOLTZMANN * (temp_c + 273.15) / c_tank);
   endtask

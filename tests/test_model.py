@@ -73,6 +73,13 @@ class Envelope(unittest.TestCase):
         expected = 2 / math.pi * 1e-3 * RESISTANCE
         self.assertAlmostEqual(figures["amp_v"] / expected, 1.0, delta=0.003)
 
+    def test_saturation_factor_scales_the_fully_switched_current(self):
+        # the core held 20% more swing than a square tail current gives, so the model must too
+        parameters = variant("model_fixed_tail.par", "saturation 0 0.190985 1\nsaturation 15 0.190985 1",
+                             "saturation 0 0.229182 1\nsaturation 15 0.229182 1")
+        figures = figures_of(run_model(parameters, "+code=0"))
+        self.assertAlmostEqual(figures["amp_v"] / (1.2 * 2 / math.pi * 1e-3 * RESISTANCE), 1.0, delta=0.003)
+
     def test_clock_runs_at_tank_frequency(self):
         figures = figures_of(run_model(os.path.join(CASES, "model_loop.par"), "+code=15"))
         self.assertAlmostEqual(figures["f_ghz"], 2.0, delta=1e-3)
@@ -140,6 +147,14 @@ class ParameterFile(unittest.TestCase):
 
     def test_missing_end_code(self):
         self.assertFails(variant("model_loop.par", "tank 15 2.0 2.0 300\n", ""))
+        self.assertFails(variant("model_loop.par", "saturation 15 0.190985 1\n", ""))
+
+    def test_saturation_far_from_a_current_tail(self):
+        self.assertFails(variant("model_loop.par", "saturation 0 0.190985 1", "saturation 0 0.190985 0.001"))
+        self.assertFails(variant("model_loop.par", "saturation 0 0.190985 1", "saturation 0 0.0190985 1"))
+
+    def test_saturation_with_too_little_gm(self):
+        self.assertFails(variant("model_loop.par", "pair 0.1 1000\npair 100 1000", "pair 0.1 5\npair 100 5"))
 
     def test_table_out_of_order(self):
         self.assertFails(variant("model_loop.par", "tail 1.8 0", "tail -0.1 0"))
@@ -197,6 +212,13 @@ class Fitting(unittest.TestCase):
         self.assertEqual(model.detector_timing([[1.0, 3.4], [2.0, 3.0]])[1], 3.4)
         with self.assertRaises(model.BenchError):
             model.detector_timing([])
+
+    def test_control_voltage_for_a_tail_current(self):
+        tail = [[0.2, 18.0], [0.6, 10.0], [1.0, 4.0], [1.4, 0.0]]
+        self.assertAlmostEqual(model.control_for(tail, 7.0), 0.8)
+        self.assertAlmostEqual(model.control_for(tail, 14.0), 0.4)
+        with self.assertRaises(model.BenchError):
+            model.control_for(tail, 20.0)
 
     def test_worst_amplitude_error_in_both_orders(self):
         transistors = {0: 0.60, 8: 0.62, 15: 0.64}

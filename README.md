@@ -57,7 +57,7 @@ seeds at every corner and codes 0, 8 and 15 (72 runs).
 | supply current at 1.8 V, 27 C | at most 12 mA | 6.78 mA | tt code 15 | extracted core |
 | error amplifier phase margin, unity gain | at least 60 deg | 89.7 deg | ff_hot | schematic |
 | squarer start-up at 2.46 GHz, 0.25 V peak | at most 200 ns | 6.5 ns | ss_cold | schematic |
-| settled amplitude of the model against the transistors, codes 0, 8, 15 | at most 10% | 4.80% | ss_cold | model and extracted core |
+| settled amplitude of the model against the transistors, codes 0, 8, 15 | at most 10% | 4.73% | ss_cold | model and extracted core |
 | phase noise at 1 MHz, .noise estimate (stretch) | at most -110 dBc/Hz | -120.7 dBc/Hz | ff_hot | extracted core |
 
 The project's own rows hold the clock at codes 0 and 15 (0.9999 to 1.0001) and through a code step from 7
@@ -67,8 +67,8 @@ and the capacitance an off unit keeps (at most 7.0%), the tail current at VCTRL 
 extracted tail), the pair's gm at 3.32 mA of tail (at least 20.72 mS, extracted pair), the detector's hold
 time constant (at most 3.44 ns) and balance point (0.601 to 0.612 V), the amplifier's gain (at least
 64.5 dB), the VCTRL preset against its settled value (at most 156 mV), the squarer's duty at the ends
-of the tank's range (49.0 to 50.4%), the model's loop phase margin at codes 0 and 15 (at least 83.1 deg
-against 50 deg), and the model's settling time at code 0 against the transistors' (0.796 to 0.899 of it,
+of the tank's range (49.0 to 50.4%), the model's loop phase margin at codes 0 and 15 (at least 82.6 deg
+against 50 deg), and the model's settling time at code 0 against the transistors' (0.813 to 1.008 of it,
 against 0.67 to 1.5). The frequency rows count the MIM overlap that the extraction adds
 (see the Layout section), which lowers both ends by about 2% (the tank bench on a copy of the extracted bank without those
 capacitors, with the earlier 22.8 um fixed MIMs). The runs kept outside these rows, the
@@ -173,7 +173,7 @@ thermal level, 8 pA per root hertz for 250 ohm.
 prints their figures. Its tests are in `tests/test_measure.py`.
 
 The `model` bench is one command, `benches/model.py`, that runs the block decks (tank, pairgm,
-tailiv, detector, ea_ac, ea_loop) at the corner through the sign-off's header and netlist, writes the
+tailiv, pairsat, detector, ea_ac, ea_loop) at the corner through the sign-off's header and netlist, writes the
 model's parameter file, runs the model in Icarus at codes 0, 8 and 15, runs the transistor start-up at
 the same codes, and prints the worst amplitude error. The `model_loop` bench is the same without the
 transistors, for the model's loop margin. The model and the fitting code are tested in
@@ -190,7 +190,7 @@ fail: a one-unit replica follower (the detector_balance row), a unit-order typo 
 gives one device seven units and the other five (LVS of the pair), and the Miller capacitor drawn at a
 tenth of its size (the model's loop margin at code 0). The last one leaves the amplifier's own
 unity-gain margin at 62.4 to 80.3 deg, above its 60 deg row, while the model's loop margin at code 0
-falls to 25.4 to 33.8 deg over the three corners.
+falls to 24.0 to 30.0 deg over the three corners.
 
 The corners in CI are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V,
 125 C, res and cap low). Mismatch runs use 8 fixed seeds at every corner. The codestep bench steps all
