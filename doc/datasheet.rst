@@ -409,7 +409,7 @@ The model steps the amplitude envelope A of the tank (differential peak) by forw
   Oscillators Using Describing Functions, Section 4.1), saturating at k_sat I/2: with x = k_sat I/(gm A),
   I1 = gm A/2 for x of 1 or more, and I1 = (gm A/pi) (asin x + x sqrt(1 - x^2)) below. Fully switched,
   I1 = (2/pi) k_sat I. The pair's gm per device follows the tail current I, straight in log-log between
-  the pair runs. k_sat is solved at each code with a saturation run so that the describing function
+  the pair runs. k_sat is solved at each code that has a saturation run so that the describing function
   holds the amplitude that the core holds there with the loop open, and is linear in code between
   them. It is 1.009 to 1.181 over the three corners, largest at code 0, because the core holds more swing
   per tail current than a square tail current would give.
@@ -565,11 +565,10 @@ model_settling holds the ratio of the model's settling to the transistors' at co
 
 The model's settled amplitude reads 0.1 to 4.7% above the transistors', most at code 0, where the
 transistors settle lower. Its frequency is within 0.8%. Its settling at code 0 is 0.81 to 1.01 times
-the transistors', and at tt it is within 9 ns of theirs at codes 8 and 15. Where the transistors come into the band
-from below or ring on the way (ss_cold and ff_hot at code 15), the model settles sooner: 12.4 against
-59.1 ns and 53.3 against 80.9 ns. After enable its peak is 1.21 V against the transistors' 1.16 V at tt
-and code 0. The loop margin is 82.6 to 85.3 deg at every code and corner, with a crossover of 2.2 to
-3.6 MHz.
+the transistors', and at tt it is within 9 ns of theirs at codes 8 and 15. At code 15 it settles
+sooner than the transistors at ss_cold (12.4 against 59.1 ns) and ff_hot (53.3 against 80.9 ns). After
+enable its peak is 1.21 V against the transistors' 1.16 V at tt and code 0. The loop margin is 82.6 to
+85.3 deg at every code and corner, with a crossover of 2.2 to 3.6 MHz.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~

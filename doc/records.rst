@@ -475,8 +475,8 @@ Model sweep
 ff (each with its own passive corner), at -40, 27 and 125 C and 1.8 V. At each corner it runs the tank
 bench at all 16 codes and the detector at each code's frequency, fits the model, runs it at every code,
 and steps VREF by 20 mV up at 250 ns and back down at 400 ns at codes 0 and 15. The tables are typed by
-``scripts/model_sweep_table.py`` from that run, on the commit that added the datasheet, with the core
-extracted. Every figure below is the model's.
+``scripts/model_sweep_table.py`` from that run, on the commit that added the saturation runs to the
+model, with the core extracted. Every figure below is the model's.
 
 .. list-table:: Settled amplitude (V)
    :header-rows: 1
@@ -493,21 +493,21 @@ extracted. Every figure below is the model's.
      - ff_125
    * - 0
      - 0.636
-     - 0.639
-     - 0.644
+     - 0.638
+     - 0.643
      - 0.632
      - 0.636
      - 0.644
      - 0.638
      - 0.642
-     - 0.646
+     - 0.645
    * - 1
      - 0.635
-     - 0.639
+     - 0.638
      - 0.644
      - 0.632
      - 0.636
-     - 0.643
+     - 0.644
      - 0.638
      - 0.642
      - 0.646
@@ -517,7 +517,7 @@ extracted. Every figure below is the model's.
      - 0.644
      - 0.632
      - 0.636
-     - 0.642
+     - 0.644
      - 0.638
      - 0.642
      - 0.646
@@ -527,103 +527,113 @@ extracted. Every figure below is the model's.
      - 0.644
      - 0.632
      - 0.636
-     - 0.641
+     - 0.643
      - 0.638
      - 0.642
      - 0.646
    * - 4
      - 0.636
      - 0.639
-     - 0.643
+     - 0.644
      - 0.632
      - 0.636
-     - 0.640
+     - 0.642
      - 0.638
      - 0.642
      - 0.646
    * - 5
      - 0.636
      - 0.639
-     - 0.643
+     - 0.644
      - 0.632
      - 0.636
-     - 0.638
+     - 0.641
      - 0.638
      - 0.642
      - 0.646
    * - 6
      - 0.636
      - 0.639
-     - 0.642
+     - 0.643
      - 0.632
-     - 0.635
-     - 0.637
+     - 0.636
+     - 0.639
      - 0.638
      - 0.642
      - 0.646
    * - 7
      - 0.636
      - 0.639
-     - 0.642
+     - 0.643
      - 0.632
-     - 0.635
-     - 0.635
+     - 0.636
+     - 0.637
      - 0.638
      - 0.642
      - 0.646
    * - 8
      - 0.636
      - 0.639
-     - 0.641
+     - 0.642
      - 0.632
      - 0.635
-     - 0.633
+     - 0.635
      - 0.638
      - 0.642
      - 0.646
    * - 9
      - 0.636
      - 0.639
-     - 0.641
+     - 0.642
      - 0.632
+     - 0.635
      - 0.634
-     - 0.631
      - 0.638
      - 0.642
      - 0.646
    * - 10
      - 0.636
      - 0.639
-     - 0.640
+     - 0.641
      - 0.632
-     - 0.634
-     - 0.629
+     - 0.635
+     - 0.632
      - 0.638
      - 0.642
      - 0.646
    * - 11
      - 0.636
      - 0.639
-     - 0.639
+     - 0.640
      - 0.632
-     - 0.633
-     - 0.627
+     - 0.635
+     - 0.630
      - 0.638
      - 0.642
      - 0.646
    * - 12
      - 0.636
-     - 0.638
      - 0.639
+     - 0.640
      - 0.632
-     - 0.633
-     - 0.625
+     - 0.634
+     - 0.627
      - 0.638
      - 0.642
      - 0.646
    * - 13
      - 0.636
+     - 0.639
+     - 0.639
+     - 0.632
+     - 0.634
+     - 0.625
      - 0.638
+     - 0.642
+     - 0.646
+   * - 14
+     - 0.636
+     - 0.639
      - 0.638
      - 0.632
      - 0.633
@@ -631,23 +641,13 @@ extracted. Every figure below is the model's.
      - 0.638
      - 0.642
      - 0.645
-   * - 14
+   * - 15
      - 0.636
      - 0.638
      - 0.637
      - 0.632
-     - 0.632
+     - 0.633
      - 0.621
-     - 0.638
-     - 0.642
-     - 0.645
-   * - 15
-     - 0.636
-     - 0.638
-     - 0.636
-     - 0.632
-     - 0.631
-     - 0.619
      - 0.638
      - 0.642
      - 0.645
@@ -666,165 +666,165 @@ extracted. Every figure below is the model's.
      - ff_27
      - ff_125
    * - 0
-     - 60.1
-     - 77.9
-     - 101.0
-     - 68.2
-     - 86.0
-     - 104.5
-     - 50.1
-     - 66.2
-     - 90.8
-   * - 1
-     - 59.5
-     - 76.2
-     - 96.8
-     - 66.0
-     - 81.8
-     - 95.8
-     - 50.1
-     - 65.8
-     - 89.3
-   * - 2
-     - 58.5
-     - 74.2
+     - 61.1
+     - 80.5
+     - 105.6
+     - 71.7
      - 92.0
-     - 63.5
-     - 76.8
-     - 84.8
+     - 113.6
      - 50.0
-     - 65.2
-     - 87.3
-   * - 3
-     - 57.5
-     - 72.0
-     - 86.8
-     - 60.6
-     - 71.5
-     - 72.5
-     - 49.9
-     - 64.4
-     - 85.3
-   * - 4
-     - 56.4
-     - 69.2
-     - 80.2
-     - 57.2
-     - 64.6
-     - 55.6
-     - 49.6
-     - 63.5
-     - 82.6
-   * - 5
-     - 55.0
-     - 66.2
-     - 73.0
-     - 53.5
-     - 57.1
-     - 35.1
-     - 49.4
-     - 62.4
-     - 79.7
-   * - 6
-     - 53.8
-     - 63.4
-     - 65.4
-     - 49.7
-     - 49.0
-     - 8.6
-     - 49.0
+     - 66.8
+     - 92.3
+   * - 1
      - 61.4
-     - 76.8
-   * - 7
-     - 52.4
-     - 60.1
-     - 56.6
-     - 45.5
-     - 39.5
-     - 9.2
-     - 48.8
-     - 60.2
-     - 73.5
-   * - 8
+     - 80.0
+     - 103.1
+     - 71.2
+     - 90.0
+     - 107.8
+     - 50.4
+     - 67.0
+     - 91.5
+   * - 2
+     - 61.2
+     - 79.0
+     - 99.7
+     - 70.2
+     - 87.2
+     - 100.4
+     - 50.6
+     - 66.8
+     - 90.2
+   * - 3
+     - 61.0
+     - 77.8
+     - 95.9
+     - 68.8
+     - 84.0
+     - 91.9
      - 50.8
-     - 56.3
-     - 45.8
-     - 40.6
-     - 27.5
-     - 10.0
-     - 48.3
+     - 66.5
+     - 88.6
+   * - 4
+     - 60.5
+     - 76.1
+     - 90.8
+     - 67.0
+     - 79.5
+     - 80.0
+     - 50.8
+     - 66.0
+     - 86.3
+   * - 5
+     - 59.7
+     - 74.0
+     - 85.0
+     - 64.8
+     - 74.5
+     - 65.7
+     - 50.8
+     - 65.4
+     - 83.9
+   * - 6
      - 59.0
-     - 69.7
-   * - 9
-     - 49.1
-     - 52.2
-     - 33.0
-     - 35.2
-     - 8.5
-     - 10.8
-     - 48.0
-     - 57.5
-     - 65.5
-   * - 10
-     - 47.3
-     - 47.6
-     - 8.8
-     - 28.8
-     - 9.1
-     - 11.8
-     - 47.5
-     - 56.0
-     - 60.9
-   * - 11
-     - 45.5
-     - 43.0
-     - 9.3
-     - 21.8
-     - 9.6
-     - 12.8
-     - 47.0
-     - 54.5
-     - 56.2
-   * - 12
-     - 43.6
-     - 38.0
-     - 9.9
-     - 8.8
-     - 10.2
-     - 14.2
-     - 46.6
-     - 53.0
-     - 51.1
-   * - 13
-     - 41.6
-     - 32.1
-     - 10.4
-     - 9.2
-     - 10.8
-     - 16.3
-     - 46.0
-     - 51.4
-     - 45.1
-   * - 14
-     - 39.5
-     - 25.8
-     - 11.1
-     - 9.7
-     - 11.4
-     - 20.7
-     - 45.6
-     - 49.5
-     - 38.8
-   * - 15
-     - 37.4
-     - 8.8
-     - 11.7
-     - 10.1
-     - 12.1
-     - 31.2
-     - 45.1
+     - 71.8
+     - 78.5
+     - 62.1
+     - 68.7
      - 47.7
-     - 31.9
+     - 50.7
+     - 64.7
+     - 81.2
+   * - 7
+     - 58.0
+     - 69.2
+     - 70.6
+     - 59.1
+     - 61.6
+     - 22.2
+     - 50.5
+     - 63.6
+     - 78.0
+   * - 8
+     - 56.6
+     - 65.8
+     - 60.6
+     - 55.4
+     - 52.6
+     - 9.6
+     - 50.2
+     - 62.5
+     - 74.0
+   * - 9
+     - 55.5
+     - 62.8
+     - 50.5
+     - 52.0
+     - 43.9
+     - 10.3
+     - 50.0
+     - 61.5
+     - 70.2
+   * - 10
+     - 54.2
+     - 59.4
+     - 37.9
+     - 48.0
+     - 33.0
+     - 11.2
+     - 49.8
+     - 60.2
+     - 65.7
+   * - 11
+     - 53.0
+     - 55.8
+     - 23.1
+     - 44.0
+     - 9.1
+     - 12.1
+     - 49.4
+     - 59.0
+     - 61.1
+   * - 12
+     - 51.6
+     - 51.8
+     - 9.7
+     - 39.4
+     - 9.6
+     - 13.2
+     - 49.1
+     - 57.6
+     - 56.0
+   * - 13
+     - 50.0
+     - 47.3
+     - 10.2
+     - 34.0
+     - 10.1
+     - 14.6
+     - 48.7
+     - 56.2
+     - 50.0
+   * - 14
+     - 48.5
+     - 42.3
+     - 10.8
+     - 28.0
+     - 10.7
+     - 16.6
+     - 48.4
+     - 54.5
+     - 43.5
+   * - 15
+     - 46.6
+     - 36.8
+     - 11.4
+     - 9.5
+     - 11.3
+     - 21.3
+     - 48.0
+     - 52.9
+     - 36.0
 
 .. list-table:: Loop margin and 20 mV reference steps
    :header-rows: 1
@@ -837,77 +837,76 @@ extracted. Every figure below is the model's.
      - Step up, code 15 (%)
      - Step down, code 15 (%)
    * - tt_m40
-     - 81.5
-     - 82.9
-     - 0.5
-     - 0.5
-     - 1.1
-     - 1.1
-   * - tt_27
-     - 83.0
-     - 84.4
-     - 1.3
-     - 1.3
-     - 2.4
-     - 2.4
-   * - tt_125
-     - 84.4
-     - 85.8
-     - 2.8
-     - 2.7
-     - 4.3
-     - 4.4
-   * - ss_m40
+     - 81.0
      - 82.6
-     - 84.1
+     - 0.4
+     - 0.3
      - 1.1
      - 1.0
+   * - tt_27
+     - 82.7
+     - 84.3
+     - 1.1
+     - 1.1
+     - 2.3
      - 2.2
-     - 2.1
-   * - ss_27
+   * - tt_125
+     - 84.1
+     - 85.8
+     - 2.6
+     - 2.5
+     - 4.2
+     - 4.3
+   * - ss_m40
+     - 81.9
      - 83.8
-     - 85.4
-     - 2.2
-     - 2.1
-     - 3.6
-     - 3.7
+     - 0.8
+     - 0.8
+     - 2.0
+     - 1.9
+   * - ss_27
+     - 83.4
+     - 85.2
+     - 1.8
+     - 1.8
+     - 3.5
+     - 3.5
    * - ss_125
-     - 85.0
-     - 86.7
-     - 4.0
+     - 84.8
+     - 86.6
      - 3.7
-     - 5.4
-     - 6.2
+     - 3.4
+     - 5.3
+     - 6.1
    * - ff_m40
-     - 80.4
-     - 81.5
-     - 0.2
-     - 0.2
+     - 79.7
+     - 81.2
+     - 0.1
+     - 0.1
      - 0.4
      - 0.4
    * - ff_27
-     - 81.9
-     - 83.2
-     - 0.7
-     - 0.6
-     - 1.3
+     - 81.4
+     - 83.1
+     - 0.5
+     - 0.5
+     - 1.2
      - 1.2
    * - ff_125
-     - 83.3
+     - 82.9
      - 84.7
-     - 1.8
-     - 1.7
+     - 1.6
+     - 1.5
      - 3.0
-     - 3.0
+     - 2.9
 
-
-The model settles at 0.619 to 0.646 V over every code and corner, and within 104.5 ns of enable. Its
-loop margin is 80.4 to 86.7 deg, lowest at ff and -40 C, where the loop crosses highest (5.6 MHz at
-code 0). The model's overshoot after a reference step is 0.2 to 6.2%. At tt and 27 C it is 1.3% for the
-rise and the fall at code 0 and 2.4% at code 15, where the transistors' refstep bench gives 4.4 and 3.3%
-at code 0 and 3.1 and 3.4% at code 15. The model reads low on overshoot, as its settling after enable
-at code 0 reads 10 to 20% short, and its settled amplitude reads 0 to 5% above the transistors' (the
-``model`` bench).
+The model settles at 0.621 to 0.646 V over every code and corner, and within 113.6 ns of enable. Its
+loop margin is 79.7 to 86.6 deg, lowest at ff and -40 C, where the loop crosses highest (6.0 MHz at
+code 0). The model's overshoot after a reference step is 0.1 to 6.1%. At tt and 27 C it is 1.1% for the
+rise and the fall at code 0 and 2.3% at code 15, where the transistors' refstep bench gives 4.4 and 3.3%
+at code 0 and 3.1 and 3.4% at code 15, so the model reads low on overshoot. At the CI corners and code
+0 its settling after enable is 0.81 to 1.01 times the transistors', and its settled amplitude reads 0.1
+to 4.7% above theirs (the ``model`` bench).
 
 Step limit of the start-up benches
 ----------------------------------
@@ -925,6 +924,6 @@ One ngspice thread a run. The whole of ``.ci/run`` on a clean clone took 20 min 
 startup, 3 sweep, 6 refstep, 2 codestep and 3 pnoise runs, the block benches, the faults, and the three
 cells' DRC, LVS and extraction). Single runs with the extracted core, timed with ``time signoff sim`` while
 other runs shared the machine: startup at code 8 about 1 min at the 20 ps limit (2 min 25 s at 10 ps),
-sweep about 7 min, codestep 1 min 23 s on the schematic. The ``model`` bench takes 4 min 20 s at one
-corner (its block decks, the model, and three start-up runs in turn), ``model_loop`` about 1 min, and
-``make model-sweep`` about 20 min on two cores.
+sweep about 7 min, codestep 1 min 23 s on the schematic. The ``model`` bench takes about 5 min at one
+corner (its block decks, the model, and three start-up runs in turn), ``model_loop`` about 2 min, and
+``make model-sweep`` about 25 min on three cores.
