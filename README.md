@@ -35,7 +35,7 @@ of the transistors.
 The figures come from the `signoff run` of `.ci/run` on a clean clone of the commit that added the
 layout pictures (20 min 33 s on 8 cores), except the model's, which come from
 `signoff sim signoff/purtone.toml model --corner tt,ss_cold,ff_hot` on the commit that added the
-datasheet. The circuits did not change between the two. Every whole-circuit bench
+model's saturation runs. The circuits did not change between the two. Every whole-circuit bench
 runs the extracted core (pair, tail and bank, capacitance only) with the other blocks as schematics and
 estimated wire loads between blocks. The block rows are schematic except where the bench holds a drawn
 cell. The worst value is over the three CI corners, tt, ss_cold and ff_hot, and the mismatch rows over 8
