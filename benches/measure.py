@@ -219,19 +219,20 @@ def print_figures(figures):
     return failed
 
 
-def sweep(args, vdd):
-    table = read_table(args.data, ["vd"])
-    dwell = args.dwell_ns * 1e-9
-    count = args.codes
-    lead = args.lead_ns * 1e-9
+def code_frequencies(table, lead, dwell, window, count):
+    """Tank frequency in the window at the end of each code's dwell, codes stepped after lead (seconds)."""
     if table["time"][-1] < (lead + count * dwell) * 0.999:
         raise MeasureError(f"the run ends before code {count - 1} has its dwell")
     frequencies = []
     for code in range(count):
         stop = lead + (code + 1) * dwell
-        start = stop - args.window_ns * 1e-9
-        frequencies.append(frequency(table["time"], table["vd"], start, stop))
-    frequencies = np.array(frequencies)
+        frequencies.append(frequency(table["time"], table["vd"], stop - window, stop))
+    return np.array(frequencies)
+
+
+def sweep(args, vdd):
+    table = read_table(args.data, ["vd"])
+    frequencies = code_frequencies(table, args.lead_ns * 1e-9, args.dwell_ns * 1e-9, args.window_ns * 1e-9, args.codes)
     for code, value in enumerate(frequencies):
         print(f"f{code}_ghz = {1e-9 * value:.4f}")
     print(f"drop_min_mhz = {1e-6 * smallest_drop(frequencies):.2f}")

@@ -28,17 +28,6 @@ def corner_name(path):
     return re.sub(r"_code_[0-9.]+$", "", os.path.basename(os.path.dirname(os.path.abspath(path))))
 
 
-def code_frequencies(path, lead, dwell, window, count):
-    table = measure.read_table(path, ["vd"])
-    if table["time"][-1] < (lead + count * dwell) * 0.999:
-        raise measure.MeasureError(f"{path}: the run ends before code {count - 1} has its dwell")
-    frequencies = []
-    for code in range(count):
-        stop = lead + (code + 1) * dwell
-        frequencies.append(measure.frequency(table["time"], table["vd"], stop - window, stop))
-    return np.array(frequencies)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("target")
@@ -56,7 +45,7 @@ def main(argv=None):
     print("corner  " + "".join(f"{f'f{code}_ghz':>9s}" for code in shown))
     for path in args.data:
         corner = corner_name(path)
-        gigahertz = 1e-9 * code_frequencies(path, lead, dwell, window, args.codes)
+        gigahertz = 1e-9 * measure.code_frequencies(measure.read_table(path, ["vd"]), lead, dwell, window, args.codes)
         print(f"{corner:8s}" + "".join(f"{gigahertz[code]:9.4f}" for code in shown))
         axis.plot(codes, gigahertz, marker="o", markersize=3, linewidth=1.2, label=corner)
 
