@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from the waveforms that the startup, sweep, refstep and codestep decks write with wrdata."""
+"""Figures from the waveforms that the startup, sweep, refstep, codestep and prescaler decks write with wrdata."""
 
 import argparse
 import os
@@ -145,6 +145,27 @@ def clock_per_tank(time, tank, clock, low, high, start, stop):
         return 0.0
     span = max(edges[-1] - edges[0], (stop - start) - 2 * tank_period)
     return (edges.size - 1) * tank_period / span
+
+
+def divided_clock_per_tank(time, tank, clock, low, high, start, stop, ratio=16):
+    """Full-swing cycles of a divided clock per ratio tank cycles, as clock_per_tank counts them.
+
+    A divided clock's edges may lie up to one of its own periods inside each end of the window, so
+    the guard against a clock that stops takes the window less ratio tank periods at each end.
+    """
+    rising = crossings(time, tank, 0.0, +1)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if rising.size < 4:
+        raise MeasureError(f"only {rising.size} tank cycles in the window")
+    tank_period = (rising[-1] - rising[0]) / (rising.size - 1)
+    if stop - start < 3 * ratio * tank_period:
+        raise MeasureError(f"the window holds fewer than three cycles of the tank divided by {ratio}")
+    edges = full_swing_edges(time, clock, low, high)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        return 0.0
+    span = max(edges[-1] - edges[0], (stop - start) - 2 * ratio * tank_period)
+    return (edges.size - 1) * ratio * tank_period / span
 
 
 def clock_start(time, clock, low, high, enable):
@@ -294,6 +315,46 @@ def codestep(args, vdd):
         raise MeasureError("; ".join(failed))
 
 
+def average_over_cycles(time, value, clock, low, high, start, stop):
+    """Mean of value over the whole full-swing clock cycles in the window."""
+    edges = full_swing_edges(time, clock, low, high)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} full-swing clock edges in the window")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def prescaler(args, vdd):
+    failed = []
+    for case in args.cases:
+        path = args.data.format(case=case)
+        table = read_table(path, ["vd", "clkdiv", "ipre"])
+        if case == args.cases[0]:
+            before = table["time"] < args.enable_ns * 1e-9
+            if np.count_nonzero(before) < 10:
+                raise MeasureError(f"{path}: too few samples before enable")
+            print(f"idd_off_na = {1e9 * float(np.mean(table['ipre'][before])):.4g}")
+        time, vd, clock = table["time"], table["vd"], table["clkdiv"]
+        start, stop = args.start_ns * 1e-9, time[-1]
+
+        def ratio():
+            divided = divided_clock_per_tank(time, vd, clock, 0.1 * vdd, 0.9 * vdd, start, stop)
+            if divided == 0:
+                raise MeasureError("no full-swing CLKDIV cycles in the window")
+            return 16 / divided
+
+        figures = {
+            f"ratio_{case}": ratio,
+            f"clkdiv_first_ns_{case}": lambda: 1e9 * clock_start(time, clock, 0.1 * vdd, 0.9 * vdd, 0.0),
+            f"idd_ua_{case}": lambda: 1e6 * average_over_cycles(time, table["ipre"], clock, 0.1 * vdd, 0.9 * vdd,
+                                                                start, stop),
+        }
+        failed += print_figures(figures)
+    if failed:
+        raise MeasureError("; ".join(failed))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -316,6 +377,11 @@ def main(argv=None):
         steps.add_argument("--window-ns", type=float, default=window)
         if name == "refstep":
             steps.add_argument("--smooth", type=int, default=4)
+    divider = sub.add_parser("prescaler")
+    divider.add_argument("--data", default="prescaler_{case}.dat")
+    divider.add_argument("--start-ns", type=float, default=60.0)
+    divider.add_argument("--enable-ns", type=float, default=5.0)
+    divider.add_argument("--cases", nargs="+", default=["1g6", "2g5", "powerup"])
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if folder:
@@ -325,7 +391,8 @@ def main(argv=None):
         return 2
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        {"startup": startup, "sweep": sweep, "refstep": refstep, "codestep": codestep}[args.bench](args, vdd)
+        benches = {"startup": startup, "sweep": sweep, "refstep": refstep, "codestep": codestep, "prescaler": prescaler}
+        benches[args.bench](args, vdd)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -2,9 +2,14 @@ squarer duty cycle, clock count and supply current, settled
 
 .param freq=2.46g amp=0.25
 
-xdut vdd 0 en lp ln clk squarer
+xdut vdd 0 en lp ln clk clktap squarer
 vdd vdd 0 {vdd}
 cload clk 0 50f
+
+* the tap drives the prescaler, on its own supply so the squarer's current stays apart
+xpre vddpre 0 en clktap clkdiv prescaler
+vpre vddpre 0 {vdd}
+cdiv clkdiv 0 30f
 
 * tank nodes through half the tank resistance
 vlp lpsource 0 sin({vdd} {amp} {freq})

@@ -12,7 +12,7 @@ XEA VDD VSS EN ENB VDET VREP VCTRL PBIAS erramp
 XBIAS VDD VSS EN ENB IBIAS NBIAS PBIAS IPRE VPLATE bias
 
 * clock
-XSQ VDD VSS EN LP LN CLK squarer
+XSQ VDD VSS EN LP LN CLK CLKTAP squarer
 
 * estimated wire loads between blocks, since pair, tail and bank carry their own extracted wiring
 * LP and LN: 200 um of 3 um met4 to the coil, detector and squarer, and the coupling MIMs' bottom plates

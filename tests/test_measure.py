@@ -101,6 +101,37 @@ class Clock(unittest.TestCase):
         self.assertAlmostEqual(measure.frequency(self.time, wave, 5e-9, 35e-9), 2.25e9, delta=1e6)
 
 
+class DividedClock(unittest.TestCase):
+    time = np.arange(0, 210e-9, 5e-12)
+    wave = tank(time, 2e9, 0.3)
+
+    def divided(self, clock, start=5e-9, stop=205e-9):
+        return measure.divided_clock_per_tank(self.time, self.wave, clock, 0.18, 1.62, start, stop)
+
+    def test_divide_by_16_at_any_phase(self):
+        for delay in (0.0, 0.13e-9, 3.7e-9, 7.9e-9):
+            clock = square(self.time, 2e9 / 16, 0.5, 0.0, 1.8, delay=delay)
+            self.assertAlmostEqual(self.divided(clock), 1.0, delta=1e-3)
+
+    def test_wrong_division_reads_off(self):
+        for divisor in (8, 15, 17):
+            clock = square(self.time, 2e9 / divisor, 0.5, 0.0, 1.8)
+            self.assertAlmostEqual(self.divided(clock), 16 / divisor, delta=2e-3)
+        # a period longer than the end guard allows is spread over the window, so it reads lower still
+        self.assertLess(self.divided(square(self.time, 2e9 / 32, 0.5, 0.0, 1.8)), 0.5)
+
+    def test_stopped_or_weak_clock(self):
+        clock = square(self.time, 2e9 / 16, 0.5, 0.0, 1.8)
+        stopped = np.where(self.time > 100e-9, 0.0, clock)
+        self.assertLess(self.divided(stopped), 0.6)
+        self.assertEqual(self.divided(square(self.time, 2e9 / 16, 0.5, 0.4, 1.4)), 0)
+
+    def test_short_window_fails(self):
+        clock = square(self.time, 2e9 / 16, 0.5, 0.0, 1.8)
+        with self.assertRaises(measure.MeasureError):
+            self.divided(clock, 5e-9, 25e-9)
+
+
 class Sweep(unittest.TestCase):
     def test_smallest_drop_both_orders(self):
         falling = np.array([2.3e9, 2.25e9, 2.24e9, 2.1e9])
@@ -236,6 +267,45 @@ class Files(unittest.TestCase):
         self.assertLess(float(figures["f_fastest_up_ghz"]), 2.001)
         without_clock = "\n".join(" ".join(line.split()[:2]) for line in text.splitlines()) + "\n"
         self.assertNotEqual(self.run_main("codestep", without_clock, *steps).returncode, 0)
+
+    def prescaler_files(self, folder, divisors):
+        time = np.arange(0, 200e-9, 10e-12)
+        for case, (frequency, divisor) in divisors.items():
+            enabled = time >= 5e-9
+            clock = np.where(time >= 9e-9, square(time, frequency / divisor, 0.5, 0.0, 1.8, delay=9e-9), 0.0)
+            columns = {"time": time, "vd": tank(time, frequency, 0.5), "clkdiv": clock,
+                       "ipre": np.where(enabled, 60e-6, 0.2e-6)}
+            write_table(os.path.join(folder, f"prescaler_{case}.dat"), columns)
+
+    def run_prescaler(self, divisors, drop=None, garble=None):
+        with tempfile.TemporaryDirectory() as folder:
+            self.prescaler_files(folder, divisors)
+            if drop:
+                os.unlink(os.path.join(folder, f"prescaler_{drop}.dat"))
+            if garble:
+                with open(os.path.join(folder, f"prescaler_{garble}.dat"), "a") as handle:
+                    handle.write("1.0e-7 nan 0.5\n")
+            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.8")
+            return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "prescaler"],
+                                  env=environment, capture_output=True, text=True)
+
+    def test_prescaler_on_known_signals(self):
+        divisors = {"1g6": (1.6e9, 16), "2g5": (2.5e9, 15), "powerup": (2.0e9, 17)}
+        result = self.run_prescaler(divisors)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["ratio_1g6"]), 16.0, delta=2e-3)
+        self.assertAlmostEqual(float(figures["ratio_2g5"]), 15.0, delta=2e-3)
+        self.assertAlmostEqual(float(figures["ratio_powerup"]), 17.0, delta=2e-3)
+        self.assertAlmostEqual(float(figures["clkdiv_first_ns_1g6"]), 9.0, delta=0.02)
+        self.assertAlmostEqual(float(figures["idd_ua_2g5"]), 60.0, delta=0.1)
+        self.assertAlmostEqual(float(figures["idd_off_na"]), 200, delta=1)
+
+    def test_prescaler_missing_or_garbled_fails(self):
+        divisors = {"1g6": (1.6e9, 16), "2g5": (2.5e9, 16), "powerup": (2.0e9, 16)}
+        for case in divisors:
+            self.assertNotEqual(self.run_prescaler(divisors, drop=case).returncode, 0, case)
+            self.assertNotEqual(self.run_prescaler(divisors, garble=case).returncode, 0, case)
 
 
 if __name__ == "__main__":
