@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_hot_1v62,ss_hot_1v62_passives_low,ff_cold_1v62,ff_cold_1v62_passives_high,ff_hot_1v62,ff_hot_1v62_passives_high
-BLOCK_BENCHES := coilq tank bankunit pairgm tailiv detector ea_ac ea_loop squarer_start squarer_duty
+BLOCK_BENCHES := coilq tank bankunit pairgm tailiv detector ea_ac ea_loop squarer_start squarer_duty fineunit finetran finesweep
 comma := ,
 CURVE_CORNERS := tt,ss_cold,ff_hot
 CURVE_RUNS := $(subst $(comma), ,$(CURVE_CORNERS))
@@ -24,6 +24,7 @@ sim:
 unit:
 	$(PYTHON) tests/test_measure.py
 	$(PYTHON) tests/test_model.py
+	$(PYTHON) tests/test_fine.py
 
 # each script runs in build/layout and writes CELL.gds there
 layout: $(LAYOUTS:%=build/layout/%.gds)

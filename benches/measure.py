@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from the waveforms that the startup, sweep, refstep and codestep decks write with wrdata."""
+"""Figures from the waveforms that the startup, sweep, refstep, codestep and finetran decks write with wrdata."""
 
 import argparse
 import os
@@ -294,6 +294,85 @@ def codestep(args, vdd):
         raise MeasureError("; ".join(failed))
 
 
+def cycle_admittance(time, voltage, current, frequency, start, count, points=256):
+    """Admittance current/voltage at frequency over each of count whole cycles from start.
+
+    Both waveforms are resampled on a uniform grid and demodulated over each cycle, so the result
+    holds the capacitance (imaginary part over omega) and the conductance (real part) of that cycle.
+    """
+    period = 1.0 / frequency
+    if start < time[0] or start + count * period > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"{count} cycles from {start:.4g} s do not fit in the run")
+    result = []
+    for cycle in range(count):
+        grid = start + cycle * period + (np.arange(points) + 0.5) * period / points
+        phasor = np.exp(-2j * np.pi * frequency * grid)
+        volts = np.mean(np.interp(grid, time, voltage) * phasor)
+        amps = np.mean(np.interp(grid, time, current) * phasor)
+        if abs(volts) < 1e-6:
+            raise MeasureError(f"no drive at {frequency:.4g} Hz in the cycle from {grid[0]:.4g} s")
+        result.append(amps / volts)
+    return np.array(result)
+
+
+def settle_cycles(admittance, frequency, final, band):
+    """Cycles after which every capacitance stays within band of final (farads)."""
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    outside = np.nonzero(np.abs(capacitance - final) > band)[0]
+    if outside.size == 0:
+        return 0
+    if outside[-1] + 1 >= capacitance.size:
+        raise MeasureError("the capacitance is still outside the band at the end of the run")
+    return int(outside[-1] + 1)
+
+
+def positive(value, name):
+    if not value > 0:
+        raise MeasureError(f"{name} is {value:.4g}, not positive")
+    return float(value)
+
+
+def unit_step(args, vdd):
+    """One fine unit turned on and off while driven: settling in tank cycles, loss, plate levels and the VPLATE dip."""
+    table = read_table(args.data, ["vd", "id", "cm", "vplate"])
+    time, vd, current = table["time"], table["vd"], table["id"]
+    frequency = args.freq_ghz * 1e9
+    period = 1.0 / frequency
+    on, off, end = (value * 1e-9 for value in (args.on_ns, args.off_ns, args.end_ns))
+    if time[-1] < end * 0.999:
+        raise MeasureError("the run ends before the unit has settled")
+    window = args.window_cycles
+
+    def settled(stop):
+        return cycle_admittance(time, vd, current, frequency, stop - window * period, window)
+
+    on_value = float(np.mean(settled(off).imag)) / (2 * np.pi * frequency)
+    last = settled(end)
+    off_value = float(np.mean(last.imag)) / (2 * np.pi * frequency)
+    step = on_value - off_value
+    if step <= 0:
+        raise MeasureError(f"the unit adds {1e15 * step:.3f} fF when on")
+    band = args.band * step
+    rising = cycle_admittance(time, vd, current, frequency, on, int(round((off - on) / period)) - 1)
+    falling = cycle_admittance(time, vd, current, frequency, off, int(round((end - off) / period)) - 1)
+    before = (time >= off - window * period) & (time <= off)
+    after = time >= off
+    figures = {
+        "c_off_ff": lambda: 1e15 * off_value,
+        "c_on_ff": lambda: 1e15 * on_value,
+        "on_cycles": lambda: settle_cycles(rising, frequency, on_value, band),
+        "off_cycles": lambda: settle_cycles(falling, frequency, off_value, band),
+        "r_min_kohm": lambda: 1e-3 / positive(np.max(falling.real), "conductance after turn-off"),
+        "r_off_kohm": lambda: 1e-3 / positive(np.mean(last.real), "settled conductance"),
+        "plate_1ns_v": lambda: float(np.interp(off + 1e-9, time, table["cm"])),
+        "plate_end_v": lambda: float(np.mean(table["cm"][time >= end - window * period])),
+        "vplate_dip_mv": lambda: 1e3 * (float(np.mean(table["vplate"][before])) - float(np.min(table["vplate"][after]))),
+    }
+    failed = print_figures(figures)
+    if failed:
+        raise MeasureError("; ".join(failed))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -316,6 +395,14 @@ def main(argv=None):
         steps.add_argument("--window-ns", type=float, default=window)
         if name == "refstep":
             steps.add_argument("--smooth", type=int, default=4)
+    unit = sub.add_parser("finetran")
+    unit.add_argument("--data", default="finetran.dat")
+    unit.add_argument("--on-ns", type=float, required=True)
+    unit.add_argument("--off-ns", type=float, required=True)
+    unit.add_argument("--end-ns", type=float, required=True)
+    unit.add_argument("--freq-ghz", type=float, default=2.0)
+    unit.add_argument("--window-cycles", type=int, default=4)
+    unit.add_argument("--band", type=float, default=0.05)
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if folder:
@@ -325,7 +412,8 @@ def main(argv=None):
         return 2
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        {"startup": startup, "sweep": sweep, "refstep": refstep, "codestep": codestep}[args.bench](args, vdd)
+        benches = {"startup": startup, "sweep": sweep, "refstep": refstep, "codestep": codestep, "finetran": unit_step}
+        benches[args.bench](args, vdd)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

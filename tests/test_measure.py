@@ -133,15 +133,19 @@ class Overshoot(unittest.TestCase):
         self.assertAlmostEqual(self.run_step(-1, zeta), expected, delta=1.5)
 
 
+def run_measure(bench, text, *args):
+    with tempfile.TemporaryDirectory() as folder:
+        if text is not None:
+            with open(os.path.join(folder, f"{bench}.dat"), "w") as handle:
+                handle.write(text)
+        environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.8")
+        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench, *args],
+                              env=environment, capture_output=True, text=True)
+
+
 class Files(unittest.TestCase):
     def run_main(self, bench, text, *args):
-        with tempfile.TemporaryDirectory() as folder:
-            if text is not None:
-                with open(os.path.join(folder, f"{bench}.dat"), "w") as handle:
-                    handle.write(text)
-            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_VDD="1.8")
-            return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench, *args],
-                                  env=environment, capture_output=True, text=True)
+        return run_measure(bench, text, *args)
 
     def test_missing_file_fails(self):
         result = self.run_main("startup", None)
@@ -236,6 +240,89 @@ class Files(unittest.TestCase):
         self.assertLess(float(figures["f_fastest_up_ghz"]), 2.001)
         without_clock = "\n".join(" ".join(line.split()[:2]) for line in text.splitlines()) + "\n"
         self.assertNotEqual(self.run_main("codestep", without_clock, *steps).returncode, 0)
+
+
+class FineUnit(unittest.TestCase):
+    """Per-cycle admittance of a unit whose capacitance and loss change on cycle boundaries."""
+
+    frequency = 2e9
+    period = 0.5e-9
+    time = np.arange(0, 40e-9 + 1e-13, 5e-12)
+
+    def signal(self, off_capacitance, off_conductance, sign=1.0):
+        time = self.time
+        capacitance = np.full(time.size, 2e-15)
+        conductance = np.full(time.size, 1 / 300e3)
+        capacitance[(time >= 3e-9) & (time < 10e-9)] = 12e-15
+        capacitance[(time >= 3e-9) & (time < 3.5e-9)] = 7e-15
+        for cycle, (value, loss) in enumerate(zip(off_capacitance, off_conductance)):
+            inside = (time >= 10e-9 + cycle * self.period) & (time < 10e-9 + (cycle + 1) * self.period)
+            capacitance[inside] = value
+            conductance[inside] = loss
+        omega = 2 * np.pi * self.frequency
+        vd = 0.6 * np.sin(omega * time)
+        current = sign * (capacitance * 0.6 * omega * np.cos(omega * time) + conductance * vd)
+        plate = np.where(time < 10e-9, 0.0, 1.2 * (1 - np.exp(-np.clip(time - 10e-9, 0, None) / 2e-9)))
+        vplate = 1.25 - 0.02 * np.exp(-((time - 11e-9) / 0.5e-9) ** 2)
+        return {"time": time, "vd": vd, "id": current, "cm": plate, "vplate": vplate}
+
+    def run_signal(self, columns, end="40"):
+        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
+            path = handle.name
+        write_table(path, columns)
+        with open(path) as handle:
+            text = handle.read()
+        os.unlink(path)
+        return run_measure("finetran", text, "--on-ns", "3", "--off-ns", "10", "--end-ns", end)
+
+    def figures(self, result):
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+    def test_known_unit(self):
+        figures = self.figures(self.run_signal(self.signal([7e-15, 5e-15, 2.6e-15], [1 / 25e3, 1 / 50e3, 1 / 300e3])))
+        self.assertAlmostEqual(figures["c_on_ff"], 12.0, delta=0.02)
+        self.assertAlmostEqual(figures["c_off_ff"], 2.0, delta=0.02)
+        self.assertEqual(figures["on_cycles"], 1)
+        self.assertEqual(figures["off_cycles"], 3)
+        self.assertAlmostEqual(figures["r_min_kohm"], 25.0, delta=0.3)
+        self.assertAlmostEqual(figures["r_off_kohm"], 300.0, delta=3.0)
+        self.assertAlmostEqual(figures["plate_1ns_v"], 1.2 * (1 - math.exp(-0.5)), delta=0.003)
+        self.assertAlmostEqual(figures["plate_end_v"], 1.2, delta=0.003)
+        self.assertAlmostEqual(figures["vplate_dip_mv"], 20.0, delta=0.2)
+
+    def test_worst_cycle_in_either_order(self):
+        late = self.figures(self.run_signal(self.signal([7e-15, 2.3e-15, 2.7e-15], [1 / 50e3, 1 / 25e3, 1 / 300e3])))
+        self.assertEqual(late["off_cycles"], 3)
+        self.assertAlmostEqual(late["r_min_kohm"], 25.0, delta=0.3)
+        early = self.figures(self.run_signal(self.signal([2.7e-15, 7e-15, 2.3e-15], [1 / 25e3, 1 / 50e3, 1 / 300e3])))
+        self.assertEqual(early["off_cycles"], 2)
+        self.assertAlmostEqual(early["r_min_kohm"], 25.0, delta=0.3)
+
+    def test_reversed_current_fails(self):
+        result = self.run_signal(self.signal([7e-15], [1 / 25e3], sign=-1.0))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("measure:", result.stderr)
+
+    def test_short_or_garbled_runs_fail(self):
+        columns = self.signal([7e-15], [1 / 25e3])
+        self.assertNotEqual(self.run_signal(columns, end="60").returncode, 0)
+        del columns["vplate"]
+        self.assertNotEqual(self.run_signal(columns).returncode, 0)
+        timing = ("--on-ns", "3", "--off-ns", "10", "--end-ns", "40")
+        self.assertNotEqual(run_measure("finetran", "time vd id cm vplate\n0 1 2 x 4\n", *timing).returncode, 0)
+        self.assertNotEqual(run_measure("finetran", None, *timing).returncode, 0)
+
+    def test_admittance_of_a_capacitor_and_resistor(self):
+        omega = 2 * np.pi * self.frequency
+        time = np.arange(0, 5e-9, 1e-12)
+        vd = 0.3 * np.sin(omega * time + 0.4)
+        current = 10e-15 * 0.3 * omega * np.cos(omega * time + 0.4) + vd / 1e3
+        admittance = measure.cycle_admittance(time, vd, current, self.frequency, 1e-9, 4)
+        self.assertTrue(np.allclose(admittance.imag / omega, 10e-15, rtol=1e-3))
+        self.assertTrue(np.allclose(admittance.real, 1e-3, rtol=1e-3))
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_admittance(time, vd, current, self.frequency, 4e-9, 4)
 
 
 if __name__ == "__main__":
