@@ -1,7 +1,7 @@
 * one bank unit on and off at 2 GHz, with its plate resistors
 .include spice/bank.spice
-xon onp onn paon pbon gon 0 bank_unit
-xoff offp offn paoff pboff 0 0 bank_unit
+xon onp onn paon pbon gon vdd vplate vdd 0 bank_unit
+xoff offp offn paoff pboff 0 vdd vplate vdd 0 bank_unit
 xra paon vplate 0 sky130_fd_pr__res_high_po W=0.35 L=200
 xrb pbon vplate 0 sky130_fd_pr__res_high_po W=0.35 L=200
 xrc paoff vplate 0 sky130_fd_pr__res_high_po W=0.35 L=200

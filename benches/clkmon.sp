@@ -3,7 +3,7 @@ clock monitor with CLKDIV running at both ends of its range, then stopped
 .param per=9.09n count=66 stophigh=0
 
 xdut vddmon 0 en clkdiv noclk pbias clkmon
-xbias vdd 0 en enb ibias nbias pbias ipre vplate bias
+xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 vsup vdd 0 {vdd}
 vmon vddmon 0 {vdd}
 ibias ibias 0 10u

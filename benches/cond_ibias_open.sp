@@ -2,7 +2,10 @@
 .include spice/purtone.spice
 .param code=8 vref_v=1.355 vbd_v=1.1
 
-xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk purtone
+xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ clkdiv noclk purtone
 
 * supply and pins, through real source impedances
 vsup vsrc 0 {vdd}
@@ -22,6 +25,8 @@ rref vrefs vref 1k
 vbdsrc vbds 0 {vbd_v}
 rbd vbds vbd 1k
 cclk clk 0 50f
+cdiv clkdiv 0 25f
+cnoclk noclk 0 5f
 
 * IBIAS has no source, so the pin floats
 

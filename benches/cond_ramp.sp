@@ -2,7 +2,10 @@
 .include spice/purtone.spice
 .param vref_v=1.355 vbd_v=1.1
 
-xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk purtone
+xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ clkdiv noclk purtone
 
 * supply, and the pins that follow it through their own resistors, code 8
 vsup vsrc 0 pwl(0 0 1u {vdd})
@@ -19,6 +22,8 @@ rref vrefs vref 1k
 vbdsrc vbds 0 {vbd_v}
 rbd vbds vbd 1k
 cclk clk 0 50f
+cdiv clkdiv 0 25f
+cnoclk noclk 0 5f
 
 * IBIAS sink, an nmos mirror outside the IP
 * An ideal source would drive the pin far below ground while VDD is low, which no real sink can.

@@ -218,6 +218,7 @@ def startup(args, vdd):
     inside = time >= start
     figures = {
         "amp_v": lambda: amplitude,
+        "peak_v": lambda: float(np.max(peaks[times > enable])),
         "settle_ns": lambda: 1e9 * settle_time(times, peaks, amplitude, enable),
         "duty_pct": lambda: duty_cycle(time, clock, vdd / 2, start, end),
         "clk_per_tank": lambda: clock_per_tank(time, vd, clock, 0.1 * vdd, 0.9 * vdd, start, end),
@@ -307,6 +308,7 @@ def codestep(args, vdd):
         "amp_before_v": lambda: settled_amplitude(times, peaks, window, up),
         "amp_min_up_v": lambda: lowest(up, down),
         "amp_min_down_v": lambda: lowest(down, end),
+        "amp_min_v": lambda: min(lowest(up, down), lowest(down, end)),
         "amp_max_v": lambda: float(np.max(peaks[(times > up) & (times < end)])),
         "clk_per_tank": lambda: clock_per_tank(time, vd, clock, 0.1 * vdd, 0.9 * vdd, up - window, end),
     }

@@ -2,7 +2,10 @@
 .include spice/purtone.spice
 .param code=8 vref_v=1.355 vbd_v=1.1
 
-xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk purtone
+xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ clkdiv noclk purtone
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.2
@@ -23,6 +26,8 @@ vbdsrc vbds 0 {vbd_v}
 rbd vbds vbd 1k
 ibias ibias 0 10u
 cclk clk 0 50f
+cdiv clkdiv 0 25f
+cnoclk noclk 0 5f
 inoise xdut.lp xdut.ln dc 0 trrandom(2 50p 0 0.81u 0)
 
 * loop break and tank short, open during the settling run

@@ -2,7 +2,10 @@
 .include spice/purtone.spice
 .param code=0 vref_v=1.355 vbd_v=1.1 up=250n down=400n
 
-xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk purtone
+xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ clkdiv noclk purtone
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.2
@@ -20,6 +23,8 @@ vbdsrc vbds 0 {vbd_v}
 rbd vbds vbd 1k
 ibias ibias 0 10u
 cclk clk 0 50f
+cdiv clkdiv 0 25f
+cnoclk noclk 0 5f
 
 * the step has a 1 ns edge, fast against the loop
 vrefsrc vrefs 0 pwl(0 {vref_v} {up} {vref_v} {up+1n} {vref_v+0.02} {down} {vref_v+0.02} {down+1n} {vref_v})

@@ -2,7 +2,10 @@
 .include spice/purtone.spice
 .param code=8 noise_scale=1 vref_v=1.355 vbd_v=1.1
 
-xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk purtone
+xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ clkdiv noclk purtone
 
 * supply and pins, through real source impedances
 vsup vsrc 0 {vdd}
@@ -23,6 +26,8 @@ vbdsrc vbds 0 {vbd_v}
 rbd vbds vbd 1k
 ibias ibias 0 10u
 cclk clk 0 50f
+cdiv clkdiv 0 25f
+cnoclk noclk 0 5f
 
 * stand-in for device noise: the tank's thermal current, sqrt(4kT/Rp) for 250 ohm, white to 10 GHz
 * 0.81 uA rms in 50 ps steps gives 2*sigma^2*ts = 6.6e-23 A^2/Hz

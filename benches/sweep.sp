@@ -2,7 +2,10 @@
 .include spice/purtone.spice
 .param lead=150n dwell=40n vref_v=1.355 vbd_v=1.1
 
-xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk purtone
+xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ clkdiv noclk purtone
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.2
@@ -14,6 +17,8 @@ vbdsrc vbds 0 {vbd_v}
 rbd vbds vbd 1k
 ibias ibias 0 10u
 cclk clk 0 50f
+cdiv clkdiv 0 25f
+cnoclk noclk 0 5f
 
 * binary count, code k from lead + k*dwell
 vt0 t0src 0 pulse(0 {vdd} {lead+dwell} 100p 100p {dwell-100p} {2*dwell})

@@ -1,9 +1,12 @@
-* tank impedance at one trim code: coil, bank and the top cell's wire loads
+* tank impedance at one trim code: coil, coarse bank, fine bank off and the top cell's wire loads
 .param code=0
 xcoil lp ln vdd coil
 xbank vdd 0 lp ln trim0 trim1 trim2 trim3 vplate bank
-cwlp lp 0 25f
-cwln ln 0 25f
+xfine vdd 0 lp ln
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vplate fine
+cwlp lp 0 37f
+cwln ln 0 37f
 
 vsup vdd 0 {vdd}
 xplate vplate vplate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.2

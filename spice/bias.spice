@@ -1,4 +1,4 @@
-.subckt bias VDD VSS EN ENB IBIAS NBIAS PBIAS IPRE VPLATE
+.subckt bias VDD VSS EN ENB IBIAS NBIAS PBIAS IPRE VPLATE TRIM0 TRIM1 TRIM2 TRIM3
 
 * enable inverter
 XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a few gates only
@@ -9,28 +9,56 @@ XIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XPD IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 1 for matching and output resistance
 
 * nmos reference, the 10 uA nmos unit, always on
-XPN nref IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
-XND nref nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit, the reference of every sink
+* NBIAS stays biased while EN is low, so the detector's sinks conduct at full current from the first nanosecond of enable.
+XPN NBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
+XND NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit, the reference of every sink
 
 * gated pmos bias, at VDD while disabled
-XTP1 PBIAS ENB IBIAS VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transmission gate, low current
-XTN1 PBIAS EN IBIAS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, low current
+* Its own diode of eight pmos units at 80 uA charges the amplifier's bias gates in a few ns at enable. Through
+* the 10 uA input diode they took 15 ns, and the amplifier woke with its first stage wound up.
+XPB1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
+XPB2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
+XPB3 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
+XPB4 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
+XPB5 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
+XPB6 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
+XPB7 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
+XPB8 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
+XPS PBIAS EN pbs VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch
+XPM1 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XPM2 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XPM3 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XPM4 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XPM5 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XPM6 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XPM7 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XPM8 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XPU PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds PBIAS at VDD, minimum
 
-* gated nmos bias, at VSS while disabled
-XTP2 NBIAS ENB nref VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transmission gate, low current
-XTN2 NBIAS EN nref VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, low current
-XPDN NBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds NBIAS at VSS, minimum
-
-* preset sink, 40 uA from four nmos units, always on
-XNP1 IPRE nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
-XNP2 IPRE nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
-XNP3 IPRE nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
-XNP4 IPRE nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+* preset sink, always on, rising with the trim code
+* The tail starts below the current that each code settles at, so the loop raises it and the start-up peak stays low.
+XNP1 IPRE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XNP2 IPRE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ 7 uA, 17 uA with xnp1 for about 0.8 of the code-0 tail
+XNP3 IPRE TRIM3 np3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch
+XNM3 np3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=1 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ 9 uA, the msb's share of the code-15 rise
+XNP4 IPRE TRIM2 np2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch
+XNM2 np2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=1 ad=0.26 as=0.26 pd=2.38 ps=2.38 $ 4.5 uA
+XNP5 IPRE TRIM1 np1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch
+XNM1 np1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=1 ad=0.13 as=0.13 pd=1.48 ps=1.48 $ 2.3 uA
+XNP6 IPRE TRIM0 np0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch
+XNM0 np0 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2 ad=0.13 as=0.13 pd=1.48 ps=1.48 $ 1.1 uA
 
 * plate bias, about 0.55 V below VDD at tt, always on so the off plates are settled at enable
-* the diode only sources, which suits the plate resistors of on bits that draw from it
-XVP VPLATE VPLATE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.2 $ lvt for about 0.55 V at 10 uA and tt
-XVN VPLATE nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+* The diode only sources, which suits the plate resistors of on bits that draw from it. It is wide because it
+* also delivers the precharge of every plate that turns off, 5 pC when code 7 steps to 8.
+XVP VPLATE VPLATE VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=74.3 ps=88.6 $ eight times the earlier 8/0.5 at eight times its current
+XVN1 VPLATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XVN2 VPLATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XVN3 VPLATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XVN4 VPLATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XVN5 VPLATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XVN6 VPLATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XVN7 VPLATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XVN8 VPLATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XVC VPLATE VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 $ 1.8 pF, holds the plate bias while bits switch
 .ends bias

@@ -1,28 +1,40 @@
 .subckt purtone VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VREF VBD IBIAS CLK
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
++ T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29
++ CLKDIV NOCLK
 
 * tank
 XCOIL LP LN VDD coil
 XPAIR LP LN TAIL VSS pair
 XBANK VDD VSS LP LN TRIM0 TRIM1 TRIM2 TRIM3 VPLATE bank
+XFINE VDD VSS LP LN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
++ T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 VPLATE fine
 
 * amplitude loop
 XTAIL VDD VSS EN ENB VCTRL tailm IPRE tail
 XDET VDD VSS EN ENB LP LN VBD VREF VDET VREP NBIAS detector
 XEA VDD VSS EN ENB VDET VREP VCTRL PBIAS erramp
-XBIAS VDD VSS EN ENB IBIAS NBIAS PBIAS IPRE VPLATE bias
+XBIAS VDD VSS EN ENB IBIAS NBIAS PBIAS IPRE VPLATE TRIM0 TRIM1 TRIM2 TRIM3 bias
 
 * clock
 XSQ VDD VSS EN LP LN CLK CLKTAP squarer
+XDIV VDD VSS EN CLKTAP CLKDIV prescaler
+XMON VDD VSS EN CLKDIV NOCLK PBIAS clkmon
 
 * estimated wire loads between blocks, since pair, tail and bank carry their own extracted wiring
-* LP and LN: 200 um of 3 um met4 to the coil, detector and squarer, and the coupling MIMs' bottom plates
+* LP and LN: 200 um of 3 um met4 to the coil, detector and squarer, and the coupling MIMs' bottom plates,
+* and 100 um more along the fine bank
 * the tail strap from mirror to pair sources is wide metal, 0.2 ohm, which benches also read the tail current from
-CWLP LP VSS 25f
-CWLN LN VSS 25f
+CWLP LP VSS 37f
+CWLN LN VSS 37f
 RWT tailm TAIL 0.2
 CWT TAIL VSS 20f
 CWC VCTRL VSS 10f
 CWD VDET VSS 5f
 CWR VREP VSS 5f
 CWK CLK VSS 10f
+CWP CLKTAP VSS 3f
+CWV CLKDIV VSS 5f
+CWN NOCLK VSS 3f
+CWB VPLATE VSS 20f
 .ends purtone

@@ -20,7 +20,7 @@ XMC15 ctl VCTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd
 XMC16 ctl VCTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ control unit
 
 * enable switch in the reference path
-XME ref ENB ctl VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=4.64 as=5.8 pd=40.6 ps=48.9 $ under 50 mV at 1.1 mA
+XME ref ENB ctl VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 nf=4 ad=4.64 as=5.8 pd=40.6 ps=48.9 $ lvt: a regular pfet drops 0.5 V at 1.1 mA at ss_cold, which capped the tail at 9 mA
 
 * 1:8 mirror, units of 64/0.5
 * L = 0.5 for output resistance and flicker, width for 0.35 V of drain headroom at 9 mA and ss, -40 C
