@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures from the waveforms that the startup, sweep, refstep, codestep, prescaler and finetran decks write with wrdata."""
+"""Figures from the waveforms that the startup, sweep, refstep, codestep, finestep, prescaler and finetran decks write
+with wrdata."""
 
 import argparse
 import os
@@ -204,7 +205,7 @@ def step_overshoot(times, peaks, before, after, settle_window, smooth):
 
 
 def startup(args, vdd):
-    table = read_table(args.data, ["vd", "clk", "idd"])
+    table = read_table(args.data, ["vd", "clk", "clkdiv", "idd"])
     time, vd, clock = table["time"], table["vd"], table["clk"]
     end = time[-1]
     enable = args.enable_ns * 1e-9
@@ -222,6 +223,8 @@ def startup(args, vdd):
         "settle_ns": lambda: 1e9 * settle_time(times, peaks, amplitude, enable),
         "duty_pct": lambda: duty_cycle(time, clock, vdd / 2, start, end),
         "clk_per_tank": lambda: clock_per_tank(time, vd, clock, 0.1 * vdd, 0.9 * vdd, start, end),
+        "clkdiv_per_16": lambda: divided_clock_per_tank(time, vd, table["clkdiv"], 0.1 * vdd, 0.9 * vdd,
+                                                        end - args.divided_window_ns * 1e-9, end),
         "clk_start_ns": lambda: 1e9 * clock_start(time, clock, 0.1 * vdd, 0.9 * vdd, enable),
         "idd_ma": lambda: 1e3 * np.trapezoid(table["idd"][inside], time[inside]) / window,
         "f_ghz": lambda: 1e-9 * frequency(time, vd, start, end),
@@ -311,6 +314,32 @@ def codestep(args, vdd):
         "amp_min_v": lambda: min(lowest(up, down), lowest(down, end)),
         "amp_max_v": lambda: float(np.max(peaks[(times > up) & (times < end)])),
         "clk_per_tank": lambda: clock_per_tank(time, vd, clock, 0.1 * vdd, 0.9 * vdd, up - window, end),
+    }
+    failed = print_figures(figures)
+    if failed:
+        raise MeasureError("; ".join(failed))
+
+
+def finestep(args, vdd):
+    table = read_table(args.data, ["vd", "clk"])
+    time, vd, clock = table["time"], table["vd"], table["clk"]
+    lead, dwell, steps = args.lead_ns * 1e-9, args.dwell_ns * 1e-9, args.steps
+    end = lead + steps * dwell
+    window = args.window_ns * 1e-9
+    if time[-1] < end * 0.999:
+        raise MeasureError("the run ends before the last step has its dwell")
+    times, peaks = half_cycle_peaks(time, vd)
+    inside = (times > lead - window) & (times < end)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError("too few tank peaks while the fine code steps")
+    top = lead + (steps // 2) * dwell
+    figures = {
+        "f_start_ghz": lambda: 1e-9 * frequency(time, vd, lead - window, lead),
+        "f_top_ghz": lambda: 1e-9 * frequency(time, vd, top - window, top),
+        "amp_before_v": lambda: settled_amplitude(times, peaks, window, lead),
+        "amp_min_v": lambda: float(np.min(peaks[inside])),
+        "amp_max_v": lambda: float(np.max(peaks[inside])),
+        "clk_per_tank": lambda: clock_per_tank(time, vd, clock, 0.1 * vdd, 0.9 * vdd, lead - window, end),
     }
     failed = print_figures(figures)
     if failed:
@@ -443,6 +472,7 @@ def main(argv=None):
     one.add_argument("--data", default="startup.dat")
     one.add_argument("--enable-ns", type=float, default=5.0)
     one.add_argument("--window-ns", type=float, default=30.0)
+    one.add_argument("--divided-window-ns", type=float, default=60.0)
     two = sub.add_parser("sweep")
     two.add_argument("--data", default="sweep.dat")
     two.add_argument("--lead-ns", type=float, required=True)
@@ -458,6 +488,12 @@ def main(argv=None):
         steps.add_argument("--window-ns", type=float, default=window)
         if name == "refstep":
             steps.add_argument("--smooth", type=int, default=4)
+    fine = sub.add_parser("finestep")
+    fine.add_argument("--data", default="finestep.dat")
+    fine.add_argument("--lead-ns", type=float, required=True)
+    fine.add_argument("--dwell-ns", type=float, required=True)
+    fine.add_argument("--steps", type=int, required=True)
+    fine.add_argument("--window-ns", type=float, default=20.0)
     divider = sub.add_parser("prescaler")
     divider.add_argument("--data", default="prescaler_{case}.dat")
     divider.add_argument("--start-ns", type=float, default=60.0)
@@ -480,7 +516,8 @@ def main(argv=None):
         return 2
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        benches = {"startup": startup, "sweep": sweep, "refstep": refstep, "codestep": codestep, "prescaler": prescaler,
+        benches = {"startup": startup, "sweep": sweep, "refstep": refstep, "codestep": codestep, "finestep": finestep,
+                   "prescaler": prescaler,
                    "finetran": unit_step}
         benches[args.bench](args, vdd)
     except MeasureError as error:

@@ -147,6 +147,8 @@ rect via1 -1.45 [expr {[lindex $vss_track 0] + 0.1}] -1.05 [expr {[lindex $vss_t
 set p_y 16.0
 set p_pitch 1.6
 set x_en 28.0
+set me_pitch 0.68
+set me_end [expr {$x_en + 2.83 + 4 * ($me_pitch - 0.48)}]
 set vdd_track {16.7 18.3}
 set ctl_track {18.7 20.3}
 for {set k 0} {$k < 17} {incr k} {
@@ -165,19 +167,19 @@ for {set k 0} {$k < 17} {incr k} {
     }
 }
 rect metal2 -1.1 [lindex $vdd_track 0] 27.3 [lindex $vdd_track 1]
-rect metal2 0 [lindex $ctl_track 0] [expr {$x_en + 2.4}] [lindex $ctl_track 1]
+rect metal2 0 [lindex $ctl_track 0] [expr {$me_end - 0.43}] [lindex $ctl_track 1]
 
 # enable switch, sources to ctl and drains to ref
 # it keeps the schematic's 8 um fingers because 4 um fingers fall in another model bin, which cost 0.1 mA of tail at ss_cold
-place xme sky130_fd_pr__pfet_01v8 $x_en $p_y w 8 l 0.15 nf 4 topc 0 botc 1
+place xme sky130_fd_pr__pfet_01v8_lvt $x_en $p_y w 8 l 0.35 nf 4 topc 0 botc 1
 for {set j 0} {$j < 5} {incr j} {
-    set cx [expr {$x_en + 0.325 + $j * 0.48}]
+    set cx [expr {$x_en + 0.325 + $j * $me_pitch}]
     stripe_via $cx {*}[expr {$j % 2 ? $vdd_track : $ctl_track}]
 }
-rect metal2 [expr {$x_en + 0.1}] [lindex $vdd_track 0] [expr {$x_en + 2.4}] [lindex $vdd_track 1]
-rect metal1 [expr {$x_en + 0.42}] [expr {$p_y + 0.065}] [expr {$x_en + 2.83}] [expr {$p_y + 0.295}]
-rect metal1 [expr {$x_en + 0.9}] [expr {$p_y + 8.705}] [expr {$x_en + 2.83}] [expr {$p_y + 8.935}]
-rect metal1 [expr {$x_en + 2.53}] [expr {$p_y + 0.065}] [expr {$x_en + 2.83}] [expr {$p_y + 8.935}]
+rect metal2 [expr {$x_en + 0.1}] [lindex $vdd_track 0] [expr {$me_end - 0.43}] [lindex $vdd_track 1]
+rect metal1 [expr {$x_en + 0.42}] [expr {$p_y + 0.065}] $me_end [expr {$p_y + 0.295}]
+rect metal1 [expr {$x_en + 0.9}] [expr {$p_y + 8.705}] $me_end [expr {$p_y + 8.935}]
+rect metal1 [expr {$me_end - 0.3}] [expr {$p_y + 0.065}] $me_end [expr {$p_y + 8.935}]
 stub [expr {$x_en + 1.0}] [expr {$x_en + 1.3}] [expr {$p_y + 0.295}] $enb
 
 # its drain down to the reference bus on met3

@@ -200,7 +200,8 @@ class Files(unittest.TestCase):
         time = np.arange(0, 200e-9, 5e-12)
         envelope = 0.6 * (1 - np.exp(-np.clip(time - 5e-9, 0, None) / 15e-9))
         columns = {"time": time, "vd": tank(time, 2e9, envelope),
-                   "clk": square(time, 2e9, 0.48, 0.0, 1.8), "idd": np.full(time.size, 9e-3)}
+                   "clk": square(time, 2e9, 0.48, 0.0, 1.8), "clkdiv": square(time, 2e9 / 16, 0.5, 0.0, 1.8),
+                   "idd": np.full(time.size, 9e-3)}
         with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
             path = handle.name
         write_table(path, columns)
@@ -210,18 +211,42 @@ class Files(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         self.assertAlmostEqual(float(figures["amp_v"]), 0.6, delta=0.005)
+        self.assertAlmostEqual(float(figures["peak_v"]), 0.6, delta=0.005)
+        self.assertAlmostEqual(float(figures["clkdiv_per_16"]), 1.0, delta=1e-3)
         self.assertAlmostEqual(float(figures["settle_ns"]), 15 * math.log(10), delta=0.6)
         self.assertAlmostEqual(float(figures["duty_pct"]), 48, delta=0.5)
         self.assertAlmostEqual(float(figures["clk_per_tank"]), 1.0, delta=1e-3)
         self.assertAlmostEqual(float(figures["idd_ma"]), 9.0, delta=0.05)
         self.assertAlmostEqual(float(figures["f_ghz"]), 2.0, delta=0.002)
 
+    def test_startup_peak_and_divider(self):
+        time = np.arange(0, 200e-9, 5e-12)
+        rise = np.clip(time - 5e-9, 0, None)
+        envelope = 0.6 * (1 - np.exp(-rise / 5e-9)) + 0.2 * (rise / 10e-9) * np.exp(1 - rise / 10e-9)
+        columns = {"time": time, "vd": tank(time, 2e9, envelope),
+                   "clk": square(time, 2e9, 0.5, 0.0, 1.8), "clkdiv": square(time, 2e9 / 8, 0.5, 0.0, 1.8),
+                   "idd": np.full(time.size, 9e-3)}
+        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
+            path = handle.name
+        write_table(path, columns)
+        with open(path) as handle:
+            result = self.run_main("startup", handle.read())
+        os.unlink(path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        expected = float(np.max(envelope[time > 5e-9]))
+        self.assertGreater(expected, 0.72)
+        self.assertAlmostEqual(float(figures["peak_v"]), expected, delta=0.01)
+        # a clock divided by 8 gives two cycles for every 16 tank cycles
+        self.assertAlmostEqual(float(figures["clkdiv_per_16"]), 2.0, delta=2e-3)
+
     def test_clock_start_after_enable(self):
         time = np.arange(0, 200e-9, 5e-12)
         envelope = 0.6 * (1 - np.exp(-np.clip(time - 5e-9, 0, None) / 15e-9))
         clock = np.where(time >= 17.25e-9, square(time, 2e9, 0.5, 0.0, 1.8), 0.0)
         half_swing = np.where(time >= 17.25e-9, clock, square(time, 2e9, 0.5, 0.5, 1.3))
-        columns = {"time": time, "vd": tank(time, 2e9, envelope), "clk": clock, "idd": np.full(time.size, 9e-3)}
+        columns = {"time": time, "vd": tank(time, 2e9, envelope), "clk": clock,
+                   "clkdiv": square(time, 2e9 / 16, 0.5, 0.0, 1.8), "idd": np.full(time.size, 9e-3)}
         with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
             path = handle.name
         write_table(path, columns)
@@ -271,6 +296,42 @@ class Files(unittest.TestCase):
         self.assertLess(float(figures["f_fastest_up_ghz"]), 2.001)
         without_clock = "\n".join(" ".join(line.split()[:2]) for line in text.splitlines()) + "\n"
         self.assertNotEqual(self.run_main("codestep", without_clock, *steps).returncode, 0)
+
+    def test_finestep_on_a_known_signal(self):
+        # six steps of 20 ns from 100 ns, the frequency falling 10 MHz a step and rising again
+        time = np.arange(0, 260e-9, 5e-12)
+        step = np.clip(np.floor((time - 100e-9) / 20e-9) + 1, 0, 6)
+        level = np.where(step <= 3, step, 6 - step)
+        rate = 2.0e9 - 10e6 * level
+        phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(rate[:-1] * np.diff(time))))
+        envelope = 0.6 - 0.07 * np.exp(-np.abs(time - 121e-9) / 2e-9) + 0.04 * np.exp(-np.abs(time - 181e-9) / 2e-9)
+        clock = np.where(np.sin(phase) >= 0, 1.8, 0.0)
+        columns = {"time": time, "vd": envelope * np.sin(phase), "clk": clock}
+        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
+            path = handle.name
+        write_table(path, columns)
+        with open(path) as handle:
+            text = handle.read()
+        columns["clk"] = np.where(time < 170e-9, clock, 0.0)
+        write_table(path, columns)
+        with open(path) as handle:
+            stopped = handle.read()
+        os.unlink(path)
+        steps = ("--lead-ns", "100", "--dwell-ns", "20", "--steps", "6")
+        result = self.run_main("finestep", text, *steps)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["f_start_ghz"]), 2.0, delta=0.002)
+        self.assertAlmostEqual(float(figures["f_top_ghz"]), 1.97, delta=0.002)
+        self.assertAlmostEqual(float(figures["amp_before_v"]), 0.6, delta=0.003)
+        self.assertAlmostEqual(float(figures["amp_min_v"]), 0.53, delta=0.004)
+        self.assertAlmostEqual(float(figures["amp_max_v"]), 0.64, delta=0.004)
+        self.assertAlmostEqual(float(figures["clk_per_tank"]), 1.0, delta=1e-3)
+        result = self.run_main("finestep", stopped, *steps)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertLess(float(figures["clk_per_tank"]), 0.8)
+        self.assertNotEqual(self.run_main("finestep", text, "--lead-ns", "100", "--dwell-ns", "30", "--steps", "6")
+                            .returncode, 0)
 
     def prescaler_files(self, folder, divisors):
         time = np.arange(0, 200e-9, 10e-12)
