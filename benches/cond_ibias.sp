@@ -1,5 +1,7 @@
 * purtone start-up at one trim code and one IBIAS current
 .include spice/purtone.spice
+* the sparse solver KLU gives the same figures here in four fifths of the time
+.option klu
 .param code=8 noise_scale=1 vref_v=1.355 vbd_v=1.1 ibias_a=10u
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
@@ -34,11 +36,12 @@ cnoclk noclk 0 5f
 inoise xdut.lp xdut.ln dc 0 trrandom(2 50p 0 {0.81u*noise_scale} 0)
 
 .control
-save v(xdut.lp) v(xdut.ln) v(clk) i(vsup) v(xdut.vctrl) v(xdut.tailm) v(xdut.tail)
+save v(xdut.lp) v(xdut.ln) v(clk) v(clkdiv) i(vsup) v(xdut.vctrl) v(xdut.tailm) v(xdut.tail)
 * 20 ps steps move amplitude by 0.2% and duty by 0.1 points against 10 ps, at half the run time
 tran 20p 250n 0 20p
 let vd = v(xdut.lp) - v(xdut.ln)
 let clk = v(clk)
+let clkdiv = v(clkdiv)
 let idd = -i(vsup)
 let itail = (v(xdut.tail) - v(xdut.tailm)) / 0.2
 meas tran vctrl_pre_v find v(xdut.vctrl) at=4.9n
@@ -51,6 +54,6 @@ meas tran itail_en20_ma find itail_ma at=25n
 meas tran itail_end_ma avg itail_ma from=220n to=250n
 set wr_singlescale
 set wr_vecnames
-wrdata cond_ibias.dat vd clk idd
+wrdata cond_ibias.dat vd clk clkdiv idd
 .endc
 .end

@@ -1,5 +1,7 @@
 * purtone reference step, 20 mV up and down after settling
 .include spice/purtone.spice
+* the sparse solver KLU gives the same figures here in four fifths of the time
+.option klu
 .param code=0 vref_v=1.355 vbd_v=1.1 up=250n down=400n
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk

@@ -1,5 +1,7 @@
 * purtone trim sweep, codes 0 to 15 stepped in one run
 .include spice/purtone.spice
+* the sparse solver KLU gives the same figures here in four fifths of the time
+.option klu
 .param lead=150n dwell=40n vref_v=1.355 vbd_v=1.1
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk

@@ -34,7 +34,8 @@ module purtone #(
   real   rep_vref, rep_vrep, det_vbd;
   real   attack, hold;
   real   ea_gain, ea_p1, ea_p2, ea_slew;
-  real   preset;
+  bit    preset_given[CODES];
+  real   preset_v[CODES], preset;
   int    tail_count;
   real   tail_v[POINTS], tail_i[POINTS];
   real   coil_l;
@@ -53,7 +54,7 @@ module purtone #(
     string line, key, extra;
     logic [8 * 512 - 1:0] buffer;
     real a, b, c;
-    bit have_vdd, have_temp, have_rep, have_hold, have_amp, have_preset, have_pair_c;
+    bit have_vdd, have_temp, have_rep, have_hold, have_amp, have_pair_c;
 
     fd = $fopen(path, "r");
     if (fd == 0) fail($sformatf("cannot open parameter file %s", path));
@@ -63,6 +64,7 @@ module purtone #(
     for (int k = 0; k < CODES; k++) begin
       tank_given[k] = 0;
       sat_given[k] = 0;
+      preset_given[k] = 0;
       det_count[k] = 0;
     end
     lines = 0;
@@ -76,12 +78,17 @@ module purtone #(
       end else if (key == "corner") begin
         n = $sscanf(line, "%s %s %s", key, corner, extra);
         if (n != 2) fail($sformatf("%s line %0d: corner NAME", path, lines));
-      end else if (key == "vdd" || key == "temp" || key == "preset") begin
+      end else if (key == "vdd" || key == "temp") begin
         n = $sscanf(line, "%s %f %s", key, a, extra);
         if (n != 2) fail($sformatf("%s line %0d: %s VALUE", path, lines, key));
         if (key == "vdd") begin vdd = a; have_vdd = 1; end
-        else if (key == "temp") begin temp_c = a; have_temp = 1; end
-        else begin preset = a; have_preset = 1; end
+        else begin temp_c = a; have_temp = 1; end
+      end else if (key == "preset") begin
+        n = $sscanf(line, "%s %d %f %s", key, code, a, extra);
+        if (n != 3 || code < 0 || code >= CODES || a <= 0)
+          fail($sformatf("%s line %0d: preset CODE VCTRL_V", path, lines));
+        preset_given[code] = 1;
+        preset_v[code] = a;
       end else if (key == "tank") begin
         n = $sscanf(line, "%s %d %f %f %f %s", key, code, a, b, c, extra);
         if (n != 5 || code < 0 || code >= CODES || a <= 0 || b <= 0 || c <= 0)
@@ -149,8 +156,9 @@ module purtone #(
     end
     $fclose(fd);
 
-    if (!have_vdd || !have_temp || !have_rep || !have_hold || !have_amp || !have_preset || !have_pair_c)
-      fail($sformatf("%s: vdd, temp, pair_cap, replica, hold, amplifier and preset are all needed", path));
+    if (!have_vdd || !have_temp || !have_rep || !have_hold || !have_amp || !have_pair_c)
+      fail($sformatf("%s: vdd, temp, pair_cap, replica, hold and amplifier are all needed", path));
+    if (!preset_given[0] || !preset_given[CODES - 1]) fail($sformatf("%s: preset needs codes 0 and 15", path));
     if (!tank_given[0] || !tank_given[CODES - 1]) fail($sformatf("%s: tank needs codes 0 and 15", path));
     if (!sat_given[0] || !sat_given[CODES - 1]) fail($sformatf("%s: saturation needs codes 0 and 15", path));
     if (det_count[0] < 2 || det_count[CODES - 1] < 2)
@@ -225,7 +233,7 @@ module purtone #(
     return gm * a / PI * ($asin(x) + x * $sqrt(1 - x * x));
   endfunction
 
-  // capacitance and loss are linear in code, as the bank is binary; the pair adds its own capacitance
+  // capacitance, loss and the VCTRL preset are linear in code between the runs; the pair adds its own capacitance
   task automatic set_tank(int code);
     int low, high;
     real w;
@@ -242,6 +250,12 @@ module purtone #(
     while (!sat_given[high]) high++;
     w = (high == low) ? 0 : real'(code - low) / real'(high - low);
     k_sat = (1 - w) * sat_k[low] + w * sat_k[high];
+    low = code;
+    high = code;
+    while (!preset_given[low]) low--;
+    while (!preset_given[high]) high++;
+    w = (high == low) ? 0 : real'(code - low) / real'(high - low);
+    preset = (1 - w) * preset_v[low] + w * preset_v[high];
     f_tank = 1.0 / (2 * PI * $sqrt(coil_l * c_tank));
     a_noise = $sqrt(2 * BOLTZMANN * (temp_c + 273.15) / c_tank);
   endtask

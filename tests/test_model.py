@@ -115,6 +115,12 @@ class Loop(unittest.TestCase):
         self.assertAlmostEqual(figures["crossover_mhz"], low / 1e6, delta=0.01 * low / 1e6)
         self.assertAlmostEqual(figures["pm_deg"], margin, delta=0.5)
 
+    def test_preset_follows_the_code_before_enable(self):
+        parameters = variant("model_loop.par", "preset 15 1.0", "preset 15 0.7")
+        for code, expected in ((0, 1.0), (5, 0.9), (15, 0.7)):
+            figures = figures_of(run_model(parameters, f"+code={code}", "+end_ns=4", "+window_ns=2"))
+            self.assertAlmostEqual(figures["vctrl_v"], expected, delta=1e-4)
+
     def test_reference_step_overshoot_is_printed(self):
         figures = self.settled("+end_ns=600", "+up_ns=250", "+down_ns=400")
         self.assertGreaterEqual(figures["overshoot_up_pct"], 0.0)
@@ -140,7 +146,10 @@ class ParameterFile(unittest.TestCase):
         self.assertFails(variant("model_loop.par", "amplifier 64 20000 1.5e8 1000", "amplifier 64 20000"))
 
     def test_unknown_key(self):
-        self.assertFails(variant("model_loop.par", "preset 1.0", "presets 1.0"))
+        self.assertFails(variant("model_loop.par", "preset 0 1.0", "presets 0 1.0"))
+
+    def test_preset_without_a_code(self):
+        self.assertFails(variant("model_loop.par", "preset 0 1.0\npreset 15 1.0", "preset 1.0"))
 
     def test_missing_key(self):
         self.assertFails(variant("model_loop.par", "replica 1.355 0.555 1.1\n", ""))
@@ -148,6 +157,7 @@ class ParameterFile(unittest.TestCase):
     def test_missing_end_code(self):
         self.assertFails(variant("model_loop.par", "tank 15 2.0 2.0 300\n", ""))
         self.assertFails(variant("model_loop.par", "saturation 15 0.190985 1\n", ""))
+        self.assertFails(variant("model_loop.par", "preset 15 1.0\n", ""))
 
     def test_saturation_far_from_a_current_tail(self):
         self.assertFails(variant("model_loop.par", "saturation 0 0.190985 1", "saturation 0 0.190985 0.001"))
