@@ -1,8 +1,10 @@
 .subckt bank VDD VSS LP LN TRIM0 TRIM1 TRIM2 TRIM3 VPLATE
 
 * fixed capacitance, two MIMs in antiparallel so each tank node sees one bottom plate
-XCF1 LP LN sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 $ 0.89 pF, centres codes 0 and 15 between their limits with the core extracted
-XCF2 LN LP sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 $ matches xcf1
+* fixed_size is also set in layout/bank.tcl, so change both together
+.param fixed_size=21
+XCF1 LP LN sky130_fd_pr__cap_mim_m3_1 W={fixed_size} L={fixed_size} MF=1 $ 0.89 pF, centres codes 0 and 15 between their limits with the core extracted
+XCF2 LN LP sky130_fd_pr__cap_mim_m3_1 W={fixed_size} L={fixed_size} MF=1 $ matches xcf1
 
 * switch drivers
 XD0 TRIM0 g0 pre0 VDD VSS bank_driver
