@@ -2,23 +2,37 @@
 
 The codestep bench steps the code from 7 to 8 and back while the oscillator runs. CLK keeps exactly one
 full-swing cycle per tank cycle through both steps, but the differential amplitude leaves the 0.5 to
-0.7 V window for a few nanoseconds after the 7 to 8 step: it falls to 0.454 V at ss_cold and 0.481 V at
-ff_hot. After the 8 to 7 step it falls to 0.544 V and 0.537 V. While the loop restores it, the envelope
-rises once to 0.702 V at ss_cold and 0.674 V at ff_hot, and it is back within 10% of its settled value
-within about 10 ns.
+0.7 V window for a few nanoseconds after the 7 to 8 step. The first drawn bank fell to 0.454 V at ss_cold
+and 0.481 V at ff_hot, and rose to 0.702 V at ss_cold just before.
 
-The cause is the order in which the bits change. Bits 0 to 2 open within 100 ps of their gates falling,
-but the eight bit 3 switches cannot conduct until their plates leave the off bias. The plates sit near
-VDD - 0.65 V, so a gate at VDD has almost no drive, and the 1/0.15 plate pull-downs take 1.5 to 2 ns to
-bring the 276 fF plates to VSS. For that time the bank is near code 0 with bit 3 half on. One tank cycle
-runs at 2.148 GHz at ss_cold against 1.868 GHz before the step (2.322 against 2.055 GHz at ff_hot), and
-the loss of the half-on switches and the charge that they share take the amplitude down by about a
-quarter. The bits that were turned off keep their plates near VSS until the 185 kohm resistors charge
-them (about 55 ns), so their plates swing below VSS at first and the off switches conduct weakly.
+Both excursions follow from how a tank's swing answers a sudden change of its capacitance. When bits 0 to 2
+open, 0.97 pF leaves the tank and the swing rises by up to the square root of the capacitance ratio (0.62
+to 0.72 V at ss_cold). When bit 3 closes, 1.1 pF joins a tank of about 3.4 pF. If its switch closed at a
+zero crossing of the tank voltage, no energy would be lost and the swing would fall by the square root of
+the ratio, 13%. Closed at a random phase, the plates' differential voltage is shared through the switch
+and lost. Closed gradually, the switch passes through the resistance at which its unit loses most. The
+observed fall (0.62 to 0.48 V at ss_cold) is beyond the charge-sharing bound of a sudden switch (0.54 V),
+so the gradual closing adds loss as well. The loop restores the swing within about 4 ns.
 
-The steady-state rows are not affected. A trim sequencer that steps codes while running needs either
-make-before-break sequencing (turn the new bits on a few nanoseconds before the old ones are turned
-off) or stronger plate pull-downs and switched pull-ups to the plate bias. Neither is built yet.
+Three designs were simulated at ss_cold on the schematic (`signoff sim` of the codestep bench, and copies
+of it that save the bank's plates and gates):
 
-Shown by the codestep bench in the `signoff run` of `.ci/run` (ss_cold and ff_hot, extracted core), and
-by a copy of the deck that saves the bank's gate and plate nodes.
+| attempt | lowest | highest |
+|---|---|---|
+| earlier bank: 1/0.15 pull-downs, plates back through 185 kohm | 0.454 V | 0.702 V |
+| 2/0.15 pull-downs and a 3 to 4 ns precharge of each bit's plates through lvt pmos from VPLATE (the design kept) | 0.478 V | 0.716 V |
+| bits 0 to 2 opened 0.5 and 0.9 ns after bit 3 closed (bench sources) | 0.439 and 0.442 V | 0.617 V |
+| 8/0.15 pull-downs, four times as strong | 0.505 V | 0.695 V |
+| precharge through lvt followers from VDD, as the fine bank has | 0.360 V | 0.656 V |
+
+Opening the old bits late removes the rise but deepens the dip, because the tank spends the overlap at
+code 15 with its lowest resistance. The stronger pull-downs shorten the lossy part of the closing and just
+meet 0.5 V, but add about 1.5 points to the 8% that an off unit may keep (own row bank_unit_off), so they
+are not kept. The followers lift the turned-off plates within 1.5 ns, but each follower clamps its plate's
+trough and draws energy from the tank while it conducts. With fourteen plates of 276 fF at once that
+damping outweighs the gain, so the coarse bank keeps the pmos precharge, while the fine bank, which turns
+one 27 fF unit at a time, can use followers.
+
+A step that stays within the window needs the closing switch timed to a zero crossing of the tank, or the
+capacitance moved in steps small against the tank's, which is what the fine bank does for the spread. The
+rows codestep_amp_min and codestep_amp_max stand in the pending list with these attempts.
