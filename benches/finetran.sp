@@ -18,12 +18,17 @@ vt tsrc 0 pwl(0 0 {ton} 0 {ton+100p} {vdd} {toff} {vdd} {toff+100p} 0)
 rt tsrc t 50
 
 .control
-save v(lp) v(ln) i(vlp) i(vln) v(xunit.pa) v(xunit.pb) v(vplate)
+save v(lp) v(ln) i(vlp) i(vln) v(xunit.pa) v(xunit.pb) v(vplate) i(vt)
 tran 5p 40n 0 5p
 let vd = v(lp) - v(ln)
 let id = (i(vln) - i(vlp)) / 2
 let cm = (v(xunit.pa) + v(xunit.pb)) / 2
 let vplate = v(vplate)
+* charge drawn from T over the rising edge, as a capacitance
+let idrive = -i(vt)
+meas tran t_charge integ idrive from=2.9n to=5n
+let t_load_ff = 1e15 * t_charge / @vsup[dc]
+echo "t_load_ff = $&t_load_ff"
 set wr_singlescale
 set wr_vecnames
 wrdata finetran.dat vd id cm vplate

@@ -1,8 +1,9 @@
-* one fine bank unit on and one off at 2 GHz with their plate paths and the plate bias, and the whole bank off and on
+* one fine bank unit on and one off at 2 GHz with their plate paths and the plate bias, the gate input with the unit off and on, and the whole bank off and on
 .include spice/fine.spice
 xon onp onn ton vpunit vdd 0 fine_unit
 xoff offp offn toff vpunit vdd 0 fine_unit
 xgate vdd vdd tin vpunit vdd 0 fine_unit
+xgateon vdd vdd tinon vpunit vdd 0 fine_unit
 xbankoff vddoff 0 bop bon 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vpoff fine
 xbankon vddon 0 vdd vdd ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton vpon fine
 xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
@@ -16,6 +17,8 @@ vtoff toffsrc 0 0
 rtoff toffsrc toff 50
 vtin tinsrc 0 dc 0 ac 1
 rtin tinsrc tin 50
+vtinon tinonsrc 0 dc {vdd} ac 1
+rtinon tinonsrc tinon 50
 
 * the banks' own supplies and plate bias, for their currents
 vsupoff vddoff 0 {vdd}
@@ -56,6 +59,7 @@ let qon = imag(yon) / real(yon)
 let qoff = imag(yoff) / real(yoff)
 let cbank_off_ff = 1e15 * imag(-i(vbop)) / w
 let tin_ff = 1e15 * imag(-i(vtin)) / w
+let tin_on_ff = 1e15 * imag(-i(vtinon)) / w
 echo "con_ff = $&con_ff"
 echo "coff_ff = $&coff_ff"
 echo "net_ff = $&net_ff"
@@ -64,5 +68,6 @@ echo "qon = $&qon"
 echo "qoff = $&qoff"
 echo "cbank_off_ff = $&cbank_off_ff"
 echo "tin_ff = $&tin_ff"
+echo "tin_on_ff = $&tin_on_ff"
 .endc
 .end

@@ -17,18 +17,26 @@ class Netlist(unittest.TestCase):
         text = fine.netlist()
         header = re.search(r"^\.subckt fine (.*)$", text, re.MULTILINE).group(1).split()
         self.assertEqual(header, ["VDD", "VSS", "LP", "LN"] + [f"T{index}" for index in range(30)] + ["VPLATE"])
-        units = re.findall(r"^XU(\d+) LP LN T(\d+) VPLATE VDD VSS fine_unit$", text, re.MULTILINE)
-        self.assertEqual(units, [(str(index), str(index)) for index in range(30)])
+        units = re.findall(r"^XU(\d+) (LP LN|LN LP) T(\d+) VPLATE VDD VSS fine_unit$", text, re.MULTILINE)
+        expected = [(str(index), "LN LP" if index % 2 else "LP LN", str(index)) for index in range(30)]
+        self.assertEqual(units, expected)
 
     def test_every_device_has_junctions_and_a_reason(self):
         body = fine.netlist().split(".subckt fine_unit", 1)[1]
         devices = [line for line in body.splitlines() if line.startswith("X")]
-        self.assertGreater(len(devices), 10)
+        self.assertGreater(len(devices), 4)
         for line in devices:
             self.assertIn(" $ ", line, line)
             if "fet_01v8" in line:
                 for key in ("ad=", "as=", "pd=", "ps="):
                     self.assertIn(key, line, line)
+
+    def test_unit_stays_small(self):
+        # every whole-circuit run carries thirty units
+        body = fine.netlist().split(".subckt fine_unit", 1)[1]
+        transistors = [line for line in body.splitlines() if line.startswith("X") and "fet_01v8" in line]
+        self.assertGreater(len(transistors), 0)
+        self.assertLessEqual(len(transistors), 7)
 
 
 if __name__ == "__main__":
