@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_hot_1v62,ss_hot_1v62_passives_low,ff_cold_1v62,ff_cold_1v62_passives_high,ff_hot_1v62,ff_hot_1v62_passives_high
-BLOCK_BENCHES := coilq tank bankunit pairgm tailiv detector ea_ac ea_loop squarer_start squarer_duty fineunit finetran finesweep
+BLOCK_BENCHES := coilq tank bankunit pairgm tailiv preset detector ea_ac ea_loop squarer_start squarer_duty prescaler clkmon fineunit finetran finesweep
 comma := ,
 CURVE_CORNERS := tt,ss_cold,ff_hot
 CURVE_RUNS := $(subst $(comma), ,$(CURVE_CORNERS))
@@ -25,6 +25,7 @@ unit:
 	$(PYTHON) tests/test_measure.py
 	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_fine.py
+	$(PYTHON) tests/test_decks.py
 
 # each script runs in build/layout and writes CELL.gds there
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -44,7 +45,7 @@ doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 curves: layout
 	signoff sim signoff/purtone.toml sweep --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/curves/sweep
 	signoff sim signoff/purtone.toml startup --corner $(CURVE_CORNERS) --samples 0 --at code=8 -j 2 --out build/curves/startup
-	$(PYTHON) scripts/plot_frequency.py doc/frequency_code.png $(CURVE_RUNS:%=build/curves/sweep/spec/sweep/%/sweep.dat) --lead-ns 150 --dwell-ns 40 --window-ns 20
+	$(PYTHON) scripts/plot_frequency.py doc/frequency_code.png $(CURVE_RUNS:%=build/curves/sweep/spec/sweep/%/sweep.dat) --lead-ns 130 --dwell-ns 30 --window-ns 15
 	$(PYTHON) scripts/plot_settling.py doc/settling_corners.png $(CURVE_RUNS:%=build/curves/startup/spec/startup/%_code_8.0/startup.dat)
 
 signoff: layout

@@ -1,7 +1,7 @@
 * purtone trim step, all four bits at once from code 0 to 15 and back while running
 .include spice/purtone.spice
-* the sparse solver KLU gives the same figures here in four fifths of the time
-.option klu
+* KLU and device bypass give the same figures here within 0.2% in two thirds of the time
+.option klu bypass=1
 .param up=200n down=600n vref_v=1.355 vbd_v=1.1
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk

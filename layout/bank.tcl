@@ -1,5 +1,5 @@
 # fixed antiparallel mim pair, width and length in um, the same as fixed_size in the schematic
-set fixed_size 21
+set fixed_size 20.5
 
 set unit_size 11.6
 set row_pitch 14.0

@@ -2,8 +2,8 @@
 
 * fixed capacitance, two MIMs in antiparallel so each tank node sees one bottom plate
 * fixed_size is also set in layout/bank.tcl, so change both together
-.param fixed_size=21
-XCF1 LP LN sky130_fd_pr__cap_mim_m3_1 W={fixed_size} L={fixed_size} MF=1 $ 0.89 pF, centres codes 0 and 15 between their limits with the core extracted
+.param fixed_size=20.5
+XCF1 LP LN sky130_fd_pr__cap_mim_m3_1 W={fixed_size} L={fixed_size} MF=1 $ 0.85 pF, centres codes 0 and 15 between their limits with the core extracted and the fine bank off
 XCF2 LN LP sky130_fd_pr__cap_mim_m3_1 W={fixed_size} L={fixed_size} MF=1 $ matches xcf1
 
 * switch drivers

@@ -1,12 +1,13 @@
 # Purtone
 
 Purtone is a 2.0 GHz crystal-less LC clock source for a SKY130 microcontroller. A cross-coupled NMOS pair
-on an NMOS tail mirror drives a tank made of a lumped 2 nH centre-tapped coil (Q = 10, outside the core) and
-a 4-bit binary MIM trim bank. An automatic amplitude control loop holds the differential tank swing at
-0.6 V peak across trim, process and temperature: a full-wave source-follower peak detector and a matched
-replica follower feed a two-stage Miller error amplifier, whose output VCTRL sets the tail current. A
-self-biased inverter squarer, AC-coupled from one tank node, delivers the CMOS clock. The references, the
-bias current and the trim bits come from pins.
+on an NMOS tail mirror drives a tank made of a lumped 2 nH centre-tapped coil (Q = 10, outside the core), a
+4-bit binary MIM trim bank and a fine bank of 30 equal MIM units. An automatic amplitude control loop holds
+the differential tank swing at 0.6 V peak across trim, process and temperature: a full-wave source-follower
+peak detector and a matched replica follower feed a two-stage Miller error amplifier, whose output VCTRL
+sets the tail current. A self-biased inverter squarer, AC-coupled from one tank node, delivers the CMOS
+clock, and a prescaler divides it by 16 for the spread-spectrum sequencer, whose clock a monitor watches.
+The references, the bias current and the trim bits come from pins.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual: operating conditions and
 what happens outside them, electrical characteristics, curves, and the real-number model of the
@@ -19,16 +20,21 @@ of the transistors.
                +----[coil]----+
             LP |              | LN
    +-----------+--[pair]------+-----------+
-   |           +--[bank]------+           |
-   |           |   TRIM0..3   |           |
+   |           +--[bank]------+  TRIM0..3 |
+   |           +--[fine]------+  T0..T29  |
+   |           |              |           |
    |           +-----+--------+           |
    |                 |  tail node         |
    |             [tail mirror]<--VCTRL----+-------------+
    |                 |                    |             |
    |                VSS          [detector + replica]  [erramp]
 [squarer]--> CLK                   VDET, VREP --------->|
- (dummy input stage on LN)        VBD, VREF  IBIAS -> [bias]
+   |  (dummy input stage on LN)   VBD, VREF  IBIAS -> [bias]
+   +--> [prescaler] --> CLKDIV --> [clkmon] --> NOCLK
 ```
+
+The spread-spectrum sequencer that will drive T0 to T29 from CLKDIV and NOCLK is not built yet. Until
+it is, T0 to T29 are pins.
 
 ## Results
 
@@ -89,10 +95,13 @@ current (5.84 mA at EN + 20 ns against 4.31 mA settled), and it is within 10% of
 | VDD, VSS | supply | 1.62 to 1.98 V | centre tap and all blocks |
 | EN | input | CMOS | enable, active high |
 | TRIM0 to TRIM3 | input | CMOS | binary trim code, TRIM3 is the MSB, code 0 is the highest frequency |
+| T0 to T29 | input | CMOS | fine trim units, high is on, each about 1/12 of a TRIM LSB; from standard-cell flip-flops, at most 12 fF each |
 | VREF | input | 1.355 V | amplitude reference, drives the replica gate only |
 | VBD | input | 1.1 V | detector gate bias, through the detector's bias resistors |
 | IBIAS | input | 10 uA sunk | bias current |
 | CLK | output | CMOS | clock, specified into 50 fF |
+| CLKDIV | output | CMOS | CLK divided by 16, low while EN is low, for the sequencer's clock (30 fF) |
+| NOCLK | output | CMOS | high about 100 ns after the last CLKDIV edge, and while EN is low |
 
 VREF and VBD take one value each at every corner. Their difference, 0.255 V, was chosen once: VREF
 = 1.343 V settles the loop at 0.600 V at tt and code 8, and the further 12 mV centres the eight mismatch
@@ -108,12 +117,15 @@ and every whole-circuit bench simulates their extracted netlists (capacitance on
 |---|---|
 | coil | 2 nH centre-tapped coil model with series metal loss (aluminium temperature coefficient), a skin-effect branch and parallel substrate loss, Q 9.91 to 10.09 from 1.6 to 2.5 GHz at 27 C |
 | pair | cross-coupled nfet_01v8, 180/0.15 a side in 12 common-centroid units of six 5 um fingers, dummies and guard ring; drawn |
-| tail | 16-unit lvt PMOS control transistor with the preset unit among them, 1:8 NMOS mirror of 64/0.5 units with the reference in the middle, enable clamp, VCTRL preset; drawn |
-| bank | fixed antiparallel 21 um MIM pair, 15 MIM-switch-MIM units in binary groups placed common-centroid in one column (bits 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3), LP and LN mirrored, switch drivers, plate pull-downs and 185 kohm plate resistors; drawn |
-| detector | two AC-coupled NMOS followers of two 4/0.15 units each on a 1.6 pF hold capacitor, 40 uA discharge, reset switch, replica follower of two units at 60 uA |
+| tail | 16-unit lvt PMOS control transistor with the preset unit among them, lvt enable switch, 1:8 NMOS mirror of 64/0.5 units with the reference in the middle, enable clamp, VCTRL preset; drawn |
+| bank | fixed antiparallel 20.5 um MIM pair, 15 MIM-switch-MIM units in binary groups placed common-centroid in one column (bits 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3), LP and LN mirrored, switch drivers with a precharge pulse of 2 to 3 ns, 2/0.15 plate pull-downs, lvt precharge PMOS to VPLATE and 185 kohm plate resistors; drawn |
+| fine | 30 equal units of two 3.5 um MIMs, a 4.8/0.15 lvt switch driven from its T pin, one pull-down and a hold path of two 94 kohm resistors that an lvt PMOS opens while the unit is on; typed out by `spice/fine.py` |
+| detector | two AC-coupled NMOS followers of two 4/0.15 units each on a 1.6 pF hold capacitor, their supply switched by EN, 40 uA discharge switched at its drain, reset switch, replica follower of two units at 60 uA |
 | erramp | two-stage Miller amplifier, lvt PMOS input pair, 65 dB, 2.8 MHz and 59 uA at tt (ea_ac bench) |
-| squarer | 100 fF coupling capacitor, self-biased lvt inverter with a poly feedback resistor, two more stages, EN gate and a 16/10 driver, matched dummy on LN |
-| bias | IBIAS input diode, gated PBIAS and NBIAS outputs, ungated preset sink and plate bias |
+| squarer | 100 fF coupling capacitor, self-biased lvt inverter with a poly feedback resistor, two more stages, EN gate and a 16/10 driver, matched dummy on LN; the EN gate's output is the prescaler's tap |
+| prescaler | input buffer on the squarer's tap, four true-single-phase-clock divide-by-two stages held low while EN is low, CLKDIV driver |
+| clkmon | 240 fF ramp capacitor charged by 2.2 uA from four PBIAS units in series and discharged after each CLKDIV edge, inverter chain to NOCLK |
+| bias | IBIAS input diode, NMOS reference and NBIAS always on, PBIAS from its own 80 uA diode gated by EN, VCTRL preset sink of 17 uA plus 1.1 uA a trim code, VPLATE from a 64/0.5 lvt diode at 80 uA |
 
 ## Layout
 
