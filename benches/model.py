@@ -183,8 +183,9 @@ def block_runs(folder, tanks):
     figures = simulate(os.path.join(folder, "ea_ac"), "benches/ea_ac.sp")
     gain, p1, p2 = need(figures, ["gain_db", "p1_hz", "p2_mhz"], "ea_ac")
     figures = simulate(os.path.join(folder, "ea_loop"), "benches/ea_loop.sp")
-    slew, = need(figures, ["slew_v_us"], "ea_loop")
+    slew, kick = need(figures, ["slew_v_us", "first_move_mv"], "ea_loop")
     lines.append(f"amplifier {gain:.5g} {p1:.5g} {p2 * 1e6:.5g} {slew:.4g}")
+    lines.append(f"kick {kick / 1e3:.4g}")
     figures = simulate(os.path.join(folder, "preset"), "benches/preset.sp")
     presets = need(figures, [f"preset_c{code}" for code in range(16)], "preset")
     lines += [f"preset {code} {value:.5g}" for code, value in enumerate(presets)]

@@ -33,7 +33,7 @@ module purtone #(
   real   det_amp[CODES * 8], det_v[CODES * 8];
   real   rep_vref, rep_vrep, det_vbd;
   real   attack, hold;
-  real   ea_gain, ea_p1, ea_p2, ea_slew;
+  real   ea_gain, ea_p1, ea_p2, ea_slew, ea_kick;
   bit    preset_given[CODES];
   real   preset_v[CODES], preset;
   int    tail_count;
@@ -42,6 +42,7 @@ module purtone #(
 
   // state
   real vdet, vrep, vctrl, stage1, itail, i1;
+  bit  awake;
   real c_tank, rp_tank, f_tank, k_sat, a_noise;
 
   // parameter file
@@ -54,7 +55,7 @@ module purtone #(
     string line, key, extra;
     logic [8 * 512 - 1:0] buffer;
     real a, b, c;
-    bit have_vdd, have_temp, have_rep, have_hold, have_amp, have_pair_c;
+    bit have_vdd, have_temp, have_rep, have_hold, have_amp, have_kick, have_pair_c;
 
     fd = $fopen(path, "r");
     if (fd == 0) fail($sformatf("cannot open parameter file %s", path));
@@ -78,11 +79,12 @@ module purtone #(
       end else if (key == "corner") begin
         n = $sscanf(line, "%s %s %s", key, corner, extra);
         if (n != 2) fail($sformatf("%s line %0d: corner NAME", path, lines));
-      end else if (key == "vdd" || key == "temp") begin
+      end else if (key == "vdd" || key == "temp" || key == "kick") begin
         n = $sscanf(line, "%s %f %s", key, a, extra);
         if (n != 2) fail($sformatf("%s line %0d: %s VALUE", path, lines, key));
         if (key == "vdd") begin vdd = a; have_vdd = 1; end
-        else begin temp_c = a; have_temp = 1; end
+        else if (key == "temp") begin temp_c = a; have_temp = 1; end
+        else begin ea_kick = a; have_kick = 1; end
       end else if (key == "preset") begin
         n = $sscanf(line, "%s %d %f %s", key, code, a, extra);
         if (n != 3 || code < 0 || code >= CODES || a <= 0)
@@ -156,8 +158,8 @@ module purtone #(
     end
     $fclose(fd);
 
-    if (!have_vdd || !have_temp || !have_rep || !have_hold || !have_amp || !have_pair_c)
-      fail($sformatf("%s: vdd, temp, pair_cap, replica, hold and amplifier are all needed", path));
+    if (!have_vdd || !have_temp || !have_rep || !have_hold || !have_amp || !have_kick || !have_pair_c)
+      fail($sformatf("%s: vdd, temp, pair_cap, replica, hold, amplifier and kick are all needed", path));
     if (!preset_given[0] || !preset_given[CODES - 1]) fail($sformatf("%s: preset needs codes 0 and 15", path));
     if (!tank_given[0] || !tank_given[CODES - 1]) fail($sformatf("%s: tank needs codes 0 and 15", path));
     if (!sat_given[0] || !sat_given[CODES - 1]) fail($sformatf("%s: saturation needs codes 0 and 15", path));
@@ -328,6 +330,7 @@ module purtone #(
     vctrl = preset;
     stage1 = 0;
     itail = 0;
+    awake = 0;
     clk = 0;
   end
 
@@ -339,8 +342,15 @@ module purtone #(
       vdet = 0;
       vctrl = preset;
       stage1 = 0;
+      awake = 0;
       amp = amp - dt * amp / rp_tank / (2 * c_tank);
     end else begin
+      // the amplifier's loads wake before its driver and lift VCTRL by the kick at enable
+      if (!awake) begin
+        stage1 = ea_kick;
+        vctrl = preset + ea_kick;
+        awake = 1;
+      end
       itail = tail_current(vctrl);
       i1 = pair_fundamental(amp, itail);
       amp = amp + dt * (i1 - amp / rp_tank) / (2 * c_tank);

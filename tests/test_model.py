@@ -121,6 +121,13 @@ class Loop(unittest.TestCase):
             figures = figures_of(run_model(parameters, f"+code={code}", "+end_ns=4", "+window_ns=2"))
             self.assertAlmostEqual(figures["vctrl_v"], expected, delta=1e-4)
 
+    def test_kick_lifts_vctrl_at_enable(self):
+        parameters = variant("model_loop.par", "kick 0", "kick 0.08")
+        lifted = figures_of(run_model(parameters, "+code=8", "+end_ns=5.2", "+window_ns=0.1"))["vctrl_v"]
+        plain = figures_of(run_model(os.path.join(CASES, "model_loop.par"), "+code=8", "+end_ns=5.2",
+                                     "+window_ns=0.1"))["vctrl_v"]
+        self.assertAlmostEqual(lifted - plain, 0.08, delta=0.005)
+
     def test_reference_step_overshoot_is_printed(self):
         figures = self.settled("+end_ns=600", "+up_ns=250", "+down_ns=400")
         self.assertGreaterEqual(figures["overshoot_up_pct"], 0.0)
@@ -158,6 +165,7 @@ class ParameterFile(unittest.TestCase):
         self.assertFails(variant("model_loop.par", "tank 15 2.0 2.0 300\n", ""))
         self.assertFails(variant("model_loop.par", "saturation 15 0.190985 1\n", ""))
         self.assertFails(variant("model_loop.par", "preset 15 1.0\n", ""))
+        self.assertFails(variant("model_loop.par", "kick 0\n", ""))
 
     def test_saturation_far_from_a_current_tail(self):
         self.assertFails(variant("model_loop.par", "saturation 0 0.190985 1", "saturation 0 0.190985 0.001"))
