@@ -12,10 +12,20 @@ XPD IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 
 XPN nref IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
 XND nref nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit, the reference of every sink
 
-* gated pmos bias, at VDD while disabled
-XTP1 PBIAS ENB IBIAS VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transmission gate, low current
-XTN1 PBIAS EN IBIAS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, low current
-XPU PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds PBIAS at VDD, minimum
+* gated pmos bias, at VPLATE while disabled
+* The amplifier's 18 tail units load PBIAS, so it has its own diode of four units at 40 uA, and it waits
+* at VPLATE, where the units are off, rather than at VDD. Fed from the 10 uA input diode and released
+* from VDD, it settled 50 ns later after enable and the start-up peak rose by 20%.
+XPB1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit, so each unit on PBIAS carries 10 uA
+XPB2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
+XPB3 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
+XPB4 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
+XBS PBIAS EN pbs VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch only
+XNB1 pbs nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit; 0.26 v of drain at ss_cold leaves it 9% short
+XNB2 pbs nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XNB3 pbs nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XNB4 pbs nref VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
+XPU PBIAS EN VPLATE VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds PBIAS at VPLATE, minimum
 
 * gated nmos bias, at VSS while disabled
 XTP2 NBIAS ENB nref VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ transmission gate, low current
