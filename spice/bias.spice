@@ -13,9 +13,10 @@ XPD IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 
 XPN NBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
 XND NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit, the reference of every sink
 
-* gated pmos bias, at VDD while disabled
-* Its own diode of eight pmos units at 80 uA charges the amplifier's bias gates in a few ns at enable. Through
-* the 10 uA input diode they took 15 ns, and the amplifier woke with its first stage wound up.
+* gated pmos bias, at VPLATE while disabled
+* Its own diode of eight pmos units at 80 uA brings the amplifier's 18 tail units and its loads on within a
+* few ns of enable, from VPLATE, where the units are off. Through the 10 uA input diode and from VDD they took
+* 15 to 95 ns, and the amplifier woke with its first stage wound up.
 XPB1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
 XPB2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
 XPB3 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
@@ -33,7 +34,7 @@ XPM5 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 p
 XPM6 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XPM7 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XPM8 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
-XPU PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds PBIAS at VDD, minimum
+XPU PBIAS EN VPLATE VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds PBIAS at VPLATE, minimum
 
 * preset sink, always on, rising with the trim code
 * The tail starts below the current that each code settles at, so the loop raises it and the start-up peak stays low.
