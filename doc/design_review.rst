@@ -5,8 +5,10 @@ The plan was reviewed before design work began by reading it against the specifi
 concrete cases by hand. No simulation was part of the review. The table keeps each failing case that held,
 how serious it was, what the design does about it, and the bench or run that covers it. Cases R1 to R10
 come from the first review of the plan, cases S1 and S2 from a second one, and cases T1 to T4 from a
-review of the first whole circuit by reading its netlists and running its benches. A case listed as open has
-no covering run yet and stands in ``signoff/pending``.
+review of the first whole circuit by reading its netlists and running its benches. Cases F1 to F5 come from
+the review of the spread-spectrum plan, and cases D1 to D5 from a review of the drawn circuit and from the
+design work that followed it. A case listed as open has no covering run yet and stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +137,77 @@ no covering run yet and stands in ``signoff/pending``.
        from 22.8 to 21 um after extraction moved code 0 to 2.06 GHz at ss_cold.
      - ``f_code0``, ``f_code15`` and ``monotonic`` on the extracted core at every corner; the MIM
        overlap that the extraction adds stands as a tool item in the pending list.
+   * - F1
+     - A fine unit sized from its on capacitance keeps about 16% when off, so sixteen units span only 1.02 to
+       1.04 coarse LSB, and a floating off plate drifts with leakage at 125 C.
+     - Serious
+     - Each unit is sized from on less off capacitance (two 26.6 fF MIMs, 16% kept when off). A hold path of
+       two 94 kohm resistors, which an lvt PMOS opens while the unit is on, holds each off plate at VPLATE.
+     - Own rows ``fine_unit_off``, ``fine_unit_q`` (``fineunit``), ``fine_span_c0``, ``fine_span_c15`` and
+       ``fine_monotonic`` (``finesweep``) at every corner; ``finetran`` prints the cycles a step takes.
+   * - F2
+     - One 15-unit bank shared by the static fine trim and the spread clamps the spread, to 6 dB at a fine
+       trim of 11.
+     - Serious
+     - The fine bank has 30 units. The fine trim turns on units 0 to 15 and the spread adds up to 15 more.
+     - The fine bank and ``finestep`` (fine code 15 to 30 and back while running). The spectrum row that
+       covers the reduction itself belongs to the sequencer and is open.
+   * - F3
+     - The bank and the squarer change without being named. A 7 to 8 step dips to 0.454 V, the fine bank's
+       off capacitance lowers code 0, and the prescaler's tap loads the squarer.
+     - Serious
+     - Each coarse bit gets a precharge pulse to VPLATE and 2/0.15 pull-downs. The fixed MIMs went from 21
+       to 20.5 um to give back the fine bank. The prescaler hangs on the squarer's EN gate, so the CLK pin
+       keeps its 50 fF load.
+     - ``codestep`` with own rows ``codestep_amp_min`` (open, 0.4845 V at ss_cold, with its attempts in the
+       note on the code-step dip) and ``codestep_amp_max``; ``f_code0``, ``f_code15``, ``monotonic``,
+       ``duty``, ``duty_mismatch`` and the squarer's duty rows rerun.
+   * - F4
+     - An asynchronous change of the fine trim or the spread depth can turn several units on one edge, and a
+       bit-wise synchronised word can read a wrong code for one clock.
+     - Minor
+     - The sequencer will take a word only when two synchronised samples agree and move the code one unit a
+       clock through one slew limiter.
+     - Open until the sequencer is built.
+   * - F5
+     - A READY clocked by the divided clock cannot see the clock stop, and a supply ramp with EN high leaves
+       the sequencer unreset.
+     - Minor
+     - The clock monitor's NOCLK rises about 100 ns after the last CLKDIV edge and stays high while EN is
+       low, for the sequencer's asynchronous reset.
+     - Own rows ``clkmon_trip_110``, ``clkmon_trip_155``, ``clkmon_running_110`` and ``clkmon_running_155``
+       at every corner. The system case that stops the tank with EN high is open until the sequencer.
+   * - D1
+     - At ff_hot and code 0 the start-up peak reached 1.36 V (each tank node near VDD + 0.7 V) and stayed
+       above 0.7 V for 100 ns, and that decay set the 113 ns settling.
+     - Serious
+     - The VCTRL preset sink follows the trim code from 17 uA, below what each code settles at. NBIAS stays
+       biased while disabled and the detector's sinks and followers are switched instead, and PBIAS has a
+       diode of its own at 80 uA, so the detector and amplifier are awake within a few ns of EN.
+     - Own row ``startup_peak`` (at most 0.8 V at codes 0, 8 and 15, every corner); ``settling``.
+   * - D2
+     - The amplitude spread with mismatch (0.533 to 0.656 V) is mostly the amplifier's offset, sigma about
+       12 mV, from its one-unit tail sources and mirror loads.
+     - Minor
+     - Tail sources and mirror loads are three levels of three units a side at the same currents; the
+       mirror nodes are preset until the output switch closes.
+     - Own row ``ea_offset`` (sigma over 32 seeds at every corner); ``amplitude_mismatch``.
+   * - D3
+     - The tail reached 9.008 mA at VCTRL = 0.3 V at ss_cold, 8 uA over its row, because the enable switch
+       dropped 0.5 V.
+     - Minor
+     - The enable switch is an lvt PMOS of the same width.
+     - ``tail_range`` on the extracted tail, 11.05 mA at ss_cold.
+   * - D4
+     - During a 1 us supply ramp with EN high the swing reached 0.97 V.
+     - Minor
+     - None. The loop follows a supply ramp with an error of (dVDD/dt) / (2 pi GBW); the datasheet asks for a
+       ramp of 5 us or more, or EN after the supply has settled.
+     - ``make conditions`` (cond_ramp), and the note on the supply ramp.
+   * - D5
+     - The model settled at code 0 in 12.5 ns against 80.5 ns for the transistors at ss_cold, once the
+       preset was below the settled current, because the amplifier's loads lift VCTRL by up to 0.1 V before
+       its driver wakes.
+     - Minor
+     - The model applies the amplifier's first move after enable, from the ea_loop bench's enable copy.
+     - Own row ``model_settling`` at every corner.
