@@ -1,9 +1,10 @@
-* purtone fine steps while running: fine code 15 to 30 and back, one unit each dwell, at coarse code 8
+* purtone fine steps while running: fine code 15 to 30 (down = 0) or 30 to 15 (down = 1),
+* one unit each dwell, at coarse code 8
 * typed out by scripts/finestep_deck.py
 .include spice/purtone.spice
 * KLU and device bypass give the same figures here within 0.2% in two thirds of the time
 .option klu bypass=1
-.param lead=150n dwell=50n vref_v=1.355 vbd_v=1.1
+.param lead=150n dwell=50n down=0 vref_v=1.355 vbd_v=1.1
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
@@ -49,36 +50,37 @@ rf12 fix t12 50
 rf13 fix t13 50
 rf14 fix t14 50
 
-* unit k turns on at lead + (k - 15) dwells and off at lead + (44 - k) dwells, with 100 ps edges
-vs15 s15 0 pwl(0 0 {lead+0*dwell} 0 {lead+0*dwell+100p} {vdd} {lead+29*dwell} {vdd} {lead+29*dwell+100p} 0)
+* up: unit k turns on at lead + (k - 15) dwells; down: all on from the start, unit k turns off
+* at lead + (29 - k) dwells; 100 ps edges
+vs15 s15 0 pwl(0 {down*vdd} {lead+((1-down)*0+down*14)*dwell} {down*vdd} {lead+((1-down)*0+down*14)*dwell+100p} {(1-down)*vdd})
 rs15 s15 t15 50
-vs16 s16 0 pwl(0 0 {lead+1*dwell} 0 {lead+1*dwell+100p} {vdd} {lead+28*dwell} {vdd} {lead+28*dwell+100p} 0)
+vs16 s16 0 pwl(0 {down*vdd} {lead+((1-down)*1+down*13)*dwell} {down*vdd} {lead+((1-down)*1+down*13)*dwell+100p} {(1-down)*vdd})
 rs16 s16 t16 50
-vs17 s17 0 pwl(0 0 {lead+2*dwell} 0 {lead+2*dwell+100p} {vdd} {lead+27*dwell} {vdd} {lead+27*dwell+100p} 0)
+vs17 s17 0 pwl(0 {down*vdd} {lead+((1-down)*2+down*12)*dwell} {down*vdd} {lead+((1-down)*2+down*12)*dwell+100p} {(1-down)*vdd})
 rs17 s17 t17 50
-vs18 s18 0 pwl(0 0 {lead+3*dwell} 0 {lead+3*dwell+100p} {vdd} {lead+26*dwell} {vdd} {lead+26*dwell+100p} 0)
+vs18 s18 0 pwl(0 {down*vdd} {lead+((1-down)*3+down*11)*dwell} {down*vdd} {lead+((1-down)*3+down*11)*dwell+100p} {(1-down)*vdd})
 rs18 s18 t18 50
-vs19 s19 0 pwl(0 0 {lead+4*dwell} 0 {lead+4*dwell+100p} {vdd} {lead+25*dwell} {vdd} {lead+25*dwell+100p} 0)
+vs19 s19 0 pwl(0 {down*vdd} {lead+((1-down)*4+down*10)*dwell} {down*vdd} {lead+((1-down)*4+down*10)*dwell+100p} {(1-down)*vdd})
 rs19 s19 t19 50
-vs20 s20 0 pwl(0 0 {lead+5*dwell} 0 {lead+5*dwell+100p} {vdd} {lead+24*dwell} {vdd} {lead+24*dwell+100p} 0)
+vs20 s20 0 pwl(0 {down*vdd} {lead+((1-down)*5+down*9)*dwell} {down*vdd} {lead+((1-down)*5+down*9)*dwell+100p} {(1-down)*vdd})
 rs20 s20 t20 50
-vs21 s21 0 pwl(0 0 {lead+6*dwell} 0 {lead+6*dwell+100p} {vdd} {lead+23*dwell} {vdd} {lead+23*dwell+100p} 0)
+vs21 s21 0 pwl(0 {down*vdd} {lead+((1-down)*6+down*8)*dwell} {down*vdd} {lead+((1-down)*6+down*8)*dwell+100p} {(1-down)*vdd})
 rs21 s21 t21 50
-vs22 s22 0 pwl(0 0 {lead+7*dwell} 0 {lead+7*dwell+100p} {vdd} {lead+22*dwell} {vdd} {lead+22*dwell+100p} 0)
+vs22 s22 0 pwl(0 {down*vdd} {lead+((1-down)*7+down*7)*dwell} {down*vdd} {lead+((1-down)*7+down*7)*dwell+100p} {(1-down)*vdd})
 rs22 s22 t22 50
-vs23 s23 0 pwl(0 0 {lead+8*dwell} 0 {lead+8*dwell+100p} {vdd} {lead+21*dwell} {vdd} {lead+21*dwell+100p} 0)
+vs23 s23 0 pwl(0 {down*vdd} {lead+((1-down)*8+down*6)*dwell} {down*vdd} {lead+((1-down)*8+down*6)*dwell+100p} {(1-down)*vdd})
 rs23 s23 t23 50
-vs24 s24 0 pwl(0 0 {lead+9*dwell} 0 {lead+9*dwell+100p} {vdd} {lead+20*dwell} {vdd} {lead+20*dwell+100p} 0)
+vs24 s24 0 pwl(0 {down*vdd} {lead+((1-down)*9+down*5)*dwell} {down*vdd} {lead+((1-down)*9+down*5)*dwell+100p} {(1-down)*vdd})
 rs24 s24 t24 50
-vs25 s25 0 pwl(0 0 {lead+10*dwell} 0 {lead+10*dwell+100p} {vdd} {lead+19*dwell} {vdd} {lead+19*dwell+100p} 0)
+vs25 s25 0 pwl(0 {down*vdd} {lead+((1-down)*10+down*4)*dwell} {down*vdd} {lead+((1-down)*10+down*4)*dwell+100p} {(1-down)*vdd})
 rs25 s25 t25 50
-vs26 s26 0 pwl(0 0 {lead+11*dwell} 0 {lead+11*dwell+100p} {vdd} {lead+18*dwell} {vdd} {lead+18*dwell+100p} 0)
+vs26 s26 0 pwl(0 {down*vdd} {lead+((1-down)*11+down*3)*dwell} {down*vdd} {lead+((1-down)*11+down*3)*dwell+100p} {(1-down)*vdd})
 rs26 s26 t26 50
-vs27 s27 0 pwl(0 0 {lead+12*dwell} 0 {lead+12*dwell+100p} {vdd} {lead+17*dwell} {vdd} {lead+17*dwell+100p} 0)
+vs27 s27 0 pwl(0 {down*vdd} {lead+((1-down)*12+down*2)*dwell} {down*vdd} {lead+((1-down)*12+down*2)*dwell+100p} {(1-down)*vdd})
 rs27 s27 t27 50
-vs28 s28 0 pwl(0 0 {lead+13*dwell} 0 {lead+13*dwell+100p} {vdd} {lead+16*dwell} {vdd} {lead+16*dwell+100p} 0)
+vs28 s28 0 pwl(0 {down*vdd} {lead+((1-down)*13+down*1)*dwell} {down*vdd} {lead+((1-down)*13+down*1)*dwell+100p} {(1-down)*vdd})
 rs28 s28 t28 50
-vs29 s29 0 pwl(0 0 {lead+14*dwell} 0 {lead+14*dwell+100p} {vdd} {lead+15*dwell} {vdd} {lead+15*dwell+100p} 0)
+vs29 s29 0 pwl(0 {down*vdd} {lead+((1-down)*14+down*0)*dwell} {down*vdd} {lead+((1-down)*14+down*0)*dwell+100p} {(1-down)*vdd})
 rs29 s29 t29 50
 
 * stand-in for device noise, as in the startup bench
@@ -86,7 +88,7 @@ inoise xdut.lp xdut.ln dc 0 trrandom(2 50p 0 0.81u 0)
 
 .control
 save v(xdut.lp) v(xdut.ln) v(clk)
-tran 20p 1700n 0 20p
+tran 20p 900n 0 20p
 let vd = v(xdut.lp) - v(xdut.ln)
 let clk = v(clk)
 set wr_singlescale

@@ -332,10 +332,9 @@ def finestep(args, vdd):
     inside = (times > lead - window) & (times < end)
     if np.count_nonzero(inside) < 8:
         raise MeasureError("too few tank peaks while the fine code steps")
-    top = lead + (steps // 2) * dwell
     figures = {
         "f_start_ghz": lambda: 1e-9 * frequency(time, vd, lead - window, lead),
-        "f_top_ghz": lambda: 1e-9 * frequency(time, vd, top - window, top),
+        "f_end_ghz": lambda: 1e-9 * frequency(time, vd, end - window, end),
         "amp_before_v": lambda: settled_amplitude(times, peaks, window, lead),
         "amp_min_v": lambda: float(np.min(peaks[inside])),
         "amp_max_v": lambda: float(np.max(peaks[inside])),

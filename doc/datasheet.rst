@@ -2,16 +2,20 @@ Purtone 2.0 GHz LC clock source
 ===============================
 
 Purtone is a crystal-less clock source for a SKY130 microcontroller. A cross-coupled NMOS pair on an NMOS
-tail mirror drives a tank made of a 2 nH centre-tapped coil (Q = 10, outside the core) and a 4-bit binary
-MIM trim bank, which spans 1.6 to 2.4 GHz over code and corner. An automatic amplitude control loop holds
-the differential tank swing at 0.6 V peak. A full-wave source-follower peak detector and a matched
-replica follower feed a two-stage Miller error amplifier, whose output VCTRL sets the tail current. A
-self-biased inverter squarer, AC-coupled from one tank node with a matched dummy on the other, delivers
-the CMOS clock. The references, the bias current and the trim bits come from pins.
+tail mirror drives a tank made of a 2 nH centre-tapped coil (Q = 10, outside the core), a 4-bit binary
+MIM trim bank, which spans 1.6 to 2.4 GHz over code and corner, and a fine bank of 30 equal MIM units,
+each about 1/12 of a trim step. An automatic amplitude control loop holds the differential tank swing at
+0.6 V peak. A full-wave source-follower peak detector and a matched replica follower feed a two-stage
+Miller error amplifier, whose output VCTRL sets the tail current. A self-biased inverter squarer,
+AC-coupled from one tank node with a matched dummy on the other, delivers the CMOS clock. A prescaler
+divides the clock by 16 (CLKDIV), and a clock monitor raises NOCLK when CLKDIV stops. The references, the
+bias current and the trim bits come from pins.
 
-The tail starts from a preset current when EN rises, so the clock runs within 9 ns and the amplitude is
-within 10% of its final value within 114 ns at every corner (120 ns with mismatch). A trim code can be
-changed while the clock runs.
+The tail starts from a preset current that follows the trim code and lies below the current that the code
+settles at, so the loop raises it. The clock runs within 13 ns, the swing never exceeds the 0.7 V window
+after enable, and the amplitude is within 10% of its final value within 101 ns at every corner. A trim code
+can be changed while the clock runs, and the fine bank is sized so that it can be stepped one unit at a time
+by a spread-spectrum sequencer, which is not part of this release.
 
 Block diagram
 -------------
@@ -23,15 +27,16 @@ Block diagram
                    +----[coil]----+
                 LP |              | LN
        +-----------+--[pair]------+-----------+
-       |           +--[bank]------+           |
-       |           |   TRIM0..3   |           |
+       |           +--[bank]------+  TRIM0..3 |
+       |           +--[fine]------+  T0..T29  |
        |           +-----+--------+           |
        |                 |  tail node         |
        |             [tail mirror]<--VCTRL----+-------------+
        |                 |                    |             |
        |                VSS          [detector + replica]  [erramp]
     [squarer]--> CLK                   VDET, VREP --------->|
-     (dummy input stage on LN)        VBD, VREF  IBIAS -> [bias]
+       |  (dummy input stage on LN)   VBD, VREF  IBIAS -> [bias]
+       +--> [prescaler] --> CLKDIV --> [clkmon] --> NOCLK
 
 Pins
 ----
@@ -71,6 +76,18 @@ Pins
      - output
      - CMOS
      - clock, specified into 50 fF
+   * - T0 to T29
+     - input
+     - CMOS
+     - fine trim units, high is on; each loads its driver with at most 12 fF
+   * - CLKDIV
+     - output
+     - CMOS
+     - CLK divided by 16, low while EN is low, specified into 30 fF
+   * - NOCLK
+     - output
+     - CMOS
+     - high from about 100 ns after the last CLKDIV edge, and while EN is low
 
 Operating conditions
 --------------------
@@ -356,7 +373,7 @@ Curves
 
 .. figure:: layout_bank.png
 
-   Trim bank, 19925 um2.
+   Trim bank with each bit's precharge devices and drivers, 20655 um2.
 
 Real-number model
 -----------------
@@ -417,7 +434,9 @@ The model steps the amplitude envelope A of the tank (differential peak) by forw
   when rising and the hold time constant when falling. That level is the detector table at A, shifted by
   VBD - 1.1 V. The replica gives VREP = VREF - (1.355 V - VREP at 1.355 V).
 - Error amplifier: gain and two poles from VDET - VREP to VCTRL, the output limited to 0 to VDD and to the
-  amplifier's slew rate. With EN low, VCTRL sits at the preset level.
+  amplifier's slew rate. With EN low, VCTRL sits at the preset level of the trim code, linear in code
+  between the codes that the parameter file gives. When EN rises, VCTRL steps by the amplifier's kick, the
+  move that its loads give VCTRL before its driver is awake, and the amplifier integrates from there.
 - Tail: I is the tail table's current at VCTRL, and zero with EN low.
 - A never falls below sqrt(2 k T / C), the thermal level from which the start-up grows.
 
@@ -440,7 +459,7 @@ The parameter file holds one key a line, with ``#`` starting a comment.
    * - ``corner NAME``, ``vdd V``, ``temp C``
      - the corner
    * - ``tank CODE F_GHZ CDIFF_PF RP_OHM``, codes 0 and 15 at least
-     - tank bench at that code: coil, bank and wire loads
+     - tank bench at that code: coil, bank, fine bank with every unit off, and wire loads
    * - ``pair ITAIL_MA GM_MS``, two or more
      - pairgm bench at 1, 2, 3.32, 5, 7 and 9 mA of tail
    * - ``saturation CODE AMP_V ITAIL_MA``, codes 0 and 15 at least
@@ -457,8 +476,10 @@ The parameter file holds one key a line, with ``#`` starting a comment.
      - detector bench: mean attack, longest hold time constant over the three codes
    * - ``amplifier GAIN_DB P1_HZ P2_HZ SLEW_V_PER_US``
      - ea_ac bench (gain and poles) and ea_loop bench (slew)
-   * - ``preset VCTRL_V``
-     - ea_loop bench, VCTRL at the preset unit's current
+   * - ``preset CODE VCTRL_V``, codes 0 and 15 at least
+     - preset bench, VCTRL with EN low at every trim code
+   * - ``kick V``
+     - ea_loop bench, enable copy: VCTRL 5 ns after EN against its preset (first_move_mv)
    * - ``tail VCTRL_V ITAIL_MA``, VCTRL rising
      - tailiv bench from 0.2 to 2.0 V, with the tail node where the pair holds it at 3.32 mA
 

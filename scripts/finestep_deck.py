@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Types out benches/finestep.sp, whose thirty fine-unit sources follow one regular pattern."""
+"""Types out benches/finestep.sp, whose fifteen stepped fine-unit sources follow one regular pattern.
+
+The deck runs one direction of the fine steps: with down = 0 the fine code goes from 15 to 30, with
+down = 1 from 30 to 15, one unit each dwell. The two directions run as two runs side by side, each half
+as long as one run up and back."""
 
 import os
 
@@ -10,12 +14,13 @@ FIXED = 15
 
 def deck():
     lines = [
-        "* purtone fine steps while running: fine code 15 to 30 and back, one unit each dwell, at coarse code 8",
+        "* purtone fine steps while running: fine code 15 to 30 (down = 0) or 30 to 15 (down = 1),",
+        "* one unit each dwell, at coarse code 8",
         "* typed out by scripts/finestep_deck.py",
         ".include spice/purtone.spice",
         "* KLU and device bypass give the same figures here within 0.2% in two thirds of the time",
         ".option klu bypass=1",
-        ".param lead=150n dwell=50n vref_v=1.355 vbd_v=1.1",
+        ".param lead=150n dwell=50n down=0 vref_v=1.355 vbd_v=1.1",
         "",
         "xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk",
         "+ " + " ".join(f"t{unit}" for unit in range(FIXED)),
@@ -43,11 +48,12 @@ def deck():
         "vfix fix 0 {vdd}",
     ]
     lines += [f"rf{unit} fix t{unit} 50" for unit in range(FIXED)]
-    lines += ["", "* unit k turns on at lead + (k - 15) dwells and off at lead + (44 - k) dwells, with 100 ps edges"]
+    lines += ["", "* up: unit k turns on at lead + (k - 15) dwells; down: all on from the start, unit k turns off",
+              "* at lead + (29 - k) dwells; 100 ps edges"]
     for unit in range(FIXED, UNITS):
-        on, off = unit - FIXED, 2 * UNITS - FIXED - 1 - unit
-        lines.append(f"vs{unit} s{unit} 0 pwl(0 0 {{lead+{on}*dwell}} 0 {{lead+{on}*dwell+100p}} {{vdd}} "
-                     f"{{lead+{off}*dwell}} {{vdd}} {{lead+{off}*dwell+100p}} 0)")
+        up, down = unit - FIXED, UNITS - 1 - unit
+        at = f"lead+((1-down)*{up}+down*{down})*dwell"
+        lines.append(f"vs{unit} s{unit} 0 pwl(0 {{down*vdd}} {{{at}}} {{down*vdd}} {{{at}+100p}} {{(1-down)*vdd}})")
         lines.append(f"rs{unit} s{unit} t{unit} 50")
     lines += [
         "",
@@ -56,7 +62,7 @@ def deck():
         "",
         ".control",
         "save v(xdut.lp) v(xdut.ln) v(clk)",
-        "tran 20p 1700n 0 20p",
+        "tran 20p 900n 0 20p",
         "let vd = v(xdut.lp) - v(xdut.ln)",
         "let clk = v(clk)",
         "set wr_singlescale",

@@ -13,15 +13,21 @@ class FineStep(unittest.TestCase):
         with open(os.path.join(ROOT, "benches", "finestep.sp")) as handle:
             self.assertEqual(handle.read(), finestep_deck.deck(), "run python3 scripts/finestep_deck.py")
 
-    def test_each_unit_turns_on_once_and_off_in_reverse_order(self):
-        sources = re.findall(r"^vs(\d+) s\d+ 0 pwl\(0 0 \{lead\+(\d+)\*dwell\} .* \{lead\+(\d+)\*dwell\} \{vdd\}",
+    def test_each_unit_steps_once_in_order_either_way(self):
+        sources = re.findall(r"^vs(\d+) s\d+ 0 pwl\(0 \{down\*vdd\} \{lead\+\(\(1-down\)\*(\d+)\+down\*(\d+)\)\*dwell\} "
+                             r"\{down\*vdd\} \{lead\+\(\(1-down\)\*\2\+down\*\3\)\*dwell\+100p\} \{\(1-down\)\*vdd\}\)$",
                              finestep_deck.deck(), re.MULTILINE)
         self.assertEqual([int(unit) for unit, _, _ in sources], list(range(15, 30)))
-        for unit, on, off in sources:
-            self.assertEqual(int(on), int(unit) - 15)
-            self.assertEqual(int(off), 44 - int(unit))
-        # the last unit up is the first down, one dwell later
-        self.assertEqual(int(sources[-1][2]), int(sources[-1][1]) + 1)
+        for unit, up, down in sources:
+            # up: unit 15 first; down: unit 29 first; one unit each dwell
+            self.assertEqual(int(up), int(unit) - 15)
+            self.assertEqual(int(down), 29 - int(unit))
+
+    def test_run_covers_every_dwell(self):
+        text = finestep_deck.deck()
+        lead, dwell = (float(value) for value in re.search(r"lead=(\d+)n dwell=(\d+)n", text).groups())
+        stop = float(re.search(r"^tran 20p (\d+)n", text, re.MULTILINE).group(1))
+        self.assertGreaterEqual(stop, lead + 15 * dwell)
 
     def test_fixed_units_and_coarse_code(self):
         text = finestep_deck.deck()

@@ -298,11 +298,10 @@ class Files(unittest.TestCase):
         self.assertNotEqual(self.run_main("codestep", without_clock, *steps).returncode, 0)
 
     def test_finestep_on_a_known_signal(self):
-        # six steps of 20 ns from 100 ns, the frequency falling 10 MHz a step and rising again
+        # six steps of 20 ns from 100 ns, the frequency falling 10 MHz a step
         time = np.arange(0, 260e-9, 5e-12)
         step = np.clip(np.floor((time - 100e-9) / 20e-9) + 1, 0, 6)
-        level = np.where(step <= 3, step, 6 - step)
-        rate = 2.0e9 - 10e6 * level
+        rate = 2.0e9 - 10e6 * step
         phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(rate[:-1] * np.diff(time))))
         envelope = 0.6 - 0.07 * np.exp(-np.abs(time - 121e-9) / 2e-9) + 0.04 * np.exp(-np.abs(time - 181e-9) / 2e-9)
         clock = np.where(np.sin(phase) >= 0, 1.8, 0.0)
@@ -322,7 +321,7 @@ class Files(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         self.assertAlmostEqual(float(figures["f_start_ghz"]), 2.0, delta=0.002)
-        self.assertAlmostEqual(float(figures["f_top_ghz"]), 1.97, delta=0.002)
+        self.assertAlmostEqual(float(figures["f_end_ghz"]), 1.94, delta=0.002)
         self.assertAlmostEqual(float(figures["amp_before_v"]), 0.6, delta=0.003)
         self.assertAlmostEqual(float(figures["amp_min_v"]), 0.53, delta=0.004)
         self.assertAlmostEqual(float(figures["amp_max_v"]), 0.64, delta=0.004)

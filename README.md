@@ -137,9 +137,9 @@ coil stays outside the core.
 
 | cell | area | wiring capacitance | row on the cell alone |
 |---|---|---|---|
-| pair | 589 um2 | 151 fF | gm per device at 3.32 mA of tail, at least 20.12 mS (3 x 2/Rp at code 0) |
-| tail | 2032 um2 | 300 fF | tail current at VCTRL = 0.3 V, at least 9 mA |
-| bank | 19925 um2 | 1255 fF | tank resistance at codes 0 and 15, at least 150 ohm |
+| pair | 589 um2 | 151 fF | gm per device at 3.32 mA of tail, at least 20.12 mS (3 x 2/Rp at code 0; 20.72 mS) |
+| tail | 2032 um2 | 300 fF | tail current at VCTRL = 0.3 V, at least 9 mA (11.05 mA at ss_cold) |
+| bank | 20655 um2 | 1586 fF | tank resistance at codes 0 and 15, at least 150 ohm (175.2 ohm at ff_hot, code 15) |
 
 The bank's wiring capacitance includes about 460 fF that Magic's sky130 rules count across the MIMs as
 metal4 to metal3 overlap on top of the devices themselves. It is listed as a tool item in
@@ -174,18 +174,23 @@ the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`) for the layout.
 ## Verification
 
 Every bench is a plain ngspice deck in `benches/`. The whole-circuit benches (`startup`, `sweep`,
-`refstep`, `codestep`, `pnoise`) include the top cell. Block benches drive their block from the bias
+`refstep`, `codestep`, `finestep`, `pnoise`) include the top cell, with the fine trim pins tied low where the
+bench does not step them. The transient ones run with KLU and device bypass, which give the same figures
+within 0.2% in two thirds of the time. Block benches drive their block from the bias
 block itself where it has one. Pins are driven through real source impedances (digital
 inputs with 100 ps edges through 50 ohm, the supply through 0.2 ohm, VREF and VBD through 1 kohm), and CLK
 drives 50 fF. ngspice has no transient noise, so the start-up benches drive a seeded trrandom
 differential current across LP and LN for the whole run. It stands in for device noise at the tank's
 thermal level, 8 pA per root hertz for 250 ohm.
 
-`benches/measure.py` reads the waveforms that the startup, sweep, refstep and codestep decks write and
-prints their figures. Its tests are in `tests/test_measure.py`.
+`benches/measure.py` reads the waveforms that the startup, sweep, refstep, codestep, finestep,
+prescaler and finetran decks write and prints their figures. Its tests are in `tests/test_measure.py`.
+`benches/finestep.sp` and `spice/fine.spice` are typed out by `scripts/finestep_deck.py` and
+`spice/fine.py`, and `tests/test_decks.py` and `tests/test_fine.py` check that the committed files are
+current.
 
 The `model` bench is one command, `benches/model.py`, that runs the block decks (tank, pairgm,
-tailiv, pairsat, detector, ea_ac, ea_loop) at the corner through the sign-off's header and netlist, writes the
+tailiv, pairsat, detector, ea_ac, ea_loop, preset) at the corner through the sign-off's header and netlist, writes the
 model's parameter file, runs the model in Icarus at codes 0, 8 and 15, runs the transistor start-up at
 the same codes, and prints the worst amplitude error. The `model_loop` bench is the same without the
 transistors, for the model's loop margin. The model and the fitting code are tested in
@@ -197,16 +202,19 @@ The phase noise figure is an estimate from .noise, with the loop opened at the s
 tank shorted through a noiseless 1 ohm, taken through Leeson's tank response. It leaves out the pair's
 switching and the tail noise that the pair mixes up.
 
-Three planted faults in `tests/faults/` are patches that `signoff run` applies to a copy and must see
+Four planted faults in `tests/faults/` are patches that `signoff run` applies to a copy and must see
 fail: a one-unit replica follower (the detector_balance row), a unit-order typo in the pair's layout that
-gives one device seven units and the other five (LVS of the pair), and the Miller capacitor drawn at a
-tenth of its size (the model's loop margin at code 0). The last one leaves the amplifier's own
+gives one device seven units and the other five (LVS of the pair), the Miller capacitor drawn at a
+tenth of its size (the model's loop margin at code 0), and a fine unit's switch drawn at a tenth of its
+width (the fine unit's Q row). The last one leaves the amplifier's own
 unity-gain margin at 62.4 to 80.3 deg, above its 60 deg row, while the model's loop margin at code 0
 falls to 24.0 to 30.0 deg over the three corners.
 
 The corners in CI are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V,
 125 C, res and cap low). Mismatch runs use 8 fixed seeds at every corner. The codestep bench steps all
-four trim bits at once from code 7 to 8 and back while running, at ss_cold and ff_hot.
+four trim bits at once from code 7 to 8 and back while running, at ss_cold and ff_hot, and the finestep
+bench steps the fine code one unit each 50 ns from 15 to 30 and back at coarse code 8 there, from bench
+sources in place of the sequencer.
 
 The crossings of the supply, temperature and passive ranges run outside CI with `make crossings`, from
 `signoff/crossings/purtone.toml`: ss at 125 C and 1.62 V, ff at -40 C and 1.62 V, and ff at 125 C and
