@@ -150,7 +150,7 @@ design work that followed it. A case listed as open has no covering run yet and 
        trim of 11.
      - Serious
      - The fine bank has 30 units. The fine trim turns on units 0 to 15 and the spread adds up to 15 more.
-     - The fine bank and ``finestep`` (fine code 15 to 30 and back while running). The spectrum row that
+     - The fine bank and ``finestep`` (fine code 15 to 30 and 30 to 15 while running). The spectrum row that
        covers the reduction itself belongs to the sequencer and is open.
    * - F3
      - The bank and the squarer change without being named. A 7 to 8 step dips to 0.454 V, the fine bank's
@@ -159,7 +159,7 @@ design work that followed it. A case listed as open has no covering run yet and 
      - Each coarse bit gets a precharge pulse to VPLATE and 2/0.15 pull-downs. The fixed MIMs went from 21
        to 20.5 um to give back the fine bank. The prescaler hangs on the squarer's EN gate, so the CLK pin
        keeps its 50 fF load.
-     - ``codestep`` with own rows ``codestep_amp_min`` (open, 0.4845 V at ss_cold, with its attempts in the
+     - ``codestep`` with own rows ``codestep_amp_min`` (open, 0.4754 V at ss_cold, with its attempts in the
        note on the code-step dip) and ``codestep_amp_max``; ``f_code0``, ``f_code15``, ``monotonic``,
        ``duty``, ``duty_mismatch`` and the squarer's duty rows rerun.
    * - F4

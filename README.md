@@ -213,8 +213,8 @@ falls to 24.0 to 30.0 deg over the three corners.
 The corners in CI are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V,
 125 C, res and cap low). Mismatch runs use 8 fixed seeds at every corner. The codestep bench steps all
 four trim bits at once from code 7 to 8 and back while running, at ss_cold and ff_hot, and the finestep
-bench steps the fine code one unit each 50 ns from 15 to 30 and back at coarse code 8 there, from bench
-sources in place of the sequencer.
+bench steps the fine code one unit each 50 ns from 15 to 30 and, in a second run beside it, from 30 to 15,
+at coarse code 8 there, from bench sources in place of the sequencer.
 
 The crossings of the supply, temperature and passive ranges run outside CI with `make crossings`, from
 `signoff/crossings/purtone.toml`: ss at 125 C and 1.62 V, ff at -40 C and 1.62 V, and ff at 125 C and

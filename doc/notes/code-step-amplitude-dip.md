@@ -30,9 +30,11 @@ code 15 with its lowest resistance. The stronger pull-downs shorten the lossy pa
 meet 0.5 V, but add about 1.5 points to the 8% that an off unit may keep (own row bank_unit_off), so they
 are not kept. The followers lift the turned-off plates within 1.5 ns, but each follower clamps its plate's
 trough and draws energy from the tank while it conducts. With fourteen plates of 276 fF at once that
-damping outweighs the gain, so the coarse bank keeps the pmos precharge, while the fine bank, which turns
-one 27 fF unit at a time, can use followers.
+damping outweighs the gain, so the coarse bank keeps the pmos precharge. The fine bank, which turns one
+small unit at a time, has neither (see the note on the fine bank's precharge).
 
 A step that stays within the window needs the closing switch timed to a zero crossing of the tank, or the
-capacitance moved in steps small against the tank's, which is what the fine bank does for the spread. The
-rows codestep_amp_min and codestep_amp_max stand in the pending list with these attempts.
+capacitance moved in steps small against the tank's, which is what the fine bank does for the spread.
+With the drawn bank and the extracted core the codestep bench gives 0.4754 V at ss_cold and 0.5215 V at
+ff_hot for the lowest swing, and at most 0.6873 V for the highest. The row codestep_amp_min stands in the
+pending list with these attempts; codestep_amp_max is met.

@@ -1,0 +1,16 @@
+# Reference step taken before the swing had settled
+
+CI on the commit with the spread-spectrum blocks failed its spec check: at ss_cold and code 15 the refstep
+bench gave no value, because the swing still moved by 2.2% across the 30 ns window before the VREF step at
+150 ns, and the measurement refuses a start that has not settled (at most 2%). Both reference-step rows
+were then unmeasured at that corner.
+
+Cause: at ss_cold the tail preset at code 15 gives about 60% of the settled current, and the loop raises
+the rest with its slowest time constant (crossover near 2.7 MHz there). The envelope passes the 10% band
+at about 100 ns but still climbs by 5 to 7 mV each 10 ns at 150 ns (0.601 V at 140 ns, 0.614 V at 160 ns,
+0.625 V at 190 ns in the startup bench). The earlier amplifier reached 150 ns closer to its final value.
+
+Fix: the step comes at 200 ns, 110 ns before the step back, and the run ends at 420 ns. The settled
+window before the step then moves by less than 2%, and at ss_cold the overshoots are 5.0 and 5.5% up and
+5.0 and 7.4% down at codes 0 and 15 (`signoff sim signoff/purtone.toml refstep --corner ss_cold --samples
+0`, extracted core). The reference-step rows are unchanged.
