@@ -1,7 +1,8 @@
 # Reference step taken before the swing had settled
 
-CI on the commit with the spread-spectrum blocks failed its spec check: at ss_cold and code 15 the refstep
-bench gave no value, because the swing still moved by 2.2% across the 30 ns window before the VREF step at
+CI failed its spec check on the commit that added the spread-spectrum blocks. Its printed part did not name
+the row, and a rerun of the whole-circuit benches found one: at ss_cold and code 15 the refstep bench gave
+no value, because the swing still moved by 2.2% across the 30 ns window before the VREF step at
 150 ns, and the measurement refuses a start that has not settled (at most 2%). Both reference-step rows
 were then unmeasured at that corner.
 
