@@ -113,7 +113,7 @@ Operating conditions
    * - VREF - VBD
      - 0.245
      - 0.255
-     - 0.265
+     - 0.261
      - V
    * - VBD
      - 1.0
@@ -139,12 +139,20 @@ Operating conditions
 The amplitude follows the difference VREF - VBD at about 3 mV per mV (the refstep bench moves VREF by
 20 mV and the amplitude by about 60 mV), and not the level of VBD: with the difference at 0.255 V, VBD at
 1.0 V and at 1.2 V both settle at 0.628 V (tt, code 8). The electrical characteristics hold at the
-typical 0.255 V. The range of plus and minus 10 mV keeps the lowest mismatch sample above 0.5 V and the
-highest below 0.7 V (0.533 to 0.656 V at 0.255 V), so both pins should come from one reference and move
-together. VREF and VBD should rise with VDD or after it (see below). IBIAS from 8 to 12 uA moves the
-amplitude from 0.626 to 0.631 V and the settling from 66.8 to 80.4 ns (tt, code 8). The supply and
+typical 0.255 V. The range of minus 10 mV and plus 6 mV keeps the lowest mismatch sample above 0.5 V and
+the highest below 0.7 V (0.592 to 0.680 V at 0.255 V in CI's startup runs, which moves to about 0.563 and
+0.697 V at the ends of the range by the slope above), so both pins should come from one reference and move
+together. VREF and VBD should rise with VDD or after it (see below). IBIAS from 8 to 12 uA keeps the
+amplitude between 0.641 and 0.645 V and moves the settling from 78.3 ns at 8 uA to 50.4 ns at 12 uA, as
+the preset current follows IBIAS (tt, code 8, runs of 250 ns). The supply and
 temperature ranges are the sign-off corners, and the crossings of the two with the passive corners are
 in the recorded runs.
+
+With EN high while VDD rises, the supply should take 5 us or more to reach its range, or EN should rise
+after VDD has settled. The tail current is set by VDD - VCTRL while the amplifier's output integrates
+against VSS, so VCTRL follows a rising supply only with an input error of (dVDD/dt) / (2 pi GBW): about
+0.1 V at 1.8 V/us and the amplifier's 2.8 MHz, which holds the swing near 0.9 V for as long as the ramp
+lasts (see the supply-ramp case below). The error falls in proportion to the ramp rate.
 
 Outside the operating conditions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -184,8 +192,8 @@ Each case below was run once on the whole circuit at tt and code 8, with the cor
        off recharges its plates to the plate bias through 185 kohm, so the frequency reads 0.26% low
        0.1 us after the step back and 0.06% low after 1 us.
 
-A step of all four bits from code 7 to 8 and back at ss_cold and ff_hot is in the recorded runs, with
-its lowest amplitude of 0.454 V.
+A step of all four bits from code 7 to 8 and back at ss_cold and ff_hot is under Trim steps while
+running, below.
 
 Electrical characteristics
 --------------------------
@@ -209,28 +217,28 @@ only, and the other blocks as schematics, except where the source column says ot
      - Source
    * - Frequency, code 0
      -
-     - 2.203
-     - 2.299
-     - 2.400
+     - 2.186
+     - 2.282
+     - 2.381
      - GHz
      - sweep
    * - Frequency, code 8
      -
-     - 1.826
-     - 1.915
-     - 2.011
+     - 1.825
+     - 1.916
+     - 2.013
      - GHz
      - sweep
    * - Frequency, code 15
      -
-     - 1.625
-     - 1.709
-     - 1.800
+     - 1.624
+     - 1.708
+     - 1.799
      - GHz
      - sweep
    * - Frequency drop from one code to the next
      - codes 0 to 15
-     - 24.2
+     - 23.8
      -
      -
      - MHz
@@ -238,85 +246,92 @@ only, and the other blocks as schematics, except where the source column says ot
    * - Tank amplitude, differential peak
      - codes 0, 8 and 15
      - 0.605
-     - 0.629
-     - 0.645
+     - 0.642
+     - 0.652
      - V
      - startup
    * - Tank amplitude with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
-     - 0.533
+     - 0.592
      -
-     - 0.656
+     - 0.680
      - V
      - startup, mismatch
+   * - Highest differential peak after EN
+     - codes 0, 8 and 15; with mismatch at most 0.691 V
+     - 0.608
+     - 0.645
+     - 0.674
+     - V
+     - startup
    * - Amplitude settling to within 10% after EN
      - codes 0, 8 and 15
-     - 22.7
-     - 74.8
-     - 113.4
+     - 26.1
+     - 65.5
+     - 100.0
      - ns
      - startup
    * - Amplitude settling with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
-     - 14.0
+     - 23.0
      -
-     - 119.5
+     - 110.4
      - ns
      - startup, mismatch
    * - Clock start, EN to the first full-swing CLK edge
      - codes 0, 8 and 15
-     - 5.3
-     - 6.6
+     - 7.0
      - 8.7
+     - 12.9
      - ns
      - startup
    * - Overshoot after a 20 mV rise of VREF
      - codes 0 and 15
-     - 3.1
-     - 4.4
-     - 4.4
+     - 2.1
+     - 2.1
+     - 5.8
      - % of the step
      - refstep
    * - Overshoot after a 20 mV fall of VREF
      - codes 0 and 15
-     - 3.3
-     - 3.3
-     - 5.3
+     - 4.6
+     - 4.6
+     - 8.1
      - % of the step
      - refstep
    * - CLK duty cycle into 50 fF
      - codes 0, 8 and 15
-     - 49.5
+     - 49.8
      - 50.7
-     - 51.2
+     - 52.1
      - %
      - startup
    * - CLK duty cycle with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
-     - 49.0
+     - 49.4
      -
-     - 52.3
+     - 52.8
      - %
      - startup, mismatch
    * - Supply current, enabled, code 0
      -
-     - 3.95
-     - 4.31
-     - 5.01
+     - 4.26
+     - 4.67
+     - 5.49
      - mA
      - startup
    * - Supply current, enabled, code 8
      -
-     - 5.49
-     - 5.82
-     - 6.64
+     - 5.85
+     - 6.28
+     - 7.14
      - mA
      - startup
    * - Supply current, enabled, code 15
      -
-     - 6.40
-     - 6.78
-     - 7.76
+     - 6.77
+     - 7.23
+     - 8.23
      - mA
      - startup
    * - Supply current, disabled
@@ -328,7 +343,7 @@ only, and the other blocks as schematics, except where the source column says ot
      - cond_disabled
    * - Phase noise at 1 MHz offset, estimate from .noise
      - code 8
-     - -123.4
+     - -123.5
      - -122.2
      - -120.7
      - dBc/Hz
@@ -342,26 +357,185 @@ and the tail noise that the pair mixes up. It is not a measured or a periodic-st
 disabled current includes the 10 uA that IBIAS sinks and the bias block's preset sink and plate bias,
 which stay on so that VCTRL and the bank plates are ready at enable.
 
+Fine trim
+~~~~~~~~~
+
+T0 to T29 each switch one equal unit of the fine bank onto the tank, high is on. A unit is two 3.5 um
+MIMs in series with a 4.8/0.15 lvt switch between them; with its T pin low a poly path holds its plates
+at the plate bias. The units are equal, so any unit may be turned on in any order, and the frequency falls
+by one step with each unit that turns on. The fine bank's all-off capacitance is part of the tank at every
+code: the coarse bank's fixed MIMs are smaller by as much, so the trim range above holds with all T pins
+low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 10 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Frequency step of one unit
+     - coarse code 0, fine code 0 to 30
+     - 5.08
+     -
+     - 6.34
+     - MHz
+     - finesweep
+   * - Frequency step of one unit
+     - coarse code 15, fine code 0 to 30
+     - 2.17
+     -
+     - 2.48
+     - MHz
+     - finesweep
+   * - Span of units 0 to 15 in coarse steps
+     - coarse codes 0 and 15
+     - 1.29
+     - 1.32
+     - 1.38
+     - coarse LSB
+     - finesweep
+   * - Net capacitance of one unit, on less off
+     - 2 GHz
+     - 9.59
+     - 11.36
+     - 13.34
+     - fF
+     - fineunit
+   * - Capacitance an off unit keeps
+     - share of its on capacitance
+     - 15.4
+     -
+     - 15.6
+     - %
+     - fineunit
+   * - Q of an on unit
+     - 2 GHz
+     - 40.5
+     -
+     -
+     -
+     - fineunit
+   * - Load on each T pin
+     -
+     - 8.4
+     - 9.9
+     - 11.5
+     - fF
+     - finetran
+   * - Tank amplitude while the fine code steps
+     - one unit each 50 ns, 15 to 30 and 30 to 15, coarse code 8, ss_cold and ff_hot
+     - 0.589
+     -
+     - 0.659
+     - V
+     - finestep
+
+The step is finer where the tank's capacitance is larger: at coarse code 15 a unit moves the frequency by
+about 1/12 of that code's coarse step (25.9 to 27.9 MHz), at code 0 by about 1/12 of 65.4 to 68.6 MHz.
+Through the fine steps CLK keeps one full-swing cycle per tank cycle. A unit that turns off lifts its
+plates back to the plate bias through its hold resistors; the finetran bench reads its capacitance over
+each tank cycle after T falls, and from the second cycle on it is within 4% of a step of its final value.
+
+Trim steps while running
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A change of TRIM0 to TRIM3 while the clock runs keeps CLK at one full-swing cycle per tank cycle. Each bit
+that turns off precharges its plates to the plate bias for 2 to 3 ns. A change of all four bits at once
+(code 7 to 8) moves 2 pF: the swing then dips for a few ns, to 0.475 V at ss_cold and 0.522 V at ff_hot,
+below the 0.5 to 0.7 V window at ss_cold, and peaks at 0.687 V (codestep bench). This is an open item of
+the project (own row codestep_amp_min). Steps of one bit, and the fine bank's unit steps, stay within the
+window.
+
+Divided clock and clock monitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CLKDIV is CLK divided by 16, from a buffer on the squarer's last-but-one stage and four true-single-phase
+divide-by-two stages, and is held low while EN is low. NOCLK is high while EN is low and from about
+100 ns after the last CLKDIV edge, so the sequencer can be reset when the tank stops with EN high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 10 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - CLKDIV cycles per 16 tank cycles
+     - whole circuit, codes 0, 8 and 15, settled
+     - 0.9999
+     - 1.0000
+     - 1.0001
+     -
+     - startup
+   * - Division ratio
+     - squarer edges at 1.6 and 2.5 GHz, and from enable
+     - 16.000
+     - 16.000
+     - 16.000
+     -
+     - prescaler
+   * - Prescaler supply current
+     - 1.6 to 2.5 GHz
+     - 54
+     -
+     - 84
+     - uA
+     - prescaler, tt
+   * - NOCLK rise after the last CLKDIV edge
+     - CLKDIV at 110 and 155 MHz before it stops
+     - 94.9
+     - 103.7
+     - 117.1
+     - ns
+     - clkmon
+   * - NOCLK fall after the first CLKDIV edge
+     - after enable
+     - 0.8
+     -
+     - 6.2
+     - ns
+     - clkmon
+   * - Clock monitor supply current
+     - CLKDIV at 110 and 155 MHz
+     - 6.6
+     -
+     - 8.4
+     - uA
+     - clkmon, tt
+
+While CLKDIV runs, the monitor's ramp stays below 71 mV and NOCLK within 0.4 mV of VSS. The prescaler and
+the clock monitor together draw under 0.1 mA at tt, part of the supply current above.
+
 Curves
 ------
 
 .. figure:: frequency_code.png
 
    Frequency against trim code at the three corners. The bars mark the specification's 2.1 GHz floor at code 0 and 1.9 GHz ceiling at code 15.
-   From ``make curves`` (the sweep bench at each corner, extracted core).
+   From the sweep runs of the ``signoff run`` of ``.ci/run`` on a clean clone of commit 497474c (extracted
+   core), drawn by ``scripts/plot_frequency.py``; ``make curves`` reruns them.
 
 .. figure:: settling_corners.png
 
    Tank envelope after EN rises at 5 ns, code 8, at the three corners. The dashed lines are the 0.5 to 0.7 V window, the dotted lines
    each corner's band of 10% about its final value, and the dots where the envelope enters its band for
-   good (tt 74.8 ns, ss_cold 22.7 ns, ff_hot 100.3 ns after EN). From ``make curves`` (the startup bench
-   at each corner, extracted core).
+   good (tt 65.5 ns, ss_cold 98.7 ns, ff_hot 32.9 ns after EN). From the startup runs of the same CI run
+   (extracted core), drawn by ``scripts/plot_settling.py``; ``make curves`` reruns them.
 
 .. figure:: model_transistors.png
 
    The real-number model against the transistors at tt, codes 0 and 15: the tank envelope after EN rises
-   at 5 ns (dashed, model; solid, transistors with the extracted core). From the run folders of
-   ``signoff sim signoff/purtone.toml model --corner tt`` with ``scripts/plot_model.py``.
+   at 5 ns (dashed, model; solid, transistors with the extracted core). From the model bench's run folder at
+   tt in the same CI run, with ``scripts/plot_model.py``.
 
 .. figure:: layout_pair.png
 
@@ -492,8 +666,8 @@ Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``model`` bench of ``signoff/purtone.toml`` fits the model at the corner, runs it at codes 0, 8 and
-15 and runs the transistor start-up beside it. The figures below come from ``signoff sim
-signoff/purtone.toml model --corner tt,ss_cold,ff_hot``, with the extracted core.
+15 and runs the transistor start-up beside it. The figures below come from the model bench of
+the ``signoff run`` of ``.ci/run`` on a clean clone of commit 497474c, with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -508,88 +682,89 @@ signoff/purtone.toml model --corner tt,ss_cold,ff_hot``, with the extracted core
      - Loop margin, model (deg)
    * - tt, 0
      - 0.638
-     - 0.615
-     - 80.7
-     - 98.2
-     - 2.275
-     - 2.287
-     - 82.7
+     - 0.616
+     - 38.3
+     - 45.8
+     - 2.272
+     - 2.282
+     - 83.1
    * - tt, 8
-     - 0.639
-     - 0.629
-     - 66.2
-     - 74.8
-     - 1.904
-     - 1.914
-     - 83.8
+     - 0.637
+     - 0.642
+     - 49.4
+     - 65.5
+     - 1.907
+     - 1.915
+     - 84.1
    * - tt, 15
-     - 0.638
-     - 0.632
-     - 37.6
-     - 35.1
-     - 1.700
-     - 1.705
-     - 84.3
+     - 0.637
+     - 0.642
+     - 39.1
+     - 55.9
+     - 1.703
+     - 1.708
+     - 84.6
    * - ss_cold, 0
-     - 0.633
+     - 0.632
      - 0.605
-     - 76.7
-     - 76.1
-     - 2.175
-     - 2.192
-     - 82.6
+     - 85.7
+     - 73.2
+     - 2.172
+     - 2.187
+     - 82.3
    * - ss_cold, 8
-     - 0.634
-     - 0.617
-     - 26.1
-     - 22.7
-     - 1.812
-     - 1.825
-     - 84.4
+     - 0.629
+     - 0.621
+     - 100.8
+     - 98.7
+     - 1.814
+     - 1.826
+     - 83.8
    * - ss_cold, 15
-     - 0.631
-     - 0.617
-     - 12.3
-     - 59.1
-     - 1.613
-     - 1.621
-     - 85.3
+     - 0.627
+     - 0.622
+     - 103.5
+     - 100.0
+     - 1.615
+     - 1.624
+     - 84.4
    * - ff_hot, 0
      - 0.645
-     - 0.631
-     - 92.2
-     - 113.4
-     - 2.386
-     - 2.387
-     - 82.9
+     - 0.640
+     - 29.5
+     - 27.8
+     - 2.382
+     - 2.381
+     - 83.5
    * - ff_hot, 8
-     - 0.646
-     - 0.641
-     - 78.9
-     - 100.3
-     - 2.009
-     - 2.008
-     - 84.0
-   * - ff_hot, 15
      - 0.645
-     - 0.645
-     - 53.3
-     - 80.9
-     - 1.798
-     - 1.795
+     - 0.651
+     - 9.2
+     - 32.9
+     - 2.011
+     - 2.010
      - 84.5
+   * - ff_hot, 15
+     - 0.646
+     - 0.652
+     - 9.4
+     - 26.1
+     - 1.802
+     - 1.799
+     - 85.0
 
 The bench prints amp_error_pct, the worst amplitude error of the three codes, against the specification's
-model_agreement limit of 10%: 3.82% at tt, 4.73% at ss_cold and 2.17% at ff_hot. The own row
+model_agreement limit of 10%: 3.70% at tt, 4.53% at ss_cold and 1.03% at ff_hot. The own row
 model_settling holds the ratio of the model's settling to the transistors' at code 0 within 0.67 to
-1.5: 0.821 at tt, 1.008 at ss_cold and 0.813 at ff_hot.
+1.5: 0.837 at tt, 1.170 at ss_cold and 1.061 at ff_hot.
 
-The model's settled amplitude reads 0.1 to 4.7% above the transistors', most at code 0, where the
-transistors settle lower. Its frequency is within 0.8%. Its settling at code 0 is 0.81 to 1.01 times
-the transistors', and at tt it is within 9 ns of theirs at codes 8 and 15. At code 15 it settles
-sooner than the transistors at ss_cold (12.4 against 59.1 ns) and ff_hot (53.3 against 80.9 ns). After
-enable its peak is 1.21 V against the transistors' 1.16 V at tt and code 0. The loop margin is 82.6 to
-85.3 deg at every code and corner, with a crossover of 2.2 to 3.6 MHz.
+The model's settled amplitude reads 0.7 to 4.5% above the transistors' at code 0, where the transistors
+settle lower, and within 1.3% of theirs at codes 8 and 15. Its frequency
+is within 0.7%. Its settling at code 0 is 0.84 to 1.17 times the transistors', and at ss_cold it is
+within 4 ns of theirs at codes 8 and 15. At ff_hot it settles sooner than the transistors at codes 8 and
+15 (9.2 and 9.4 against 32.9 and 26.1 ns), because it starts the oscillation sooner after enable than
+the transistors do (see the note on the model's enable kick). The loop margin is 82.3 to 85.0 deg at
+every code and corner, with a crossover of 2.5 to 3.8 MHz.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
@@ -598,15 +773,17 @@ The model has no phase noise, duty cycle, supply current or mismatch, and no dev
 start-up level. It has no voltage-limited regime of the pair, takes the tail current at one tail-node
 voltage, and takes the detector from a sine drive without the tank's common-mode ripple. A trim change
 moves the capacitance at once, so the bank's switching transient and the amplitude dip that the
-codestep bench records (0.454 V at ss_cold) are not in it. CLK is a square wave with no phase relation to
+codestep bench records (0.475 V at ss_cold) are not in it. CLK is a square wave with no phase relation to
 the tank. The model is fitted at one corner at a time. Settling and reference-step records of the model
 beyond the CI corners are in the recorded runs (``make model-sweep``).
 
 Sources of the figures
 ----------------------
 
-Every figure comes from a transistor run with the core (pair, tail and bank) extracted, capacitance only,
-and the other blocks as schematics, except the model's, which the table names as the model's.
+Every figure of the electrical characteristics comes from a transistor run of the whole circuit with the
+core (pair, tail and bank) extracted, capacitance only, and the other blocks as schematics; the fine trim
+and divided-clock tables hold block benches on the schematic of their block, with the extracted bank
+where the bench has it. The model's figures are the model's, as its table says.
 
 .. list-table::
    :header-rows: 1
@@ -614,15 +791,11 @@ and the other blocks as schematics, except the model's, which the table names as
 
    * - Source
      - Run
-   * - startup
-     - ``signoff sim signoff/purtone.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at code=0,8,15``,
-       the same decks and netlists as the startup runs of ``make test``
-   * - sweep
-     - ``make curves``, the sweep bench at the three corners
-   * - startup, mismatch; refstep; pnoise
-     - the ``signoff run`` of ``.ci/run`` on a clean clone of the commit that added the layout pictures,
-       as the recorded runs list them; the circuits have not changed since
+   * - startup, startup mismatch, sweep, refstep, codestep, finestep, pnoise, finesweep, fineunit,
+       finetran, prescaler, clkmon, model against transistors
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of commit 497474c (its run folders under
+       ``build/signoff/purtone/spec``); finetran is not run by any row there and comes from
+       ``signoff sim signoff/purtone.toml`` with the block benches at the three corners on the same
+       circuits
    * - cond_disabled and the cases outside the operating conditions
-     - ``make conditions``
-   * - model against transistors
-     - ``signoff sim signoff/purtone.toml model --corner tt,ss_cold,ff_hot``
+     - ``make conditions`` on the same circuits, at tt and code 8 (cond_disabled at the three corners)

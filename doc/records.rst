@@ -4,15 +4,18 @@ Recorded runs
 These runs sit outside the rows of the sign-off configuration, or print figures beside its rows that a
 design question needs. Where a section names a bench at CORNER, the figures were read from that bench's
 run folders (build/signoff/purtone/spec/BENCH/CORNER) in the `signoff run` of `.ci/run` on a clean clone
-of the commit that added the layout pictures. Whole-circuit benches in that run simulate the extracted
-core (pair, tail and bank, capacitance only) with the other blocks as schematics. The other commands were
-run from the project's root on the same circuits, and each section says which netlist they used.
+of commit 497474c, the circuit with the fine bank, the prescaler and the clock monitor. Whole-circuit
+benches in that run simulate the extracted core (pair, tail and bank, capacitance only) with the other
+blocks as schematics. Sections marked "earlier circuit" were recorded before the spread-spectrum blocks
+and the start-up repairs and were not rerun; each says what it held then.
 
 Start-up and the VCTRL preset
 -----------------------------
 
 The preset holds VCTRL near its operating point while EN is low, and the tail starts from the preset
-current when EN rises. The figures are from the startup bench at CORNER, codes 0, 8 and 15.
+current when EN rises. The preset sink follows the trim code and lies below the current that each code
+settles at, so the loop raises the tail after enable. The figures are from the startup bench at CORNER,
+codes 0, 8 and 15.
 
 .. list-table::
    :header-rows: 1
@@ -23,62 +26,85 @@ current when EN rises. The figures are from the startup bench at CORNER, codes 0
      - Tail at EN + 20 ns (mA)
      - Settling (ns)
      - Settled amplitude (V)
+     - Highest peak (V)
      - Supply (mA)
    * - tt, 0
-     - 0.978
-     - 0.958
-     - 6.61
-     - 98.2
-     - 0.615
-     - 4.31
-   * - tt, 8
-     - 0.978
-     - 0.956
-     - 5.84
-     - 74.8
-     - 0.629
-     - 5.82
-   * - tt, 15
-     - 0.978
-     - 0.954
-     - 4.44
-     - 35.1
-     - 0.633
-     - 6.78
-   * - ss_cold, 0
-     - 0.655
-     - 0.670
-     - 4.31
-     - 76.1
-     - 0.605
-     - 3.95
-   * - ss_cold, 15
-     - 0.655
-     - 0.665
-     - 3.06
-     - 59.1
+     - 1.127
+     - 1.151
+     - 1.97
+     - 45.8
+     - 0.616
      - 0.617
-     - 6.40
-   * - ff_hot, 0
-     - 1.327
-     - 1.261
-     - 6.61
-     - 113.4
-     - 0.631
-     - 5.01
-   * - ff_hot, 15
-     - 1.327
-     - 1.256
-     - 6.26
-     - 80.9
+     - 4.67
+   * - tt, 8
+     - 1.061
+     - 1.088
+     - 3.27
+     - 65.5
+     - 0.642
      - 0.645
-     - 7.76
+     - 6.28
+   * - tt, 15
+     - 1.014
+     - 1.040
+     - 3.51
+     - 55.9
+     - 0.642
+     - 0.645
+     - 7.23
+   * - ss_cold, 0
+     - 0.779
+     - 0.822
+     - 1.26
+     - 73.2
+     - 0.605
+     - 0.608
+     - 4.26
+   * - ss_cold, 8
+     - 0.725
+     - 0.769
+     - 2.00
+     - 98.7
+     - 0.621
+     - 0.626
+     - 5.85
+   * - ss_cold, 15
+     - 0.692
+     - 0.735
+     - 2.58
+     - 100.0
+     - 0.622
+     - 0.627
+     - 6.77
+   * - ff_hot, 0
+     - 1.506
+     - 1.509
+     - 3.29
+     - 27.8
+     - 0.640
+     - 0.672
+     - 5.49
+   * - ff_hot, 8
+     - 1.423
+     - 1.427
+     - 3.53
+     - 32.9
+     - 0.651
+     - 0.659
+     - 7.14
+   * - ff_hot, 15
+     - 1.359
+     - 1.359
+     - 5.34
+     - 26.1
+     - 0.652
+     - 0.674
+     - 8.23
 
-VCTRL moves by less than 75 mV in the first 20 ns, so no slew from a rail enters the settling time.
-Within the first nanosecond it falls by 30 to 37 mV (ea_loop, first_move_mv), which the note on the
-VCTRL kick at enable explains. The pair's gm row uses 3.32 mA of tail, the settled code-0 tail current
-at ff_hot (2.86 mA at ss_cold, 2.99 mA at tt) in startup runs (itail_end_ma) on the schematic of the
-first whole circuit, before the pair was widened and VREF moved.
+The highest peak after enable is 0.674 V (own row startup_peak, at most 0.8 V). At ss_cold the tail at
+EN + 20 ns is 1.26 to 2.58 mA against 2.82 to 5.18 mA settled, and the loop's slow rise of the rest sets
+the settling there (73 to 100 ns). The note on the start-up overshoot gives the causes of the earlier
+1.36 V peak and their fixes.
 
 Mismatch
 --------
@@ -92,50 +118,63 @@ The startup bench at CORNER with 8 seeds at each corner and code (72 runs).
      - Amplitude (V)
      - Duty (%)
      - Settling (ns)
+     - Highest peak (V)
    * - tt, 0
-     - 0.550 to 0.629
-     - 50.8 to 52.3
-     - 95.6 to 106.3
+     - 0.601 to 0.646
+     - 51.6 to 52.6
+     - 39.8 to 52.3
+     - 0.603 to 0.648
    * - tt, 8
-     - 0.562 to 0.643
-     - 50.3 to 51.7
-     - 69.6 to 90.0
+     - 0.627 to 0.674
+     - 50.3 to 51.1
+     - 58.1 to 76.3
+     - 0.629 to 0.677
    * - tt, 15
-     - 0.564 to 0.648
-     - 49.9 to 51.4
-     - 32.8 to 64.9
+     - 0.625 to 0.672
+     - 50.0 to 50.8
+     - 53.6 to 76.9
+     - 0.627 to 0.674
    * - ss_cold, 0
-     - 0.533 to 0.622
-     - 49.3 to 51.8
-     - 72.7 to 90.7
+     - 0.592 to 0.640
+     - 51.0 to 52.8
+     - 62.5 to 79.8
+     - 0.595 to 0.643
    * - ss_cold, 8
-     - 0.543 to 0.635
-     - 49.0 to 50.9
-     - 14.0 to 37.8
+     - 0.608 to 0.654
+     - 49.7 to 51.1
+     - 87.6 to 107.1
+     - 0.611 to 0.660
    * - ss_cold, 15
-     - 0.543 to 0.635
-     - 49.0 to 50.7
-     - 24.1 to 70.0
+     - 0.610 to 0.656
+     - 49.5 to 50.6
+     - 92.5 to 110.4
+     - 0.615 to 0.662
    * - ff_hot, 0
-     - 0.571 to 0.642
-     - 50.4 to 51.8
-     - 111.5 to 119.5
+     - 0.622 to 0.666
+     - 50.8 to 51.7
+     - 23.0 to 32.9
+     - 0.664 to 0.691
    * - ff_hot, 8
-     - 0.579 to 0.653
-     - 49.9 to 51.2
-     - 96.5 to 111.2
+     - 0.635 to 0.679
+     - 49.7 to 50.5
+     - 28.4 to 43.3
+     - 0.647 to 0.682
    * - ff_hot, 15
-     - 0.583 to 0.656
-     - 49.6 to 50.7
-     - 74.6 to 95.5
+     - 0.636 to 0.679
+     - 49.4 to 50.1
+     - 23.2 to 37.2
+     - 0.655 to 0.681
 
-The amplitude spread is now set mostly by the error amplifier's input offset (sigma 12 mV over 16 seeds
-at ss_cold in unity gain, about 35 mV of amplitude), as the note on follower matching describes. The
-aim of 0.55 to 0.65 V is missed at ss_cold (0.533 V) and ff_hot (0.656 V). Larger units in the
-amplifier's split tail and mirror load would cut it, and are not built yet.
+The error amplifier's larger tail and load units cut its offset to a sigma of 3.2 to 4.2 mV over 32 seeds
+(own row ea_offset), and the amplitude with mismatch is 0.592 to 0.680 V against 0.533 to 0.656 V with the
+earlier amplifier. The aim of 0.55 to 0.65 V is met at ss_cold (lowest 0.592 V) and missed at ff_hot,
+whose highest sample reads 0.680 V: there the whole spread sits about 30 mV higher, which VREF, one value
+for every corner, does not centre.
 
 Noise source scaling
 --------------------
+
+Earlier circuit: recorded before the spread-spectrum blocks and the start-up repairs, not rerun.
 
 The trrandom current that stands in for device noise was scaled by 0.1 and by 10 at code 15 and ss_cold,
 with the extracted core.
@@ -164,14 +203,15 @@ Detector
 --------
 
 The detector bench at CORNER, with the bias block driving NBIAS. It steps the amplitude down by 20% and
-prints the time to 63% of the fall: 2.97 ns at tt, 3.44 ns at ss_cold and 2.96 ns at ff_hot, so the hold
-pole stays above 40 MHz. The balance point is 0.608 V at tt, 0.601 V at ss_cold and 0.612 V at ff_hot,
+prints the time to 63% of the fall: 2.99 ns at tt, 3.22 ns at ss_cold and 2.97 ns at ff_hot, so the hold
+pole stays above 49 MHz. The balance point is 0.610 V at tt, 0.605 V at ss_cold and 0.614 V at ff_hot,
 with VREF at 1.343 V in the bench.
 
 Reference step
 --------------
 
-The refstep bench at CORNER, codes 0 and 15 (overshoot in % of the amplitude step).
+The refstep bench at CORNER, codes 0 and 15 (overshoot in % of the amplitude step). VREF rises 20 mV at
+200 ns and falls back at 310 ns.
 
 .. list-table::
    :header-rows: 1
@@ -180,30 +220,31 @@ The refstep bench at CORNER, codes 0 and 15 (overshoot in % of the amplitude ste
      - 20 mV rise
      - 20 mV fall
    * - tt, 0
-     - 4.44
-     - 3.29
+     - 2.11
+     - 4.59
    * - tt, 15
-     - 3.14
-     - 3.44
+     - 5.03
+     - 8.07
    * - ss_cold, 0
-     - 3.86
-     - 5.23
+     - 4.99
+     - 4.97
    * - ss_cold, 15
-     - 4.19
-     - 5.33
+     - 5.48
+     - 7.42
    * - ff_hot, 0
-     - 4.14
-     - 3.32
+     - 5.81
+     - 5.39
    * - ff_hot, 15
-     - 4.15
-     - 5.18
+     - 5.69
+     - 7.42
 
 Code step
 ---------
 
-The codestep bench at CORNER steps all four trim bits at once from code 7 to 8 at 200 ns and back at
-300 ns. The lowest amplitude leaves the 0.5 to 0.7 V window for a few nanoseconds after each 7 to 8
-step. The cause is in the note on the amplitude dip at a code step.
+The codestep bench at CORNER steps all four trim bits at once from code 7 to 8 at 170 ns and back at
+270 ns. The lowest amplitude leaves the 0.5 to 0.7 V window for a few nanoseconds after the 7 to 8 step at
+ss_cold (own row codestep_amp_min, on the pending list). The cause and the attempts are in the note on
+the amplitude dip at a code step.
 
 .. list-table::
    :header-rows: 1
@@ -212,32 +253,77 @@ step. The cause is in the note on the amplitude dip at a code step.
      - ss_cold
      - ff_hot
    * - frequency at code 7, before (GHz)
-     - 1.868
-     - 2.055
+     - 1.863
+     - 2.049
    * - frequency at code 8 (GHz)
-     - 1.828
-     - 2.013
+     - 1.823
+     - 2.010
    * - frequency at code 7, after (GHz)
-     - 1.864
-     - 2.050
+     - 1.862
+     - 2.052
    * - fastest tank cycle after 7 to 8 (GHz)
-     - 2.148
-     - 2.322
+     - 2.178
+     - 2.250
    * - amplitude before (V)
-     - 0.617
-     - 0.649
+     - 0.611
+     - 0.667
    * - lowest amplitude after 7 to 8 (V)
-     - 0.454
-     - 0.481
+     - 0.4754
+     - 0.5215
    * - lowest amplitude after 8 to 7 (V)
-     - 0.544
-     - 0.537
+     - 0.5061
+     - 0.5428
    * - highest amplitude after the steps (V)
-     - 0.702
-     - 0.674
+     - 0.6753
+     - 0.6873
    * - CLK cycles per tank cycle through the steps
      - 1.000
      - 1.000
+
+Fine step
+---------
+
+The finestep bench at CORNER steps the fine code one unit each 50 ns at coarse code 8, from 15 to 30 in
+one run and from 30 to 15 in another, after 150 ns of start-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, fine code
+     - Frequency at the start (GHz)
+     - Frequency at the end (GHz)
+     - Amplitude before (V)
+     - Lowest amplitude (V)
+     - Highest amplitude (V)
+     - CLK cycles per tank cycle
+   * - ss_cold, 15 to 30
+     - 1.7787
+     - 1.7359
+     - 0.598
+     - 0.5893
+     - 0.6407
+     - 1.0000
+   * - ss_cold, 30 to 15
+     - 1.7355
+     - 1.7791
+     - 0.600
+     - 0.5911
+     - 0.6422
+     - 1.0000
+   * - ff_hot, 15 to 30
+     - 1.9650
+     - 1.9224
+     - 0.657
+     - 0.6382
+     - 0.6585
+     - 1.0000
+   * - ff_hot, 30 to 15
+     - 1.9224
+     - 1.9649
+     - 0.653
+     - 0.6372
+     - 0.6554
+     - 1.0000
 
 Squarer at the highest frequency and lowest amplitude
 -----------------------------------------------------
@@ -262,19 +348,19 @@ operating point.
      - Tank frequency (GHz)
    * - tt
      - -122.2
-     - 4.31
-     - 4.27
-     - 1.920
+     - 4.45
+     - 4.40
+     - 1.915
    * - ss_cold
-     - -123.4
-     - 4.20
-     - 4.15
-     - 1.831
+     - -123.5
+     - 4.28
+     - 4.22
+     - 1.825
    * - ff_hot
      - -120.7
-     - 4.74
-     - 4.70
-     - 2.016
+     - 4.88
+     - 4.84
+     - 2.010
 
 Extracted core
 --------------
@@ -295,11 +381,14 @@ Each cell's area and wiring capacitance come from its own configuration in the s
      - 2032
      - 300
    * - bank
-     - 19925
-     - 1255
+     - 20655
+     - 1586
    * - core
-     - 22546
-     - 1706
+     - 23277
+     - 2037
+
+Earlier circuit for the rest of this section: the comparison below was recorded on the bank before its
+precharge devices and the fine bank, and was not rerun.
 
 The sweep bench at CORNER gives the extracted figures. The schematic figures come from
 ``signoff sim signoff/purtone.toml sweep --corner CORNER --schematic`` on the same circuits.
@@ -338,6 +427,8 @@ slightly pessimistic code 0 and a slightly optimistic code 15. The schematic has
 
 Crossings
 ---------
+
+Earlier circuit: recorded before the spread-spectrum blocks and the start-up repairs, not rerun.
 
 ``make crossings`` runs every block bench, then the startup bench at codes 0 and 15, at the corners of
 ``signoff/crossings/purtone.toml``. Pair, tail and bank are extracted in every bench that holds them.
@@ -470,6 +561,8 @@ coefficient.
 
 Model sweep
 -----------
+
+Earlier circuit: recorded before the spread-spectrum blocks and the start-up repairs, not rerun.
 
 ``make model-sweep`` runs the ``model_sweep`` bench of ``signoff/modelsweep/purtone.toml`` at tt, ss and
 ff (each with its own passive corner), at -40, 27 and 125 C and 1.8 V. At each corner it runs the tank
@@ -911,6 +1004,8 @@ to 4.7% above theirs (the ``model`` bench).
 Step limit of the start-up benches
 ----------------------------------
 
+Earlier circuit: recorded before the spread-spectrum blocks and the start-up repairs, not rerun.
+
 The startup and refstep decks limit the step to 20 ps. A copy of the startup run at tt and code 8 with
 the extracted core was run by plain ngspice at a 10 ps limit with the trapezoidal and the gear method,
 and at 20 ps. Against 10 ps trapezoidal, the 20 ps run moved the amplitude by -0.2%, the duty by -0.07
@@ -920,10 +1015,12 @@ points and the frequency by -0.35%, and took 52 s against 108 s. Gear at 10 ps m
 Wall times
 ----------
 
-One ngspice thread a run. The whole of ``.ci/run`` on a clean clone took 20 min 33 s on 8 cores (81
-startup, 3 sweep, 6 refstep, 2 codestep and 3 pnoise runs, the block benches, the faults, and the three
-cells' DRC, LVS and extraction). Single runs with the extracted core, timed with ``time signoff sim`` while
-other runs shared the machine: startup at code 8 about 1 min at the 20 ps limit (2 min 25 s at 10 ps),
-sweep about 7 min, codestep 1 min 23 s on the schematic. The ``model`` bench takes about 5 min at one
-corner (its block decks, the model, and three start-up runs in turn), ``model_loop`` about 2 min, and
-``make model-sweep`` about 25 min on three cores.
+One ngspice thread a run. The whole of ``.ci/run`` on a clean clone of commit 497474c took 79 min 9 s on 8
+cores, of which the purtone configuration's spec check took 70 min and its faults 7 min; other simulations
+shared the machine for most of it. The spec check holds 81 startup runs of 200 ns (72 of them the
+mismatch seeds of the specification's amplitude and duty rows), 3 sweep runs of 610 ns, 6 refstep and 2
+codestep runs of 420 and 370 ns, 4 finestep runs of 900 ns, 3 pnoise runs, the model bench with three
+start-up runs a corner, and the block benches. A startup run of the whole circuit with the extracted core
+takes about 140 s alone on the machine and about 300 s while eight runs share it. Cutting the startup runs
+to 170 ns and halving the Miller capacitor were tried and not kept (see the note on the halved Miller
+capacitor).

@@ -23,13 +23,16 @@ def square(time, frequency, duty, low, high, delay=0.0):
     return np.where(phase < duty, high, low)
 
 
-def write_table(path, columns):
+def table_text(columns):
+    """The columns as the decks' wrdata writes them: a header of names, then one row of numbers a line."""
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
+    return " ".join(names) + "\n" + "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in data)
+
+
+def write_table(path, columns):
     with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+        handle.write(table_text(columns))
 
 
 class Envelope(unittest.TestCase):
@@ -202,12 +205,7 @@ class Files(unittest.TestCase):
         columns = {"time": time, "vd": tank(time, 2e9, envelope),
                    "clk": square(time, 2e9, 0.48, 0.0, 1.8), "clkdiv": square(time, 2e9 / 16, 0.5, 0.0, 1.8),
                    "idd": np.full(time.size, 9e-3)}
-        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
-            path = handle.name
-        write_table(path, columns)
-        with open(path) as handle:
-            result = self.run_main("startup", handle.read())
-        os.unlink(path)
+        result = self.run_main("startup", table_text(columns))
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         self.assertAlmostEqual(float(figures["amp_v"]), 0.6, delta=0.005)
@@ -226,12 +224,7 @@ class Files(unittest.TestCase):
         columns = {"time": time, "vd": tank(time, 2e9, envelope),
                    "clk": square(time, 2e9, 0.5, 0.0, 1.8), "clkdiv": square(time, 2e9 / 8, 0.5, 0.0, 1.8),
                    "idd": np.full(time.size, 9e-3)}
-        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
-            path = handle.name
-        write_table(path, columns)
-        with open(path) as handle:
-            result = self.run_main("startup", handle.read())
-        os.unlink(path)
+        result = self.run_main("startup", table_text(columns))
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         expected = float(np.max(envelope[time > 5e-9]))
@@ -247,20 +240,11 @@ class Files(unittest.TestCase):
         half_swing = np.where(time >= 17.25e-9, clock, square(time, 2e9, 0.5, 0.5, 1.3))
         columns = {"time": time, "vd": tank(time, 2e9, envelope), "clk": clock,
                    "clkdiv": square(time, 2e9 / 16, 0.5, 0.0, 1.8), "idd": np.full(time.size, 9e-3)}
-        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
-            path = handle.name
-        write_table(path, columns)
-        with open(path) as handle:
-            text = handle.read()
+        text = table_text(columns)
         columns["clk"] = half_swing
-        write_table(path, columns)
-        with open(path) as handle:
-            half_swing_text = handle.read()
+        half_swing_text = table_text(columns)
         columns["clk"] = np.zeros(time.size)
-        write_table(path, columns)
-        with open(path) as handle:
-            stopped_text = handle.read()
-        os.unlink(path)
+        stopped_text = table_text(columns)
         # the clock starts low at 17.25 ns and first rises at 17.5 ns, 12.5 ns after enable
         for source in (text, half_swing_text):
             result = self.run_main("startup", source)
@@ -276,12 +260,7 @@ class Files(unittest.TestCase):
         envelope = 0.6 - 0.08 * np.exp(-np.abs(time - 215e-9) / 5e-9) - 0.05 * np.exp(-np.abs(time - 320e-9) / 5e-9)
         columns = {"time": time, "vd": envelope * np.sin(phase),
                    "clk": np.where(np.sin(phase) >= 0, 1.8, 0.0)}
-        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
-            path = handle.name
-        write_table(path, columns)
-        with open(path) as handle:
-            text = handle.read()
-        os.unlink(path)
+        text = table_text(columns)
         steps = ("--up-ns", "200", "--down-ns", "300", "--end-ns", "400")
         result = self.run_main("codestep", text, *steps)
         self.assertEqual(result.returncode, 0, result.stderr)
@@ -306,16 +285,9 @@ class Files(unittest.TestCase):
         envelope = 0.6 - 0.07 * np.exp(-np.abs(time - 121e-9) / 2e-9) + 0.04 * np.exp(-np.abs(time - 181e-9) / 2e-9)
         clock = np.where(np.sin(phase) >= 0, 1.8, 0.0)
         columns = {"time": time, "vd": envelope * np.sin(phase), "clk": clock}
-        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
-            path = handle.name
-        write_table(path, columns)
-        with open(path) as handle:
-            text = handle.read()
+        text = table_text(columns)
         columns["clk"] = np.where(time < 170e-9, clock, 0.0)
-        write_table(path, columns)
-        with open(path) as handle:
-            stopped = handle.read()
-        os.unlink(path)
+        stopped = table_text(columns)
         steps = ("--lead-ns", "100", "--dwell-ns", "20", "--steps", "6")
         result = self.run_main("finestep", text, *steps)
         self.assertEqual(result.returncode, 0, result.stderr)
@@ -397,12 +369,7 @@ class FineUnit(unittest.TestCase):
         return {"time": time, "vd": vd, "id": current, "cm": plate, "vplate": vplate}
 
     def run_signal(self, columns, end="40"):
-        with tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False) as handle:
-            path = handle.name
-        write_table(path, columns)
-        with open(path) as handle:
-            text = handle.read()
-        os.unlink(path)
+        text = table_text(columns)
         return run_measure("finetran", text, "--on-ns", "3", "--off-ns", "10", "--end-ns", end)
 
     def figures(self, result):

@@ -38,55 +38,68 @@ it is, T0 to T29 are pins.
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` on a clean clone of the commit that added the
-layout pictures (20 min 33 s on 8 cores), except the model's, which come from
-`signoff sim signoff/purtone.toml model --corner tt,ss_cold,ff_hot` on the commit that added the
-model's saturation runs. The circuits did not change between the two. Every whole-circuit bench
-runs the extracted core (pair, tail and bank, capacitance only) with the other blocks as schematics and
-estimated wire loads between blocks. The block rows are schematic except where the bench holds a drawn
-cell. The worst value is over the three CI corners, tt, ss_cold and ff_hot, and the mismatch rows over 8
-seeds at every corner and codes 0, 8 and 15 (72 runs).
+The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 497474c (79 min on 8
+cores, shared with other simulations). Every whole-circuit bench runs the extracted core (pair, tail and
+bank, capacitance only) with the other blocks as schematics, the fine bank all off, and estimated wire
+loads between blocks. The block rows are schematic except where the bench holds a drawn cell. The worst
+value is over the three CI corners, tt, ss_cold and ff_hot, and the mismatch rows over 8 seeds at every
+corner and codes 0, 8 and 15 (72 runs). `signoff run` ends SIGNOFF OPEN on the purtone configuration:
+every row is met except the own row codestep_amp_min, which is on the pending list.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
 | CLK cycles per tank cycle, code 8 (clock_tt, clock) | 0.99 to 1.01 | 1.000 | every corner | extracted core |
-| frequency at code 0 | at least 2.1 GHz | 2.203 GHz | ss_cold | extracted core |
-| frequency at code 15 | at most 1.9 GHz | 1.800 GHz | ff_hot | extracted core |
-| smallest drop from one code to the next | at least 0 | 24.2 MHz | ss_cold | extracted core |
-| settled amplitude, codes 0, 8, 15 | 0.5 to 0.7 V | 0.605 to 0.645 V | ss_cold code 0, ff_hot code 15 | extracted core |
-| settled amplitude with mismatch | 0.5 to 0.7 V | 0.533 to 0.656 V | ss_cold code 0, ff_hot code 15 | extracted core |
-| settling after enable | at most 200 ns | 113.4 ns | ff_hot code 0 | extracted core |
-| overshoot after a 20 mV rise of VREF | at most 15% | 4.4% | tt code 0 | extracted core |
-| overshoot after a 20 mV fall of VREF | at most 15% | 5.3% | ss_cold code 15 | extracted core |
-| CLK duty cycle into 50 fF | 45 to 55% | 49.5 to 51.2% | ss_cold code 8, tt code 0 | extracted core |
-| CLK duty cycle with mismatch | 45 to 55% | 49.0 to 52.3% | ss_cold code 15, tt code 0 | extracted core |
-| supply current at 1.8 V, 27 C | at most 12 mA | 6.78 mA | tt code 15 | extracted core |
-| error amplifier phase margin, unity gain | at least 60 deg | 89.7 deg | ff_hot | schematic |
+| frequency at code 0 | at least 2.1 GHz | 2.186 GHz | ss_cold | extracted core |
+| frequency at code 15 | at most 1.9 GHz | 1.799 GHz | ff_hot | extracted core |
+| smallest drop from one code to the next | at least 0 | 23.8 MHz | ss_cold | extracted core |
+| settled amplitude, codes 0, 8, 15 | 0.5 to 0.7 V | 0.605 to 0.652 V | ss_cold code 0, ff_hot code 15 | extracted core |
+| settled amplitude with mismatch | 0.5 to 0.7 V | 0.592 to 0.680 V | ss_cold code 0, ff_hot code 8 | extracted core |
+| settling after enable | at most 200 ns | 100.0 ns | ss_cold code 15 | extracted core |
+| overshoot after a 20 mV rise of VREF | at most 15% | 5.8% | ff_hot code 0 | extracted core |
+| overshoot after a 20 mV fall of VREF | at most 15% | 8.1% | tt code 15 | extracted core |
+| CLK duty cycle into 50 fF | 45 to 55% | 49.8 to 52.1% | ff_hot code 15, tt code 0 | extracted core |
+| CLK duty cycle with mismatch | 45 to 55% | 49.4 to 52.8% | ff_hot code 15, ss_cold code 0 | extracted core |
+| supply current at 1.8 V, 27 C | at most 12 mA | 7.23 mA | tt code 15 | extracted core |
+| error amplifier phase margin, unity gain | at least 60 deg | 85.0 deg | ff_hot | schematic |
 | squarer start-up at 2.46 GHz, 0.25 V peak | at most 200 ns | 6.5 ns | ss_cold | schematic |
-| settled amplitude of the model against the transistors, codes 0, 8, 15 | at most 10% | 4.73% | ss_cold | model and extracted core |
+| settled amplitude of the model against the transistors, codes 0, 8, 15 | at most 10% | 4.53% | ss_cold | model and extracted core |
 | phase noise at 1 MHz, .noise estimate (stretch) | at most -110 dBc/Hz | -120.7 dBc/Hz | ff_hot | extracted core |
 
-The project's own rows hold the clock at codes 0 and 15 (0.9999 to 1.0001) and through a code step from 7
-to 8 and back (1.000), the coil's Q from 1.6 to 2.5 GHz at 27 C (9.91 to 10.09), the tank resistance at
-codes 0 and 15 (at least 178.0 ohm, extracted bank), the bank unit's Q with its switch on (at least 22.8)
-and the capacitance an off unit keeps (at most 7.0%), the tail current at VCTRL = 0.3 V (at least 9.008 mA,
-extracted tail), the pair's gm at 3.32 mA of tail (at least 20.72 mS, extracted pair), the detector's hold
-time constant (at most 3.44 ns) and balance point (0.601 to 0.612 V), the amplifier's gain (at least
-64.5 dB), the VCTRL preset against its settled value (at most 156 mV), the squarer's duty at the ends
-of the tank's range (49.0 to 50.4%), the model's loop phase margin at codes 0 and 15 (at least 82.6 deg
-against 50 deg), and the model's settling time at code 0 against the transistors' (0.813 to 1.008 of it,
-against 0.67 to 1.5). The frequency rows count the MIM overlap that the extraction adds
-(see the Layout section), which lowers both ends by about 2% (the tank bench on a copy of the extracted bank without those
-capacitors, with the earlier 22.8 um fixed MIMs). The runs kept outside these rows, the
-crossings among them, are in `doc/records.rst`.
+The project's own rows:
+
+| row | limit | worst | netlist |
+|---|---|---|---|
+| start-up peak, codes 0, 8, 15 (startup_peak) | at most 0.8 V | 0.674 V (ff_hot code 15) | extracted core |
+| clock at codes 0 and 15 (clock_code_ends) | 0.99 to 1.01 | 0.9999 to 1.0001 | extracted core |
+| CLKDIV cycles per 16 tank cycles (divider) | 0.99 to 1.01 | 1.0000 to 1.0001 | extracted core |
+| code step 7 to 8 and back: clock, lowest, highest amplitude | 0.99 to 1.01; at least 0.5 V; at most 0.7 V | 1.000; **0.4754 V, missed, pending** (ss_cold); 0.687 V | extracted core |
+| fine steps 15 to 30 and 30 to 15: lowest, highest amplitude, clock | 0.5 to 0.7 V; 0.99 to 1.01 | 0.589 to 0.659 V; 1.000 | extracted core |
+| VCTRL preset against its settled value (preset_offset) | at most 250 mV | 72.7 mV | extracted core |
+| coil Q from 1.6 to 2.5 GHz at 27 C | 9.9 to 10.1 | 9.906 to 10.094 | schematic |
+| tank resistance at codes 0 and 15 (tank_rp) | at least 150 ohm | 175.2 ohm | extracted bank |
+| bank unit Q, share an off unit keeps | at least 20; at most 8% | 23.1; 7.59% | extracted bank |
+| tail current at VCTRL = 0.3 V (tail_range) | at least 9 mA | 11.05 mA | extracted tail |
+| detector hold time constant, balance point | at most 5.3 ns; 0.558 to 0.642 V | 3.22 ns; 0.605 to 0.614 V | schematic |
+| amplifier gain, offset sigma over 32 seeds | at least 60 dB; at most 6 mV | 67.0 dB; 4.18 mV | schematic |
+| squarer duty at the ends of the tank's range | 45 to 55% | 49.2 to 50.7% | schematic |
+| fine unit Q, share an off unit keeps | at least 20; at most 20% | 40.5; 15.6% | schematic |
+| fine codes monotonic; span of units 0 to 15 at coarse codes 0 and 15 | at least 0; at least 1.1 coarse LSB | 2.17 MHz; 1.29 and 1.30 | schematic, extracted bank |
+| prescaler ratio at 1.6 and 2.5 GHz and after a supply ramp | 15.99 to 16.01 | 16.000 | schematic |
+| clock monitor: NOCLK while running; trip after the last edge | at most 0.162 V; 50 to 200 ns | 0.3 mV; 94.9 to 117.1 ns | schematic |
+| model loop margin at codes 0 and 15 | at least 50 deg | 82.3 deg | model |
+| model settling against the transistors at code 0 | 0.67 to 1.5 | 0.837 to 1.170 | model and extracted core |
+
+The frequency rows count the MIM overlap that the extraction adds (see the Layout section), which lowers
+both ends by about 2%. The runs kept outside these rows, the crossings among them, are in
+`doc/records.rst`.
 
 ![Start-up at tt and code 8](doc/startup_tt.png)
 
 The figure shows the differential tank voltage and its envelope after EN rises at 5 ns, at tt and code 8,
-with the core extracted (`make sim`). The dashed lines are the 0.5 to 0.7 V amplitude window. The
-envelope stays above the window for about 50 ns after enable, because the tail starts from the preset
-current (5.84 mA at EN + 20 ns against 4.31 mA settled), and it is within 10% of its final value after
-74.8 ns.
+with the core extracted (the startup run of the same CI run at tt and code 8; `make sim` reruns it). The
+dashed lines are the 0.5 to 0.7 V amplitude window. The tail starts from the preset current (3.27 mA at
+EN + 20 ns against 4.50 mA settled), so the envelope rises to the window without overshoot, peaks at
+0.645 V and is within 10% of its final 0.642 V after 65.5 ns.
 
 ## Pins
 
@@ -121,7 +134,7 @@ and every whole-circuit bench simulates their extracted netlists (capacitance on
 | bank | fixed antiparallel 20.5 um MIM pair, 15 MIM-switch-MIM units in binary groups placed common-centroid in one column (bits 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3), LP and LN mirrored, switch drivers with a precharge pulse of 2 to 3 ns, 2/0.15 plate pull-downs, lvt precharge PMOS to VPLATE and 185 kohm plate resistors; drawn |
 | fine | 30 equal units of two 3.5 um MIMs, a 4.8/0.15 lvt switch driven from its T pin, one pull-down and a hold path of two 94 kohm resistors that an lvt PMOS opens while the unit is on; typed out by `spice/fine.py` |
 | detector | two AC-coupled NMOS followers of two 4/0.15 units each on a 1.6 pF hold capacitor, their supply switched by EN, 40 uA discharge switched at its drain, reset switch, replica follower of two units at 60 uA |
-| erramp | two-stage Miller amplifier, lvt PMOS input pair, 65 dB, 2.8 MHz and 59 uA at tt (ea_ac bench) |
+| erramp | two-stage Miller amplifier, lvt PMOS input pair, tail sources and mirror loads of nine units a side, 1.8 pF Miller capacitor, 68.1 dB, 2.76 MHz and 57 uA at tt (ea_ac bench), mirror preset held until its output switch closes |
 | squarer | 100 fF coupling capacitor, self-biased lvt inverter with a poly feedback resistor, two more stages, EN gate and a 16/10 driver, matched dummy on LN; the EN gate's output is the prescaler's tap |
 | prescaler | input buffer on the squarer's tap, four true-single-phase-clock divide-by-two stages held low while EN is low, CLKDIV driver |
 | clkmon | 240 fF ramp capacitor charged by 2.2 uA from four PBIAS units in series and discharged after each CLKDIV edge, inverter chain to NOCLK |
@@ -203,12 +216,13 @@ tank shorted through a noiseless 1 ohm, taken through Leeson's tank response. It
 switching and the tail noise that the pair mixes up.
 
 Four planted faults in `tests/faults/` are patches that `signoff run` applies to a copy and must see
-fail: a one-unit replica follower (the detector_balance row), a unit-order typo in the pair's layout that
-gives one device seven units and the other five (LVS of the pair), the Miller capacitor drawn at a
-tenth of its size (the model's loop margin at code 0), and a fine unit's switch drawn at a tenth of its
-width (the fine unit's Q row). The last one leaves the amplifier's own
-unity-gain margin at 62.4 to 80.3 deg, above its 60 deg row, while the model's loop margin at code 0
-falls to 24.0 to 30.0 deg over the three corners.
+fail: a one-unit replica follower (the detector_balance row, 0.470 to 0.499 V against 0.558 to 0.642 V),
+a unit-order typo in the pair's layout that gives one device seven units and the other five (LVS of the
+pair), the Miller capacitor drawn at a tenth of its size (the model's loop margin at code 0, 19.0 to
+33.5 deg against 50 deg), and a fine unit's switch drawn at a tenth of its width (the fine unit's Q row,
+3.8 to 6.5 against 20); the figures are from the faults check of CI's `signoff run`. The Miller
+capacitor fault also takes the amplifier's own unity-gain margin to 47.7 to 63.0 deg, below its 60 deg
+row at two corners (`signoff sim` of ea_loop on a patched copy).
 
 The corners in CI are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V,
 125 C, res and cap low). Mismatch runs use 8 fixed seeds at every corner. The codestep bench steps all
