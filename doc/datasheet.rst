@@ -138,11 +138,11 @@ Operating conditions
 
 The amplitude follows the difference VREF - VBD at about 3 mV per mV (the refstep bench moves VREF by
 20 mV and the amplitude by about 60 mV), and not the level of VBD: with the difference at 0.255 V, VBD at
-1.0 V and at 1.2 V both settle at 0.628 V (tt, code 8). The electrical characteristics hold at the
+1.0 V and at 1.2 V settle at 0.647 and 0.649 V (tt, code 8, runs of 400 ns). The electrical characteristics hold at the
 typical 0.255 V. The range of minus 10 mV and plus 6 mV keeps the lowest mismatch sample above 0.5 V and
 the highest below 0.7 V (0.592 to 0.680 V at 0.255 V in CI's startup runs, which moves to about 0.563 and
 0.697 V at the ends of the range by the slope above), so both pins should come from one reference and move
-together. VREF and VBD should rise with VDD or after it (see below). IBIAS from 8 to 12 uA keeps the
+together. VREF and VBD may come up before VDD (see the supply-ramp case below). IBIAS from 8 to 12 uA keeps the
 amplitude between 0.641 and 0.645 V and moves the settling from 78.3 ns at 8 uA to 50.4 ns at 12 uA, as
 the preset current follows IBIAS (tt, code 8, runs of 250 ns). The supply and
 temperature ranges are the sign-off corners, and the crossings of the two with the passive corners are
@@ -167,30 +167,33 @@ Each case below was run once on the whole circuit at tt and code 8, with the cor
    * - Case
      - Result
    * - VREF - VBD too small (0.1 V)
-     - The loop settles at a smaller swing, 0.231 V with 1.78 mA of tail. CLK still runs at one cycle per
+     - The loop settles at a smaller swing, 0.230 V with 1.82 mA of tail. CLK still runs at one cycle per
        tank cycle (1.90 GHz).
    * - VREF - VBD reversed (-0.1 V)
-     - The detector reads above the replica at any amplitude, so the amplifier drives VCTRL to 1.77 V
-       and the tail off. The tank stops, CLK stays high and the supply current is 0.86 mA.
+     - The detector reads above the replica at any amplitude, so the amplifier drives VCTRL to 1.78 V
+       and the tail off. The tank stops, CLK stays high and the supply current is 1.01 mA.
    * - IBIAS open
-     - No bias current flows. PBIAS and VCTRL rise to VDD, the tail stays off, the tank does not start,
-       CLK stays high and the supply current is 0.71 mA. IBIAS must be connected.
+     - No bias current flows. VCTRL rises to 1.79 V, the tail stays off and the tank does not start. CLK
+       sits near VDD, with one dip to 0.80 V in the last 30 ns of the run that a rerun with another noise
+       draw did not show, and the supply current is 0.73 mA. IBIAS must be connected.
    * - EN low for 20 ns while running
-     - The tank decays to 31 uV and VCTRL returns to its preset (0.973 V). After EN rises again the
-       amplitude settles at 0.627 V, within 10% 46.5 ns after the rise. The supply current with EN low
-       is 90 uA.
+     - The tank decays to 24 uV and VCTRL moves back toward its preset (1.028 V against 1.061 V after a
+       long disable). After EN rises again the amplitude settles at 0.646 V, within 10% 17.7 ns after
+       the rise. The supply current in the last 10 ns with EN low is 0.155 mA.
    * - VDD ramped from 0 to 1.8 V in 1 us, EN tied to VDD
-     - The tank starts at VDD = 1.25 V and CLK toggles from then on. The swing overshoots to 0.967 V near
-       VDD = 1.6 V, is within 10% of its final 0.627 V 69 ns after the ramp ends, and CLK runs at one
-       cycle per tank cycle. Before the tank starts, CLK follows VDD high from VDD = 0.60 V to 0.875 V.
-       With VREF and VBD applied before VDD, 0.13 mA flows from VBD into VDD through the junction of the
-       detector's bias switch.
+     - The tank starts at VDD = 1.18 V and CLK toggles from VDD = 1.19 V on. The swing rises to 0.974 V
+       while VDD ramps, because VCTRL follows the ramp only with the amplifier's tracking error (see the
+       operating conditions), is within 10% of its final 0.645 V 58 ns after the ramp ends, and CLK runs
+       at one cycle per tank cycle. Before the tank starts, CLK reaches at most 0.88 V. With VREF and VBD
+       applied before VDD, at most 1.1 uA flows from VBD.
    * - Trim code 0 to 15 and back while running
-     - CLK keeps one cycle per tank cycle through both steps. The swing falls to 0.292 V after the step
-       to code 15 and rises to 0.979 V after the step back, and leaves the 0.5 to 0.7 V window for 58.5
-       and 71.9 ns. It is within 10% of its final value 102 and 84 ns after the steps. A bit that turns
-       off recharges its plates to the plate bias through 185 kohm, so the frequency reads 0.26% low
-       0.1 us after the step back and 0.06% low after 1 us.
+     - CLK keeps one cycle per tank cycle through both steps. The swing falls to 0.327 V after the step
+       to code 15 and rises to 1.070 V after the step back. When all four bits turn off at once, their
+       plates do not return to the plate bias with the precharge pulse: bit 3's plates sit at 0.30 V
+       100 ns after the step back and at 0.76 V after 400 ns, against 1.25 V, and the frequency then
+       still reads 0.13% low (2.2913 against 2.2942 GHz). A step of all bits at once is therefore not
+       for use while the clock is in use; the note on the plate bias after a full trim step gives the
+       likely cause.
 
 A step of all four bits from code 7 to 8 and back at ss_cold and ff_hot is under Trim steps while
 running, below.
@@ -336,9 +339,9 @@ only, and the other blocks as schematics, except where the source column says ot
      - startup
    * - Supply current, disabled
      - EN low
-     - 76.8
-     - 83.3
-     - 102.5
+     - 137
+     - 150
+     - 192
      - uA
      - cond_disabled
    * - Phase noise at 1 MHz offset, estimate from .noise
@@ -354,8 +357,9 @@ supply current includes the tail, the mirror reference, the squarer, the amplifi
 bias, at the settled point. The phase noise is an estimate from .noise with the loop opened at the
 settled VCTRL; ngspice has no periodic noise analysis, and the estimate leaves out the pair's switching
 and the tail noise that the pair mixes up. It is not a measured or a periodic-steady-state figure. The
-disabled current includes the 10 uA that IBIAS sinks and the bias block's preset sink and plate bias,
-which stay on so that VCTRL and the bank plates are ready at enable.
+disabled current includes the 10 uA that IBIAS sinks, NBIAS, the bias block's preset sink (17 uA and more
+with the code) and its 80 uA plate-bias diode, which stay on so that VCTRL and the bank plates are ready
+at enable.
 
 Fine trim
 ~~~~~~~~~
@@ -445,7 +449,9 @@ Trim steps while running
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 A change of TRIM0 to TRIM3 while the clock runs keeps CLK at one full-swing cycle per tank cycle. Each bit
-that turns off precharges its plates to the plate bias for 2 to 3 ns. A change of all four bits at once
+that turns off precharges its plates to the plate bias for 2 to 3 ns; after a step of all four bits off
+at once (code 15 to 0) the plates come back only over hundreds of nanoseconds, as the trim case under the
+operating conditions shows. A change of all four bits at once
 (code 7 to 8) moves 2 pF: the swing then dips for a few ns, to 0.475 V at ss_cold and 0.522 V at ff_hot,
 below the 0.5 to 0.7 V window at ss_cold, and peaks at 0.687 V (codestep bench). This is an open item of
 the project (own row codestep_amp_min). Steps of one bit, and the fine bank's unit steps, stay within the
