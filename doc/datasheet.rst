@@ -399,7 +399,7 @@ low.
    * - Span of units 0 to 15 in coarse steps
      - coarse codes 0 and 15
      - 1.29
-     - 1.32
+     - 1.33
      - 1.38
      - coarse LSB
      - finesweep
@@ -499,7 +499,7 @@ divide-by-two stages, and is held low while EN is low. NOCLK is high while EN is
    * - NOCLK rise after the last CLKDIV edge
      - CLKDIV at 110 and 155 MHz before it stops
      - 94.9
-     - 103.7
+     - 102.8 to 104.6
      - 117.1
      - ns
      - clkmon

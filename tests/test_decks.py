@@ -27,7 +27,7 @@ class FineStep(unittest.TestCase):
         text = finestep_deck.deck()
         lead, dwell = (float(value) for value in re.search(r"lead=(\d+)n dwell=(\d+)n", text).groups())
         stop = float(re.search(r"^tran 20p (\d+)n", text, re.MULTILINE).group(1))
-        self.assertGreaterEqual(stop, lead + 15 * dwell)
+        self.assertGreaterEqual(stop, lead + (finestep_deck.UNITS - finestep_deck.FIXED) * dwell)
 
     def test_fixed_units_and_coarse_code(self):
         text = finestep_deck.deck()

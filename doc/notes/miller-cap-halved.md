@@ -11,7 +11,7 @@ capacitor was cut from 30 x 30 um (1.8 pF) to 21 x 21 um (0.9 pF) to raise the l
 | amplifier first move at enable, tt / ss_cold / ff_hot | 56 / 96 / 7 mV | 76 / 112 / 20 mV |
 | settling at code 0, tt / ss_cold / ff_hot | 46 / 73 / 28 ns | 69 / 67 / 74 ns |
 | start-up peak at code 0, tt / ff_hot (own row 0.8 V) | 0.62 / 0.67 V | 0.74 / 0.79 V |
-| ref_step_down overshoot at ff_hot, code 0 (row 15%) | 7.6% | 12.6% |
+| ref_step_down overshoot at ff_hot, code 0 (row 15%) | 5.4% (CI, step at 200 ns) | 12.6% (step at 150 ns) |
 | model settling at code 0 against the transistors, ss_cold | see the model enable kick note | 27.7 against 67 ns |
 
 Cause: the faster loop winds the tail further while the oscillation grows from noise, because the error
