@@ -6,14 +6,14 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CROSSINGS := ss_hot_1v62,ss_hot_1v62_passives_low,ff_cold_1v62,ff_cold_1v62_passives_high,ff_hot_1v62,ff_hot_1v62_passives_high
+CROSSINGS := ss_hot_1v62_passives_low,ff_cold_1v62,ff_cold_1v62_passives_high,ff_hot_1v62,ff_hot_1v62_passives_high
 BLOCK_BENCHES := coilq tank bankunit pairgm tailiv preset detector ea_ac ea_loop squarer_start squarer_duty prescaler clkmon fineunit finetran finesweep
 comma := ,
-CURVE_CORNERS := tt,ss_cold,ff_hot
+CURVE_CORNERS := tt,ss_cold,ss_hot,ff_hot
 CURVE_RUNS := $(subst $(comma), ,$(CURVE_CORNERS))
 MODEL_CORNERS := tt_m40,tt_27,tt_125,ss_m40,ss_27,ss_125,ff_m40,ff_27,ff_125
 
-.PHONY: all sim test unit layout plots curves conditions signoff pending crossings model-sweep model-params clean
+.PHONY: all sim test unit layout plots curves conditions signoff pending crossings model-sweep model-params sweep-warp clean
 
 all: test
 
@@ -81,10 +81,16 @@ model-sweep: layout
 	signoff sim signoff/modelsweep/purtone.toml model_sweep --corner $(MODEL_CORNERS) --samples 0 --out build/model-sweep
 	$(PYTHON) scripts/model_sweep_table.py build/model-sweep > build/model-sweep/table.rst
 
+# outside CI: the sweep at tt with a 5 ps step beside the CI's 20 ps, for the trapezoidal rule's frequency warp
+sweep-warp: layout
+	signoff sim signoff/purtone.toml sweep --corner tt --samples 0 --out build/sweep-warp/ci
+	signoff sim signoff/purtone.toml sweep --corner tt --samples 0 --at tstep=5e-12 --out build/sweep-warp/fine
+	$(PYTHON) scripts/sweep_warp.py build/sweep-warp/ci/spec/sweep/tt/sweep.dat build/sweep-warp/fine/spec/sweep/tt_tstep_5e-12/sweep.dat --lead-ns 130 --dwell-ns 30 --window-ns 15 > build/sweep-warp/table.rst
+
 # outside CI: the model's parameter files at the three corners, from their block runs
 model-params: layout
-	signoff sim signoff/purtone.toml model_loop --corner tt,ss_cold,ff_hot --samples 0 --out build/model-params
-	for corner in tt ss_cold ff_hot; do cp build/model-params/spec/model_loop/$$corner/purtone.par model/params/$$corner.par; done
+	signoff sim signoff/purtone.toml model_loop --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/model-params
+	for corner in tt ss_cold ss_hot ff_hot; do cp build/model-params/spec/model_loop/$$corner/purtone.par model/params/$$corner.par; done
 
 pending:
 	@echo "== signoff/pending"

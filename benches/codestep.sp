@@ -2,7 +2,7 @@
 .include spice/purtone.spice
 * KLU and device bypass give the same figures here within 0.2% in two thirds of the time
 .option klu bypass=1
-.param up=170n down=270n vref_v=1.355 vbd_v=1.1
+.param up=130n down=230n vref_v=1.355 vbd_v=1.1
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -37,7 +37,7 @@ inoise xdut.lp xdut.ln dc 0 trrandom(2 50p 0 0.81u 0)
 
 .control
 save v(xdut.lp) v(xdut.ln) v(clk)
-tran 20p 370n 0 20p
+tran 20p 330n 0 20p
 let vd = v(xdut.lp) - v(xdut.ln)
 let clk = v(clk)
 set wr_singlescale

@@ -7,11 +7,11 @@ ven enx 0 {vdd}
 ren enx en 50
 xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 
-xdut vdda 0 en enb inp inn out pbias erramp
+xdut vdda 0 en enb inp inn out pbias ibias erramp
 
 * The huge inductor closes the loop at DC only, so OUT settles at the preset level on INP.
 xop vop vop vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iop vop 0 40u
+iop vop 0 20u
 vinp inp vop dc 0 ac 1
 lservo out inn 1e9
 cservo inn 0 1

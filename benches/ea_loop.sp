@@ -8,10 +8,10 @@ xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 
 * OUT drives INN through the probe vinj, and INP sits at the preset level, so OUT settles at the
 * VCTRL that the preset unit gives
-xdut vdd 0 en enb inp inn out pbias erramp
+xdut vdd 0 en enb inp inn out pbias ibias erramp
 vinj inn out dc 0 ac 1
 xop vop vop vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iop vop 0 40u
+iop vop 0 20u
 rinp vop inp 1k
 
 * tail control input as load
@@ -23,7 +23,7 @@ vsen senx 0 pwl(0 0 20n 0 20.1n {vdd})
 rsen senx sen 50
 xsbias vdd 0 sen senb sibias snbias spbias sipre svplate 0 0 0 0 bias
 isbias sibias 0 10u
-xsdut vdd 0 sen senb sinp sinn sout spbias erramp
+xsdut vdd 0 sen senb sinp sinn sout spbias sibias erramp
 vsinp sinpx 0 pwl(0 0 1u 0 1.001u 0.9)
 rsinp sinpx sinp 1k
 vsinn sinnx 0 0.7

@@ -14,7 +14,7 @@ rvref vrefx vref 1k
 vvbd vbdx 0 1.1
 rvbd vbdx vbd 1k
 
-xdut vdda 0 en enb inp vrep out pbias erramp
+xdut vdda 0 en enb inp vrep out pbias ibias erramp
 
 * tail control input as load
 xtail vdd 0 en enb out tail ipre tail
@@ -23,7 +23,7 @@ rtail vdd tail 100
 * The servo moves INP until OUT sits at the preset level of the tail, which stands in for the
 * settled VCTRL. The error it leaves is the offset over the amplifier's gain.
 xop vop vop vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iop vop 0 40u
+iop vop 0 20u
 bservo inpx 0 v = v(vrep) - (v(out) - v(vop))
 rinp inpx inp 1k
 

@@ -72,17 +72,23 @@ def half_cycle_peaks(time, value):
     return np.array(times), np.array(peaks)
 
 
-def settled_amplitude(times, peaks, window, end):
-    """Mean envelope over the last window before end; fails if the envelope still moves there."""
+def window_drift(times, peaks, window, end):
+    """Mean envelope over the last window before end, and the change from its first half to its second
+    as a share of that mean (signed, positive while the envelope still rises)."""
     inside = (times >= end - window) & (times <= end)
     if np.count_nonzero(inside) < 8:
         raise MeasureError(f"only {np.count_nonzero(inside)} tank peaks in the final window")
     settled = peaks[inside]
     amplitude = float(np.mean(settled))
     half = np.count_nonzero(inside) // 2
-    drift = abs(np.mean(settled[half:]) - np.mean(settled[:half])) / amplitude
-    if drift > 0.02:
-        raise MeasureError(f"envelope still moves by {100 * drift:.1f}% in the final window")
+    return amplitude, float(np.mean(settled[half:]) - np.mean(settled[:half])) / amplitude
+
+
+def settled_amplitude(times, peaks, window, end):
+    """Mean envelope over the last window before end; fails if the envelope still moves there."""
+    amplitude, drift = window_drift(times, peaks, window, end)
+    if abs(drift) > 0.02:
+        raise MeasureError(f"envelope still moves by {100 * abs(drift):.1f}% in the final window")
     return amplitude
 
 
@@ -221,6 +227,8 @@ def startup(args, vdd):
         "amp_v": lambda: amplitude,
         "peak_v": lambda: float(np.max(peaks[times > enable])),
         "settle_ns": lambda: 1e9 * settle_time(times, peaks, amplitude, enable),
+        "settle_2pct_ns": lambda: 1e9 * settle_time(times, peaks, amplitude, enable, band=0.02),
+        "drift_pct": lambda: 100 * window_drift(times, peaks, window, end)[1],
         "duty_pct": lambda: duty_cycle(time, clock, vdd / 2, start, end),
         "clk_per_tank": lambda: clock_per_tank(time, vd, clock, 0.1 * vdd, 0.9 * vdd, start, end),
         "clkdiv_per_16": lambda: divided_clock_per_tank(time, vd, table["clkdiv"], 0.1 * vdd, 0.9 * vdd,

@@ -216,6 +216,9 @@ def run_model(binary, parameters, code, extra=()):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
         raise BenchError(f"model at code {code}: {(result.stdout + result.stderr).strip()}")
+    for line in result.stdout.splitlines():
+        if line.startswith("loop:"):
+            raise BenchError(f"model at code {code}: {line}")
     return parse_figures(result.stdout)
 
 

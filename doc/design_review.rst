@@ -7,8 +7,10 @@ how serious it was, what the design does about it, and the bench or run that cov
 come from the first review of the plan, cases S1 and S2 from a second one, and cases T1 to T4 from a
 review of the first whole circuit by reading its netlists and running its benches. Cases F1 to F5 come from
 the review of the spread-spectrum plan, and cases D1 to D5 from a review of the drawn circuit and from the
-design work that followed it. A case listed as open has no covering run yet and stands in
-``signoff/pending``.
+design work that followed it. Cases H1 to H5 come from a review of the circuit with the fine bank, prescaler
+and clock monitor, which ran cases beyond the sign-off corners on the whole circuit, and cases P1 to P5 from
+a review of the plan's answer to them and of the sequencer's plan. A case listed as open has no covering run
+yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +213,70 @@ design work that followed it. A case listed as open has no covering run yet and 
      - Minor
      - The model applies the amplifier's first move after enable, from the ea_loop bench's enable copy.
      - Own row ``model_settling`` at every corner.
+   * - H1
+     - At ss, 125 C and 1.62 V with the passives high, code 15, the envelope reached 0.50 V only after 155 ns and
+       settled after 235 ns. The tail started at 2.7 mA against 6.9 mA settled, and the amplifier then moved
+       VCTRL at its small-signal rate. None of the three sign-off corners showed it.
+     - Serious
+     - ss_hot is a fourth sign-off corner for every row. The Miller capacitor's plate and the amplifier's mirror
+       are preset at their operating voltages, the preset units sit at the control units' drain voltage, the
+       control transistor has 32 units, the Miller capacitor is 1.2 pF, and the preset sink grew by 1.3 (note
+       on settling at the slow hot corner).
+     - ``settling`` and own row ``settle_2pct`` (at most 150 ns) at codes 0, 8 and 15 on every corner,
+       ``amplitude_mismatch`` and ``duty_mismatch`` with 8 seeds at every corner, own row ``startup_peak``.
+   * - H2
+     - A lost IBIAS with EN high lets the amplifier take VCTRL to VSS, and the swing rises to 1.44 to
+       1.54 V with the clock still running.
+     - Serious
+     - Open. A lost bias must turn the tail off, stop the tank, hold the clock and raise NOCLK.
+     - Open (``failsafe_bias`` in the pending list).
+   * - H3
+     - With the tank stopped by VREF at VBD, the squarer and prescaler turn the tank's noise into CLKDIV edges
+       at ff_hot, and NOCLK never rises.
+     - Serious
+     - Open. A stopped tank must make no edges.
+     - Open (``stopped_tank`` in the pending list).
+   * - H4
+     - A frequency read from a transient runs slow by about (wh)^2/12 for a step h, and the warp moves when
+       the step pattern does, so the fine steps in finestep read -0.2 to +0.81 MHz against -2.9 MHz.
+     - Minor for the coarse rows, serious for the spread
+     - The sweep was rerun once at tt with a 5 ps step, and its difference from the 20 ps sweep is stated
+       beside the frequency figures. Fine steps are taken from the small-signal finesweep bench.
+     - ``make sweep-warp`` (recorded); own rows on ``finesweep``.
+   * - H5
+     - The startup bench read the amplitude while the envelope still moved, 0.27 mV/ns at ss_cold and code 15.
+     - Minor
+     - The loop settles within 2% by 105 ns, and the startup bench ends at 170 ns and prints the drift in its
+       reading window (``drift_pct``).
+     - Own row ``settle_2pct``.
+   * - P1
+     - Neither planned way of detecting a stopped tank works: VDET sits above VREP at zero swing with VREF at
+       VBD, and 77 of 158 edges after the tank died at ff_hot were full swing.
+     - Serious
+     - Open. The stop is to be detected from the tank swing against a threshold of its own.
+     - Open (``stopped_tank``).
+   * - P2
+     - With the bias lost, the clock monitor's ramp is charged only by leakage and NOCLK would take about
+       200 us to rise.
+     - Serious
+     - Open, with the fail-safe bias.
+     - Open (``failsafe_bias``).
+   * - P3
+     - Taken literally, the fail-safe would send VCTRL to VDD at every disable and remove the start preset.
+     - Serious
+     - Open. The loss is to be sensed on a node that EN does not gate. The presets of the slow hot corner's
+       repair take their current from copies of the IBIAS diode, which EN does not gate either.
+     - Open (``failsafe_bias``); ``preset_offset`` and ``settling`` at every corner.
+   * - P4
+     - A fourth corner adds a third to every bench and CI goes past 30 minutes as the benches stood.
+     - Serious
+     - The startup bench ends at 170 ns instead of 200 ns, refstep at 360 ns instead of 420 ns and codestep at
+       330 ns instead of 370 ns, since the loop now settles sooner. The time and budget of each CI run are kept
+       with the change that it signs off.
+     - CI time on a clean clone with the machine to itself.
+   * - P5
+     - The system bench cannot run the flow's netlist at a 50 ns step, and its length needs a measured run time.
+     - Serious
+     - Open until the sequencer is built.
+     - Open (``trimseq``).
+

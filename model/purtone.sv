@@ -282,15 +282,49 @@ module purtone #(
     return (1 - w) * detector_table(low, a) + w * detector_table(high, a) + gate - det_vbd;
   endfunction
 
-  // loop gain at the settled point, as a dc gain and four real poles
-  task automatic loop_margin(output real crossover_hz, output real margin_deg);
-    real da, di, slope_a, slope_i, g_tail, g_det, g0, poles[4], f, low, high, gain;
-    da = 1e-3 * amp;
-    di = 1e-3 * itail;
-    slope_a = (pair_fundamental(amp + da, itail) - pair_fundamental(amp - da, itail)) / (2 * da);
-    slope_i = (pair_fundamental(amp, itail + di) - pair_fundamental(amp, itail - di)) / (2 * di);
-    g_tail = (tail_current(vctrl - 1e-3) - tail_current(vctrl + 1e-3)) / 2e-3;
-    g_det = (detector_level(trim, amp + da, vbd) - detector_level(trim, amp - da, vbd)) / (2 * da);
+  // settled point of the loop at the present code, solved from the tables rather than read from the run, so
+  // that a loop which does not settle still gets its margin: the amplitude at which the detector meets the
+  // replica, the tail current that holds it, and the VCTRL that gives that current
+  task automatic settled_point(output real a_set, output real i_set, output real v_set, output string why);
+    real low, high, target_v;
+    why = "";
+    set_tank(trim);
+    target_v = vref - (rep_vref - rep_vrep);
+    low = 0;
+    high = vdd;
+    if (detector_level(trim, high, vbd) < target_v) begin
+      why = "no amplitude up to VDD brings the detector to the replica";
+      return;
+    end
+    repeat (80) if (detector_level(trim, (low + high) / 2, vbd) < target_v) low = (low + high) / 2; else high = (low + high) / 2;
+    a_set = (low + high) / 2;
+    low = 0;
+    high = tail_current(0);
+    if (pair_fundamental(a_set, high) < a_set / rp_tank) begin
+      why = "the tail cannot hold the settled amplitude";
+      return;
+    end
+    repeat (80) if (pair_fundamental(a_set, (low + high) / 2) < a_set / rp_tank) low = (low + high) / 2; else high = (low + high) / 2;
+    i_set = (low + high) / 2;
+    low = 0;
+    high = vdd;
+    repeat (80) if (tail_current((low + high) / 2) > i_set) low = (low + high) / 2; else high = (low + high) / 2;
+    v_set = (low + high) / 2;
+  endtask
+
+  // loop gain at the settled point, as a dc gain and four real poles; why says what stopped it, if anything
+  task automatic loop_margin(output real crossover_hz, output real margin_deg, output string why);
+    real a_set, i_set, v_set, da, di, slope_a, slope_i, g_tail, g_det, g0, poles[4], f, low, high, gain;
+    crossover_hz = 0;
+    margin_deg = 0;
+    settled_point(a_set, i_set, v_set, why);
+    if (why != "") return;
+    da = 1e-3 * a_set;
+    di = 1e-3 * i_set;
+    slope_a = (pair_fundamental(a_set + da, i_set) - pair_fundamental(a_set - da, i_set)) / (2 * da);
+    slope_i = (pair_fundamental(a_set, i_set + di) - pair_fundamental(a_set, i_set - di)) / (2 * di);
+    g_tail = (tail_current(v_set - 1e-3) - tail_current(v_set + 1e-3)) / 2e-3;
+    g_det = (detector_level(trim, a_set + da, vbd) - detector_level(trim, a_set - da, vbd)) / (2 * da);
 
     g0 = ea_gain * g_tail * slope_i / (1 / rp_tank - slope_a) * g_det;
     poles[0] = ea_p1;
@@ -298,9 +332,10 @@ module purtone #(
     poles[2] = (1 / rp_tank - slope_a) / (2 * PI * 2 * c_tank);
     poles[3] = 1 / (2 * PI * hold);
 
-    crossover_hz = 0;
-    margin_deg = 180;
-    if (g0 <= 1) disable loop_margin;
+    if (g0 <= 1) begin
+      why = $sformatf("loop gain %.3g at the settled point, so the loop has no crossover", g0);
+      return;
+    end
     low = 1;
     high = 1e11;
     repeat (200) begin

@@ -60,6 +60,7 @@ module purtone_bench;
 
   initial begin
     real final_v, crossover_hz, margin_deg;
+    string why;
 
     code = 8;
     vref_pin = 1.355;
@@ -104,15 +105,17 @@ module purtone_bench;
     if (fd != 0) $fclose(fd);
 
     final_v = settled(stepped ? up_ns : end_ns);
-    dut.loop_margin(crossover_hz, margin_deg);
+    dut.loop_margin(crossover_hz, margin_deg, why);
     $display("amp_v = %.4f", final_v);
     $display("settle_ns = %.2f", settle_time(ENABLE_NS, stepped ? up_ns : end_ns, final_v));
     $display("itail_ma = %.4f", 1e3 * dut.itail);
     $display("vctrl_v = %.4f", dut.vctrl);
     $display("f_ghz = %.4f", 1e-9 * dut.f_tank);
     $display("clock_edges = %0d", edges);
-    $display("crossover_mhz = %.3f", 1e-6 * crossover_hz);
-    $display("pm_deg = %.2f", margin_deg);
+    if (why == "") begin
+      $display("crossover_mhz = %.3f", 1e-6 * crossover_hz);
+      $display("pm_deg = %.2f", margin_deg);
+    end else $display("loop: %s", why);
     if (stepped) begin
       $display("overshoot_up_pct = %.2f", overshoot(up_ns, down_ns));
       $display("overshoot_down_pct = %.2f", overshoot(down_ns, end_ns));

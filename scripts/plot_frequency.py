@@ -53,9 +53,9 @@ def main(argv=None):
     floor = limit("f_code0", "min")
     ceiling = limit("f_code15", "max")
     last = codes[-1]
-    axis.plot([-0.4, 0.4], [floor, floor], color="C3", linewidth=2.5,
+    axis.plot([-0.4, 0.4], [floor, floor], color="k", linewidth=2.5,
               label=f"limits, codes 0 and {last}")
-    axis.plot([last - 0.4, last + 0.4], [ceiling, ceiling], color="C3", linewidth=2.5)
+    axis.plot([last - 0.4, last + 0.4], [ceiling, ceiling], color="k", linewidth=2.5)
 
     axis.set_xlabel("trim code")
     axis.set_ylabel("tank frequency (GHz)")

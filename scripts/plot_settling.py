@@ -64,8 +64,8 @@ def main(argv=None):
     axis.plot([], [], color="0.4", linewidth=0.8, linestyle=":",
               label=f"\u00b1{100 * args.band:.0f}% of each final value")
     low, high = limits("amplitude")
-    axis.axhline(low, color="C3", linewidth=0.6, linestyle="--", label=f"{low} to {high} V window")
-    axis.axhline(high, color="C3", linewidth=0.6, linestyle="--")
+    axis.axhline(low, color="k", linewidth=0.6, linestyle="--", label=f"{low} to {high} V window")
+    axis.axhline(high, color="k", linewidth=0.6, linestyle="--")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("tank envelope, peak (V)")
     axis.set_ylim(0, 0.1 * np.ceil(11 * top))

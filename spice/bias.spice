@@ -37,17 +37,19 @@ XPM8 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 p
 XPU PBIAS EN VPLATE VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds PBIAS at VPLATE, minimum
 
 * preset sink, always on, rising with the trim code
-* The tail starts below the current that each code settles at, so the loop raises it and the start-up peak stays low.
+* The tail starts at 0.7 to 0.95 of the current that each code settles at, and the amplifier's first move at
+* enable and the loop raise the rest, so the start-up peak stays low. The base and the step grew by 1.3 when
+* the preset's mirror was made to hold over corners, which had given up to 30% more at ff than intended.
 XNP1 IPRE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
-XNP2 IPRE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.4 L=1 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ 7 uA, 17 uA with xnp1 for about 0.8 of the code-0 tail
+XNP2 IPRE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ 12 uA, 22 uA with xnp1
 XNP3 IPRE TRIM3 np3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch
-XNM3 np3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.8 L=1 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ 9 uA, the msb's share of the code-15 rise
+XNM3 np3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2.6 L=1 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ 13 uA, the msb's share of the code-15 rise
 XNP4 IPRE TRIM2 np2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch
-XNM2 np2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=1 ad=0.26 as=0.26 pd=2.38 ps=2.38 $ 4.5 uA
+XNM2 np2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.1 L=1 ad=0.32 as=0.32 pd=2.78 ps=2.78 $ 5.5 uA
 XNP5 IPRE TRIM1 np1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch
-XNM1 np1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=1 ad=0.13 as=0.13 pd=1.48 ps=1.48 $ 2.3 uA
+XNM1 np1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ 2.8 uA
 XNP6 IPRE TRIM0 np0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch
-XNM0 np0 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.45 L=2 ad=0.13 as=0.13 pd=1.48 ps=1.48 $ 1.1 uA
+XNM0 np0 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=2 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ 1.4 uA
 
 * plate bias, about 0.55 V below VDD at tt, always on so the off plates are settled at enable
 * The diode only sources, which suits the plate resistors of on bits that draw from it. It is wide because it

@@ -1,4 +1,4 @@
-.subckt erramp VDD VSS EN ENB INP INN OUT PBIAS
+.subckt erramp VDD VSS EN ENB INP INN OUT PBIAS IBIAS
 
 * split tail, three levels of three bias units a side
 * The upper levels sit in n-wells tied to their own sources. With every well at VDD the body effect
@@ -62,17 +62,29 @@ XMG1 G PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=2.9 pd=18.
 XMG2 G ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the switch off with en low
 
 * compensation
-XRZ X Z VSS sky130_fd_pr__res_high_po W=0.35 L=4 $ 4.9 kohm, above 1/gm of xmd at every corner: zero in the left half plane
-XCC Z OUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 $ 1.8 pf: gbw 2.8 mhz at ss_cold
+* The switch opens the miller capacitor from X while disabled, so that its plate can be preset apart from X.
+XSZ X G XR VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm in series with xrz
+XRZ XR Z VSS sky130_fd_pr__res_high_po W=0.35 L=4 $ 4.9 kohm, above 1/gm of xmd at every corner: zero in the left half plane
+XCC Z OUT sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5 MF=1 $ 1.2 pf: gbw 3.7 mhz at ss_hot, where the loop gain is lowest
 
 * mirror preset, held until the output switch closes
-* Both mirror nodes sit near the load's VGS while G is low. Left at VSS, the nine-unit diode took 30 ns
-* to charge after enable and VCTRL fell 0.1 V meanwhile. Released at enable rather than with G, the
-* preset pulled X, and VCTRL through the miller capacitor, down before the tail units were on.
+* Both mirror nodes sit at the loads' operating VGS while G is low, because the preset feeds them the
+* first stage's own 20 uA from two copies of the IBIAS diode. A weaker preset left M below its operating
+* point, and the slow charge of its nine-unit diode after enable wound the tail up by up to 90 mV of VCTRL.
 XGN GB G VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
 XGP GB G VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos
-XMH1 H G VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1.2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 5 to 15 ua into both loads, within 80 mv of their operating vgs
+XMHS1 hs IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ibias unit, 10 uA
+XMHS2 hs IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ibias unit, 10 uA
+XMH1 H G hs VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 XMH3 X GB H VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch
 XMH4 M GB H VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch
 
+* miller plate preset
+* The capacitor's X plate is held at the VGS that xmd needs for the 40 uA of its load, so the voltage across
+* the capacitor is the one it holds in operation and VCTRL keeps its preset when the loop closes. With the
+* plate on X, which the preset holds lower, VCTRL rose by up to 150 mV after enable at ss.
+XQ1 xq IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ibias unit, 10 uA
+XQ2 xr2 G xq VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off once enabled
+XQ3 xr2 xr2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of xmd at a quarter of its current
+XQ4 Z GB xr2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset switch
 .ends erramp

@@ -13,7 +13,7 @@ XFINE VDD VSS LP LN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 * amplitude loop
 XTAIL VDD VSS EN ENB VCTRL tailm IPRE tail
 XDET VDD VSS EN ENB LP LN VBD VREF VDET VREP NBIAS detector
-XEA VDD VSS EN ENB VDET VREP VCTRL PBIAS erramp
+XEA VDD VSS EN ENB VDET VREP VCTRL PBIAS IBIAS erramp
 XBIAS VDD VSS EN ENB IBIAS NBIAS PBIAS IPRE VPLATE TRIM0 TRIM1 TRIM2 TRIM3 bias
 
 * clock

@@ -47,6 +47,23 @@ class Envelope(unittest.TestCase):
         settle = measure.settle_time(times, peaks, amplitude, enable)
         self.assertAlmostEqual(settle, tau * math.log(10), delta=0.5e-9)
 
+    def test_two_percent_settling_and_drift(self):
+        time = np.arange(0, 200e-9, 5e-12)
+        tau = 20e-9
+        enable = 5e-9
+        for sign in (1, -1):
+            envelope = 0.6 * (1 - sign * 0.5 * np.exp(-np.clip(time - enable, 0, None) / tau))
+            times, peaks = measure.half_cycle_peaks(time, tank(time, 2e9, envelope))
+            settle = measure.settle_time(times, peaks, 0.6, enable, band=0.02)
+            self.assertAlmostEqual(settle, tau * math.log(0.5 / 0.02), delta=0.5e-9)
+            amplitude, drift = measure.window_drift(times, peaks, 30e-9, 100e-9)
+            def mean_decay(start, stop):
+                return tau * (math.exp(-(start - 5e-9) / tau) - math.exp(-(stop - 5e-9) / tau)) / (stop - start)
+            first, second = mean_decay(70e-9, 85e-9), mean_decay(85e-9, 100e-9)
+            expected = sign * 0.5 * (first - second) / (1 - sign * 0.5 * mean_decay(70e-9, 100e-9))
+            self.assertAlmostEqual(drift, expected, delta=2e-4)
+            self.assertEqual(drift > 0, sign > 0)
+
     def test_settle_time_sees_late_overshoot(self):
         time = np.arange(0, 300e-9, 5e-12)
         envelope = np.where(time < 50e-9, 0.3, 0.6)
@@ -144,6 +161,46 @@ class Sweep(unittest.TestCase):
         self.assertAlmostEqual(measure.smallest_drop(rise), -0.01e9)
 
 
+class SweepWarp(unittest.TestCase):
+    def sweep_table(self, folder, name, scale):
+        """A 16-code staircase, 2.3 GHz falling by 30 MHz a code, each dwell 30 ns after a 130 ns lead."""
+        time = np.arange(0, 615e-9, 4e-12)
+        code = np.clip(np.floor((time - 130e-9) / 30e-9), 0, 15)
+        phase = 2 * np.pi * np.cumsum(scale * (2.3e9 - 30e6 * code)) * 4e-12
+        path = os.path.join(folder, name)
+        write_table(path, {"time": time, "vd": 0.6 * np.sin(phase)})
+        return path
+
+    def run_warp(self, *paths):
+        return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "sweep_warp.py"), *paths,
+                               "--lead-ns", "130", "--dwell-ns", "30", "--window-ns", "15"],
+                              capture_output=True, text=True)
+
+    def test_difference_of_a_slow_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            coarse = self.sweep_table(folder, "coarse.dat", 0.995)
+            fine = self.sweep_table(folder, "fine.dat", 1.0)
+            result = self.run_warp(coarse, fine)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            cells = [line.split("- ")[1] for line in result.stdout.splitlines() if line.startswith("     - ")]
+            rows = [cells[index:index + 3] for index in range(3, len(cells), 3)]
+            self.assertEqual(len(rows), 16)
+            for code, (low, high, difference) in enumerate(rows):
+                self.assertAlmostEqual(float(high), 2.3 - 0.03 * code, delta=2e-4)
+                self.assertAlmostEqual(float(difference), -0.5, delta=0.01)
+            result = self.run_warp(fine, coarse)
+            differences = [float(cell) for cell in [line.split("- ")[1] for line in result.stdout.splitlines()
+                                                     if line.startswith("     - ")][5::3]]
+            self.assertTrue(all(abs(value - 100 * (1 / 0.995 - 1)) < 0.01 for value in differences))
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            fine = self.sweep_table(folder, "fine.dat", 1.0)
+            result = self.run_warp(os.path.join(folder, "none.dat"), fine)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("no such file", result.stderr)
+
+
 class Overshoot(unittest.TestCase):
     def run_step(self, sign, zeta):
         time = np.arange(0, 400e-9, 5e-12)
@@ -212,6 +269,8 @@ class Files(unittest.TestCase):
         self.assertAlmostEqual(float(figures["peak_v"]), 0.6, delta=0.005)
         self.assertAlmostEqual(float(figures["clkdiv_per_16"]), 1.0, delta=1e-3)
         self.assertAlmostEqual(float(figures["settle_ns"]), 15 * math.log(10), delta=0.6)
+        self.assertAlmostEqual(float(figures["settle_2pct_ns"]), 15 * math.log(50), delta=0.6)
+        self.assertAlmostEqual(float(figures["drift_pct"]), 0.0, delta=0.01)
         self.assertAlmostEqual(float(figures["duty_pct"]), 48, delta=0.5)
         self.assertAlmostEqual(float(figures["clk_per_tank"]), 1.0, delta=1e-3)
         self.assertAlmostEqual(float(figures["idd_ma"]), 9.0, delta=0.05)

@@ -115,6 +115,22 @@ class Loop(unittest.TestCase):
         self.assertAlmostEqual(figures["crossover_mhz"], low / 1e6, delta=0.01 * low / 1e6)
         self.assertAlmostEqual(figures["pm_deg"], margin, delta=0.5)
 
+    def test_margin_comes_from_the_settled_point_not_the_run(self):
+        settled = self.settled()
+        before_enable = self.settled("+end_ns=4", "+window_ns=2")
+        self.assertLess(before_enable["amp_v"], 1e-3)
+        self.assertAlmostEqual(before_enable["pm_deg"], settled["pm_deg"], delta=0.2)
+        self.assertAlmostEqual(before_enable["crossover_mhz"], settled["crossover_mhz"],
+                               delta=0.01 * settled["crossover_mhz"])
+
+    def test_no_loop_gives_no_margin(self):
+        result = run_model(os.path.join(CASES, "model_fixed_tail.par"), "+code=0")
+        figures = figures_of(result)
+        self.assertNotIn("pm_deg", figures)
+        self.assertIn("loop: ", result.stdout)
+        with self.assertRaises(model.BenchError):
+            model.run_model(BINARY, os.path.join(CASES, "model_fixed_tail.par"), 0)
+
     def test_preset_follows_the_code_before_enable(self):
         parameters = variant("model_loop.par", "preset 15 1.0", "preset 15 0.7")
         for code, expected in ((0, 1.0), (5, 0.9), (15, 0.7)):

@@ -130,15 +130,15 @@ and every whole-circuit bench simulates their extracted netlists (capacitance on
 |---|---|
 | coil | 2 nH centre-tapped coil model with series metal loss (aluminium temperature coefficient), a skin-effect branch and parallel substrate loss, Q 9.91 to 10.09 from 1.6 to 2.5 GHz at 27 C |
 | pair | cross-coupled nfet_01v8, 180/0.15 a side in 12 common-centroid units of six 5 um fingers, dummies and guard ring; drawn |
-| tail | 16-unit lvt PMOS control transistor with the preset unit among them, lvt enable switch, 1:8 NMOS mirror of 64/0.5 units with the reference in the middle, enable clamp, VCTRL preset; drawn |
+| tail | 32-unit lvt PMOS control transistor with two preset units among them, whose drains sit on a 1/16 copy of the mirror's reference diode, lvt enable switch, 1:8 NMOS mirror of 64/0.5 units with the reference in the middle, enable clamp, VCTRL preset; drawn |
 | bank | fixed antiparallel 20.5 um MIM pair, 15 MIM-switch-MIM units in binary groups placed common-centroid in one column (bits 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3), LP and LN mirrored, switch drivers with a precharge pulse of 2 to 3 ns, 2/0.15 plate pull-downs, lvt precharge PMOS to VPLATE and 185 kohm plate resistors; drawn |
 | fine | 30 equal units of two 3.5 um MIMs, a 4.8/0.15 lvt switch driven from its T pin, one pull-down and a hold path of two 94 kohm resistors that an lvt PMOS opens while the unit is on; typed out by `spice/fine.py` |
 | detector | two AC-coupled NMOS followers of two 4/0.15 units each on a 1.6 pF hold capacitor, their supply switched by EN, 40 uA discharge switched at its drain, reset switch, replica follower of two units at 60 uA |
-| erramp | two-stage Miller amplifier, lvt PMOS input pair, tail sources and mirror loads of nine units a side, 1.8 pF Miller capacitor, 68.1 dB, 2.76 MHz and 57 uA at tt (ea_ac bench), mirror preset held until its output switch closes |
+| erramp | two-stage Miller amplifier, lvt PMOS input pair, tail sources and mirror loads of nine units a side, 1.2 pF Miller capacitor, 68.2 dB, 4.77 MHz and 55 uA at tt (ea_ac bench); while disabled the mirror nodes and the Miller capacitor's plate are held at their operating voltages from copies of the IBIAS diode, until its output switch closes |
 | squarer | 100 fF coupling capacitor, self-biased lvt inverter with a poly feedback resistor, two more stages, EN gate and a 16/10 driver, matched dummy on LN; the EN gate's output is the prescaler's tap |
 | prescaler | input buffer on the squarer's tap, four true-single-phase-clock divide-by-two stages held low while EN is low, CLKDIV driver |
 | clkmon | 240 fF ramp capacitor charged by 2.2 uA from four PBIAS units in series and discharged after each CLKDIV edge, inverter chain to NOCLK |
-| bias | IBIAS input diode, NMOS reference and NBIAS always on, PBIAS from its own 80 uA diode gated by EN, VCTRL preset sink of 17 uA plus 1.1 uA a trim code, VPLATE from a 64/0.5 lvt diode at 80 uA |
+| bias | IBIAS input diode, NMOS reference and NBIAS always on, PBIAS from its own 80 uA diode gated by EN, VCTRL preset sink of 22 uA plus 1.5 uA a trim code, VPLATE from a 64/0.5 lvt diode at 80 uA |
 
 ## Layout
 
