@@ -45,7 +45,7 @@ doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 curves: layout
 	signoff sim signoff/purtone.toml sweep --corner $(CURVE_CORNERS) --samples 0 -j 2 --out build/curves/sweep
 	signoff sim signoff/purtone.toml startup --corner $(CURVE_CORNERS) --samples 0 --at code=8 -j 2 --out build/curves/startup
-	$(PYTHON) scripts/plot_frequency.py doc/frequency_code.png $(CURVE_RUNS:%=build/curves/sweep/spec/sweep/%/sweep.dat) --lead-ns 130 --dwell-ns 30 --window-ns 15
+	$(PYTHON) scripts/plot_frequency.py doc/frequency_code.png $(CURVE_RUNS:%=build/curves/sweep/spec/sweep/%/sweep.dat) --lead-ns 80 --dwell-ns 30 --window-ns 15
 	$(PYTHON) scripts/plot_settling.py doc/settling_corners.png $(CURVE_RUNS:%=build/curves/startup/spec/startup/%_code_8.0/startup.dat)
 
 signoff: layout
@@ -85,7 +85,7 @@ model-sweep: layout
 sweep-warp: layout
 	signoff sim signoff/purtone.toml sweep --corner tt --samples 0 --out build/sweep-warp/ci
 	signoff sim signoff/purtone.toml sweep --corner tt --samples 0 --at tstep=5e-12 --out build/sweep-warp/fine
-	$(PYTHON) scripts/sweep_warp.py build/sweep-warp/ci/spec/sweep/tt/sweep.dat build/sweep-warp/fine/spec/sweep/tt_tstep_5e-12/sweep.dat --lead-ns 130 --dwell-ns 30 --window-ns 15 > build/sweep-warp/table.rst
+	$(PYTHON) scripts/sweep_warp.py build/sweep-warp/ci/spec/sweep/tt/sweep.dat build/sweep-warp/fine/spec/sweep/tt_tstep_5e-12/sweep.dat --lead-ns 80 --dwell-ns 30 --window-ns 15 > build/sweep-warp/table.rst
 
 # outside CI: the model's parameter files at the three corners, from their block runs
 model-params: layout

@@ -4,7 +4,7 @@
 .include spice/purtone.spice
 * KLU and device bypass give the same figures here within 0.2% in two thirds of the time
 .option klu bypass=1
-.param lead=150n dwell=50n down=0 vref_v=1.355 vbd_v=1.1
+.param lead=110n dwell=50n down=0 vref_v=1.355 vbd_v=1.1
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
@@ -88,7 +88,7 @@ inoise xdut.lp xdut.ln dc 0 trrandom(2 50p 0 0.81u 0)
 
 .control
 save v(xdut.lp) v(xdut.ln) v(clk)
-tran 20p 900n 0 20p
+tran 20p 860n 0 20p
 let vd = v(xdut.lp) - v(xdut.ln)
 let clk = v(clk)
 set wr_singlescale

@@ -39,14 +39,14 @@ cshort sense xdut.ln 100p
 
 .control
 save v(xdut.lp) v(xdut.ln) v(xdut.vctrl) v(xdut.tailm) v(xdut.tail)
-tran 20p 200n 0 20p
+tran 20p 150n 0 20p
 let vd = v(xdut.lp) - v(xdut.ln)
 let itail = (v(xdut.tail) - v(xdut.tailm)) / 0.2
-meas tran amp max vd from=170n to=200n
-meas tran vctrl avg v(xdut.vctrl) from=170n to=200n
-meas tran itail_settled avg itail from=170n to=200n
-meas tran t1 when vd=0 rise=1 from=170n
-meas tran t2 when vd=0 rise=41 from=170n
+meas tran amp max vd from=120n to=150n
+meas tran vctrl avg v(xdut.vctrl) from=120n to=150n
+meas tran itail_settled avg itail from=120n to=150n
+meas tran t1 when vd=0 rise=1 from=120n
+meas tran t2 when vd=0 rise=41 from=120n
 let f0 = 40 / (t2 - t1)
 let zoffset = 2 * pi * f0 * 2n * f0 / (2 * 1e6)
 let itail_ma = 1000 * itail_settled

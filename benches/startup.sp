@@ -38,7 +38,7 @@ inoise xdut.lp xdut.ln dc 0 trrandom(2 50p 0 {0.81u*noise_scale} 0)
 .control
 save v(xdut.lp) v(xdut.ln) v(clk) v(clkdiv) i(vsup) v(xdut.vctrl) v(xdut.tailm) v(xdut.tail)
 * 20 ps steps move amplitude by 0.2% and duty by 0.1 points against 10 ps, at half the run time
-tran 20p 170n 0 20p
+tran 20p 150n 0 20p
 let vd = v(xdut.lp) - v(xdut.ln)
 let clk = v(clk)
 let clkdiv = v(clkdiv)
@@ -46,12 +46,12 @@ let idd = -i(vsup)
 let itail = (v(xdut.tail) - v(xdut.tailm)) / 0.2
 meas tran vctrl_pre_v find v(xdut.vctrl) at=4.9n
 meas tran vctrl_en20_v find v(xdut.vctrl) at=25n
-meas tran vctrl_end_v avg v(xdut.vctrl) from=140n to=170n
+meas tran vctrl_end_v avg v(xdut.vctrl) from=120n to=150n
 let preset_offset = 1000 * abs(vctrl_pre_v - vctrl_end_v)
 echo "preset_offset_mv = $&preset_offset"
 let itail_ma = 1000 * itail
 meas tran itail_en20_ma find itail_ma at=25n
-meas tran itail_end_ma avg itail_ma from=140n to=170n
+meas tran itail_end_ma avg itail_ma from=120n to=150n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vd clk clkdiv idd

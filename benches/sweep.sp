@@ -2,7 +2,7 @@
 .include spice/purtone.spice
 * KLU and device bypass give the same figures here within 0.2% in two thirds of the time
 .option klu bypass=1
-.param lead=130n dwell=30n vref_v=1.355 vbd_v=1.1 tstep=20p
+.param lead=80n dwell=30n vref_v=1.355 vbd_v=1.1 tstep=20p
 * the step is a parameter so that the sweep can be rerun with a finer one for the frequency warp
 .csparam tstep={tstep}
 
@@ -39,7 +39,7 @@ inoise xdut.lp xdut.ln dc 0 trrandom(2 50p 0 0.81u 0)
 
 .control
 save v(xdut.lp) v(xdut.ln)
-tran $&tstep 610n 0 $&tstep
+tran $&tstep 560n 0 $&tstep
 let vd = v(xdut.lp) - v(xdut.ln)
 set wr_singlescale
 set wr_vecnames

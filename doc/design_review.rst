@@ -246,8 +246,8 @@ yet and stands in ``signoff/pending``.
    * - H5
      - The startup bench read the amplitude while the envelope still moved, 0.27 mV/ns at ss_cold and code 15.
      - Minor
-     - The loop settles within 2% by 105 ns, and the startup bench ends at 170 ns and prints the drift in its
-       reading window (``drift_pct``).
+     - The loop settles within 2% by about 105 ns, and the startup bench ends at 150 ns and prints the drift
+       in its reading window (``drift_pct``).
      - Own row ``settle_2pct``.
    * - P1
      - Neither planned way of detecting a stopped tank works: VDET sits above VREP at zero swing with VREF at
@@ -270,9 +270,11 @@ yet and stands in ``signoff/pending``.
    * - P4
      - A fourth corner adds a third to every bench and CI goes past 30 minutes as the benches stood.
      - Serious
-     - The startup bench ends at 170 ns instead of 200 ns, refstep at 360 ns instead of 420 ns and codestep at
-       330 ns instead of 370 ns, since the loop now settles sooner. The time and budget of each CI run are kept
-       with the change that it signs off.
+     - Since the loop now settles within 2% by about 105 ns, the whole-circuit benches start their steps and
+       readings sooner: startup and pnoise end at 150 ns instead of 200 ns, refstep at 340 ns instead of 420 ns,
+       codestep at 330 ns instead of 370 ns, the sweep at 560 ns instead of 610 ns and finestep at 860 ns
+       instead of 900 ns, and the model's open-loop core run at 80 ns instead of 120 ns. The README gives the
+       time and core-seconds of each bench in the CI run that signs the circuit off.
      - CI time on a clean clone with the machine to itself.
    * - P5
      - The system bench cannot run the flow's netlist at a 50 ns step, and its length needs a measured run time.

@@ -1001,6 +1001,95 @@ at code 0 and 3.1 and 3.4% at code 15, so the model reads low on overshoot. At t
 0 its settling after enable is 0.81 to 1.01 times the transistors', and its settled amplitude reads 0.1
 to 4.7% above theirs (the ``model`` bench).
 
+Frequency warp of the sweep
+---------------------------
+
+The trapezoidal rule runs a simulated tank slow by about (wh)^2/12 for a time step h, and the sweep bench
+limits its step to 20 ps. ``make sweep-warp`` reruns the sweep at tt with a 5 ps limit and types each
+code's frequency from both runs with ``scripts/sweep_warp.py``. The table below is that output for the
+circuit of this record, from ``signoff sim signoff/purtone.toml sweep --corner tt`` with and without
+``--at tstep=5e-12``, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - CI step (GHz)
+     - Fine step (GHz)
+     - Difference (%)
+   * - 0
+     - 2.2816
+     - 2.2959
+     - -0.624
+   * - 1
+     - 2.2248
+     - 2.2377
+     - -0.575
+   * - 2
+     - 2.1700
+     - 2.1818
+     - -0.539
+   * - 3
+     - 2.1230
+     - 2.1340
+     - -0.513
+   * - 4
+     - 2.0771
+     - 2.0825
+     - -0.260
+   * - 5
+     - 2.0341
+     - 2.0391
+     - -0.248
+   * - 6
+     - 1.9940
+     - 1.9986
+     - -0.231
+   * - 7
+     - 1.9568
+     - 1.9612
+     - -0.226
+   * - 8
+     - 1.9163
+     - 1.9208
+     - -0.235
+   * - 9
+     - 1.8825
+     - 1.8868
+     - -0.223
+   * - 10
+     - 1.8490
+     - 1.8530
+     - -0.217
+   * - 11
+     - 1.8168
+     - 1.8232
+     - -0.347
+   * - 12
+     - 1.7870
+     - 1.7934
+     - -0.354
+   * - 13
+     - 1.7592
+     - 1.7652
+     - -0.340
+   * - 14
+     - 1.7330
+     - 1.7388
+     - -0.332
+   * - 15
+     - 1.7084
+     - 1.7140
+     - -0.324
+
+Smallest drop: 24.59 MHz at the CI step, 24.80 MHz at the fine step; the drops differ by -5.54 to +2.30 MHz.
+
+At the 20 ps step the sweep reads 0.2 to 0.6% low, most at code 0, where the tank is fastest. The rows
+f_code0 and f_code15 are therefore about 0.6% conservative at code 0 and 0.3% optimistic at code 15, and
+the smallest drop moves by 0.2 MHz. A single drop from one code to the next reads up to 5.5 MHz low or
+2.3 MHz high, because the step pattern moves between dwells, so figures finer than a coarse step come
+from the small-signal finesweep bench instead.
+
 Step limit of the start-up benches
 ----------------------------------
 

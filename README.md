@@ -173,10 +173,11 @@ A run that ends `SIGNOFF OPEN` has every failure on the pending list in `signoff
 | `make sim` | start-up of the whole circuit at the typical corner and code 8, prints its figures and writes `doc/startup_tt.png` |
 | `make test` | the measurement code's tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | the GDS of pair, tail and bank from their Magic scripts, into `build/layout/` |
-| `make crossings` | every block bench, then the start-up at codes 0 and 15, at the six crossings (outside CI) |
+| `make crossings` | every block bench, then the start-up at codes 0 and 15, at the five crossings (outside CI) |
+| `make sweep-warp` | the sweep at tt with a 5 ps step beside the CI's 20 ps, and each code's difference (outside CI) |
 | `make plots` | the layout pictures in `doc/` (outside CI, needs KLayout) |
 | `make curves` | the datasheet's frequency and settling curves in `doc/` (outside CI) |
-| `make model-params` | the model's parameter files `model/params/CORNER.par` at the three CI corners (outside CI) |
+| `make model-params` | the model's parameter files `model/params/CORNER.par` at the four CI corners (outside CI) |
 | `make model-sweep` | the model at every code and at -40, 27 and 125 C at each process corner, with its reference steps (outside CI) |
 | `signoff sim signoff/purtone.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -224,13 +225,17 @@ pair), the Miller capacitor drawn at a tenth of its size (the model's loop margi
 capacitor fault also takes the amplifier's own unity-gain margin to 47.7 to 63.0 deg, below its 60 deg
 row at two corners (`signoff sim` of ea_loop on a patched copy).
 
-The corners in CI are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V,
-125 C, res and cap low). Mismatch runs use 8 fixed seeds at every corner. The codestep bench steps all
-four trim bits at once from code 7 to 8 and back while running, at ss_cold and ff_hot, and the finestep
-bench steps the fine code one unit each 50 ns from 15 to 30 and, in a second run beside it, from 30 to 15,
-at coarse code 8 there, from bench sources in place of the sequencer.
+The corners in CI are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 125 C,
+res and cap high, where the tank is lossiest and the loop slowest) and ff_hot (1.98 V, 125 C, res and cap
+low). Mismatch runs use 8 fixed seeds at every corner. The codestep bench steps all four trim bits at once
+from code 7 to 8 and back while running, at ss_cold, ss_hot and ff_hot, and the finestep bench steps the
+fine code one unit each 50 ns from 15 to 30 and, in a second run beside it, from 30 to 15, at coarse code
+8, at ss_cold and ff_hot, from bench sources in place of the sequencer. Every simulation runs with
+`itl1=400`, because KLU's gmin stepping can end on a false operating point of the whole circuit (note on
+a false operating point with KLU).
 
 The crossings of the supply, temperature and passive ranges run outside CI with `make crossings`, from
-`signoff/crossings/purtone.toml`: ss at 125 C and 1.62 V, ff at -40 C and 1.62 V, and ff at 125 C and
-1.62 V, each with its process's own passive corner and with the opposite one. Their results are in
+`signoff/crossings/purtone.toml`: ss at 125 C and 1.62 V with the passives low (with them high it is the
+CI corner ss_hot), ff at -40 C and 1.62 V, and ff at 125 C and 1.62 V, each with its process's own passive
+corner and with the opposite one. Their results are in
 `doc/records.rst`.
