@@ -30,7 +30,7 @@ rn lnx ln 125
 
 .control
 save v(lp) v(ln) v(vdet) v(vrep)
-tran 5p 185n 0 5p
+tran 10p 185n 0 10p
 let vd = v(lp) - v(ln)
 
 meas tran a5 max vd from=70n to=80n

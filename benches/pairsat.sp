@@ -31,13 +31,13 @@ inoise lp ln dc 0 trrandom(2 50p 0 0.81u 0)
 
 .control
 save v(lp) v(ln) v(tail) v(tailm)
-tran 20p 80n 0 20p
+tran 20p 60n 0 20p
 let vd = v(lp) - v(ln)
 let itail = (v(tail) - v(tailm)) / 0.2
-meas tran vd_max max vd from=60n to=80n
-meas tran vd_min min vd from=60n to=80n
-meas tran vd_early max vd from=40n to=60n
-meas tran itail_avg avg itail from=60n to=80n
+meas tran vd_max max vd from=45n to=60n
+meas tran vd_min min vd from=45n to=60n
+meas tran vd_early max vd from=30n to=45n
+meas tran itail_avg avg itail from=45n to=60n
 let amp_v = (vd_max - vd_min) / 2
 let drift_pct = 100 * (vd_max - vd_early) / vd_max
 let itail_ma = 1000 * itail_avg

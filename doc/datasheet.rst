@@ -138,27 +138,27 @@ Operating conditions
 
 The amplitude follows the difference VREF - VBD at about 3 mV per mV (the refstep bench moves VREF by
 20 mV and the amplitude by about 60 mV), and not the level of VBD: with the difference at 0.255 V, VBD at
-1.0 V and at 1.2 V settle at 0.647 and 0.649 V (tt, code 8, runs of 400 ns). The electrical characteristics hold at the
-typical 0.255 V. The range of minus 10 mV and plus 6 mV keeps the lowest mismatch sample above 0.5 V and
-the highest below 0.7 V (0.592 to 0.680 V at 0.255 V in CI's startup runs, which moves to about 0.563 and
-0.697 V at the ends of the range by the slope above), so both pins should come from one reference and move
-together. VREF and VBD may come up before VDD (see the supply-ramp case below). IBIAS from 8 to 12 uA keeps the
-amplitude between 0.641 and 0.645 V and moves the settling from 78.3 ns at 8 uA to 50.4 ns at 12 uA, as
-the preset current follows IBIAS (tt, code 8, runs of 250 ns). The supply and
-temperature ranges are the sign-off corners, and the crossings of the two with the passive corners are
-in the recorded runs.
+1.0 V and at 1.2 V settle at 0.648 V both (tt, code 8, runs of 400 ns). The electrical characteristics hold
+at the typical 0.255 V. The range of minus 10 mV and plus 6 mV keeps the lowest mismatch sample above 0.5 V
+and the highest below 0.7 V (the range of the mismatch row below, which moves by about 30 mV down and
+18 mV up at the ends of the range), so both pins should come from one reference and move together. VREF
+and VBD may come up before VDD (see the supply-ramp case below). IBIAS from 8 to 12 uA keeps the amplitude
+between 0.644 and 0.647 V and settles it within 10% in 29 to 52 ns and within 2% in 84 to 101 ns, as the
+preset current follows IBIAS (tt, code 8, ``make conditions``). The supply and temperature ranges are the
+sign-off corners, and the crossings of the two with the passive corners are in the recorded runs.
 
 With EN high while VDD rises, the supply should take 5 us or more to reach its range, or EN should rise
 after VDD has settled. The tail current is set by VDD - VCTRL while the amplifier's output integrates
 against VSS, so VCTRL follows a rising supply only with an input error of (dVDD/dt) / (2 pi GBW): about
-0.1 V at 1.8 V/us and the amplifier's 2.8 MHz, which holds the swing near 0.9 V for as long as the ramp
+60 mV at 1.8 V/us and the amplifier's 4.8 MHz, which holds the swing near 1 V for as long as the ramp
 lasts (see the supply-ramp case below). The error falls in proportion to the ramp rate.
 
 Outside the operating conditions
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each case below was run once on the whole circuit at tt and code 8, with the core extracted, by
-``make conditions`` (the decks ``benches/cond_*.sp`` of ``signoff/conditions/purtone.toml``).
+``make conditions`` (the decks ``benches/cond_*.sp`` of ``signoff/conditions/purtone.toml``), on the
+circuit of the electrical characteristics below.
 
 .. list-table::
    :header-rows: 1
@@ -167,35 +167,36 @@ Each case below was run once on the whole circuit at tt and code 8, with the cor
    * - Case
      - Result
    * - VREF - VBD too small (0.1 V)
-     - The loop settles at a smaller swing, 0.230 V with 1.82 mA of tail. CLK still runs at one cycle per
-       tank cycle (1.90 GHz).
+     - The loop settles at a smaller swing, 0.228 V with 1.82 mA of tail. CLK still runs at one cycle per
+       tank cycle.
    * - VREF - VBD reversed (-0.1 V)
-     - The detector reads above the replica at any amplitude, so the amplifier drives VCTRL to 1.78 V
-       and the tail off. The tank stops, CLK stays high and the supply current is 1.01 mA.
+     - The detector reads above the replica at any amplitude, so the amplifier drives VCTRL to 1.79 V
+       and the tail off. The tank stops, CLK stays high and the supply current is 1.11 mA.
    * - IBIAS open
-     - No bias current flows. VCTRL rises to 1.79 V, the tail stays off and the tank does not start. CLK
-       sits near VDD, with one dip to 0.80 V in the last 30 ns of the run that a rerun with another noise
-       draw did not show, and the supply current is 0.73 mA. IBIAS must be connected.
+     - No bias current flows. VCTRL rises to 1.77 V, the tail stays off and the tank does not start. CLK
+       stays within 30 mV of VDD, and the supply current is 0.71 mA. IBIAS must be connected.
    * - EN low for 20 ns while running
-     - The tank decays to 24 uV and VCTRL moves back toward its preset (1.028 V against 1.061 V after a
-       long disable). After EN rises again the amplitude settles at 0.646 V, within 10% 17.7 ns after
-       the rise. The supply current in the last 10 ns with EN low is 0.155 mA.
+     - The tank decays to 22 uV and VCTRL returns to its preset (1.131 V against 1.128 V after a long
+       disable). After EN rises again the amplitude settles at 0.647 V, within 10% 16.0 ns and within 2%
+       81.5 ns after the rise, and peaks at 0.711 V. The supply current in the last 10 ns with EN low is
+       0.256 mA.
    * - VDD ramped from 0 to 1.8 V in 1 us, EN tied to VDD
-     - The tank starts at VDD = 1.18 V and CLK toggles from VDD = 1.19 V on. The swing rises to 0.974 V
+     - The tank starts at VDD = 1.25 V and CLK toggles from VDD = 1.26 V on. The swing rises to 1.011 V
        while VDD ramps, because VCTRL follows the ramp only with the amplifier's tracking error (see the
-       operating conditions), is within 10% of its final 0.645 V 58 ns after the ramp ends, and CLK runs
-       at one cycle per tank cycle. Before the tank starts, CLK reaches at most 0.88 V. With VREF and VBD
-       applied before VDD, at most 1.1 uA flows from VBD.
+       operating conditions), is within 10% of its final 0.646 V 19 ns and within 2% 36 ns after the ramp
+       ends, and CLK runs at one cycle per tank cycle. Before the tank starts, CLK reaches at most 0.88 V.
+       With VREF and VBD applied before VDD, at most 1.0 uA flows from VBD.
    * - Trim code 0 to 15 and back while running
-     - CLK keeps one cycle per tank cycle through both steps. The swing falls to 0.327 V after the step
-       to code 15 and rises to 1.070 V after the step back. When all four bits turn off at once, their
-       plates do not return to the plate bias with the precharge pulse: bit 3's plates sit at 0.30 V
+     - CLK keeps one cycle per tank cycle through both steps. The swing falls to 0.323 V after the step
+       to code 15 and rises to 1.066 V after the step back. When all four bits turn off at once, their
+       plates do not return to the plate bias with the precharge pulse: bit 3's plates sit at 0.28 V
        100 ns after the step back and at 0.76 V after 400 ns, against 1.25 V, and the frequency then
-       still reads 0.13% low (2.2913 against 2.2942 GHz). A step of all bits at once is therefore not
-       for use while the clock is in use; the note on the plate bias after a full trim step gives the
-       likely cause.
+       still reads 0.13% low (2.2913 against 2.2942 GHz). In a run of 3.3 us after a step from code 15 to
+       0 the plates pass the plate bias after about 2 us and reach 1.42 V at 3 us, and the frequency moves
+       by 0.13% over that time (2.2795 to 2.2824 GHz). A step of all bits at once is therefore not for use
+       while the clock is in use; the note on the plate bias after a full trim step gives the likely cause.
 
-A step of all four bits from code 7 to 8 and back at ss_cold and ff_hot is under Trim steps while
+A step of all four bits from code 7 to 8 and back at ss_cold, ss_hot and ff_hot is under Trim steps while
 running, below.
 
 Electrical characteristics
@@ -623,8 +624,12 @@ The model steps the amplitude envelope A of the tank (differential peak) by forw
 The model bench (``model/purtone_bench.sv``) raises EN at 5 ns and prints the settled amplitude (the
 mean over the last 30 ns), the settling time (from EN until the envelope stays within 10%), the loop's
 crossover and phase margin, and with ``+up_ns`` and ``+down_ns`` the overshoot after a 20 mV rise and
-fall of VREF. The loop margin linearises the loop at the settled point as a gain and four real poles:
-the amplifier's two, the envelope's (1/Rp - dI1/dA)/(2 pi 2C) and the hold node's 1/(2 pi tau_hold).
+fall of VREF. The loop margin linearises the loop at its settled point as a gain and four real poles:
+the amplifier's two, the envelope's (1/Rp - dI1/dA)/(2 pi 2C) and the hold node's 1/(2 pi tau_hold). The
+settled point is solved from the tables, not read from the run, so that a loop that never settles still
+gets a margin: the amplitude at which the detector meets the replica, the tail current that holds that
+amplitude, and the VCTRL that gives that current. Where no such point exists, or the loop gain there is
+below 1, the bench prints a line ``loop:`` with the reason and no margin, and the model bench fails.
 
 Parameters
 ~~~~~~~~~~
@@ -644,7 +649,7 @@ The parameter file holds one key a line, with ``#`` starting a comment.
      - pairgm bench at 1, 2, 3.32, 5, 7 and 9 mA of tail
    * - ``saturation CODE AMP_V ITAIL_MA``, codes 0 and 15 at least
      - pairsat bench at codes 0, 8 and 15: coil, pair, bank, tail and bias oscillating with the loop
-       open, at the VCTRL where (2/pi) I Rp would be 0.6 V
+       open for 60 ns, at the VCTRL where (2/pi) I Rp would be 0.6 V
    * - ``pair_cap CDIFF_FF``
      - pairgm bench at 3.32 mA, the pair's differential capacitance at 10 MHz
    * - ``detector CODE AMP_V VDET_V``, two or more at codes 0 and 15
@@ -664,8 +669,9 @@ The parameter file holds one key a line, with ``#`` starting a comment.
      - tailiv bench from 0.2 to 2.0 V, with the tail node where the pair holds it at 3.32 mA
 
 ``benches/model.py`` runs those block decks through the sign-off's header and netlist of the corner
-and writes the file. ``make model-params`` writes ``model/params/tt.par``, ``ss_cold.par`` and
-``ff_hot.par`` from the ``model_loop`` bench, and must be run again after any change to a circuit. The
+and writes the file. ``make model-params`` writes ``model/params/tt.par``, ``ss_cold.par``,
+``ss_hot.par`` and ``ff_hot.par`` from the ``model_loop`` bench, and must be run again after any change to
+a circuit. The
 files in ``model/params`` were generated from the circuits of this release.
 
 Agreement with the transistors

@@ -273,8 +273,10 @@ yet and stands in ``signoff/pending``.
      - Since the loop now settles within 2% by about 105 ns, the whole-circuit benches start their steps and
        readings sooner: startup and pnoise end at 150 ns instead of 200 ns, refstep at 340 ns instead of 420 ns,
        codestep at 330 ns instead of 370 ns, the sweep at 560 ns instead of 610 ns and finestep at 860 ns
-       instead of 900 ns, and the model's open-loop core run at 80 ns instead of 120 ns. The README gives the
-       time and core-seconds of each bench in the CI run that signs the circuit off.
+       instead of 900 ns, and the model's open-loop core run at 60 ns instead of 120 ns. The detector bench
+       steps at 10 ps instead of 5 ps, which moves its figures by under 0.1%, and the rows of the longest
+       benches come first among the project's own rows, so that their runs start earlier. The README gives
+       the time and core-seconds of each bench in the CI run that signs the circuit off.
      - CI time on a clean clone with the machine to itself.
    * - P5
      - The system bench cannot run the flow's netlist at a 50 ns step, and its length needs a measured run time.
