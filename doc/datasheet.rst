@@ -11,10 +11,11 @@ AC-coupled from one tank node with a matched dummy on the other, delivers the CM
 divides the clock by 16 (CLKDIV), and a clock monitor raises NOCLK when CLKDIV stops. The references, the
 bias current and the trim bits come from pins.
 
-The tail starts from a preset current that follows the trim code and lies below the current that the code
-settles at, so the loop raises it. The clock runs within 13 ns, the swing never exceeds the 0.7 V window
-after enable, and the amplitude is within 10% of its final value within 101 ns at every corner. A trim code
-can be changed while the clock runs, and the fine bank is sized so that it can be stepped one unit at a time
+The tail starts from a preset current that follows the trim code, 0.7 to 0.95 of the current that the code
+settles at, and the amplifier wakes with its Miller capacitor and mirror at their operating voltages, so
+VCTRL holds its preset through enable and the loop raises the rest. The clock runs within 9 ns, the swing
+peaks at most 0.77 V after enable, and the amplitude is within 10% of its final value within 67 ns and
+within 2% within 106 ns at every corner. A trim code can be changed while the clock runs, and the fine bank is sized so that it can be stepped one unit at a time
 by a spread-spectrum sequencer, which is not part of this release.
 
 Block diagram
@@ -202,11 +203,14 @@ running, below.
 Electrical characteristics
 --------------------------
 
-Typical values are at tt (1.8 V, 27 C). Minimum and maximum are over the three sign-off corners, tt,
-ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, resistors and
-capacitors low), and over the mismatch samples where the row says so. Every figure comes from a
-transistor run of the whole circuit with the drawn core (pair, tail and bank) extracted, capacitance
-only, and the other blocks as schematics, except where the source column says otherwise.
+Typical values are at tt (1.8 V, 27 C). Minimum and maximum are over the four sign-off corners, tt,
+ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, resistors and capacitors
+high) and ff_hot (1.98 V, 125 C, resistors and capacitors low), and over the mismatch samples where the
+row says so. Every figure comes from a transistor run of the whole circuit with the drawn core (pair,
+tail and bank) extracted, capacitance only, and the other blocks as schematics, except where the source
+column says otherwise. The runs are those of the ``signoff run`` of ``.ci/run`` on a clean clone of commit
+824f2c9, except the disabled current, which ``make conditions`` ran at tt, ss_cold and ff_hot on the same
+circuit.
 
 .. list-table::
    :header-rows: 1
@@ -221,86 +225,100 @@ only, and the other blocks as schematics, except where the source column says ot
      - Source
    * - Frequency, code 0
      -
-     - 2.186
+     - 2.164
      - 2.282
      - 2.381
      - GHz
      - sweep
    * - Frequency, code 8
      -
-     - 1.825
+     - 1.808
      - 1.916
      - 2.013
      - GHz
      - sweep
    * - Frequency, code 15
      -
-     - 1.624
+     - 1.609
      - 1.708
      - 1.799
      - GHz
      - sweep
    * - Frequency drop from one code to the next
      - codes 0 to 15
-     - 23.8
+     - 23.7
      -
      -
      - MHz
      - sweep
    * - Tank amplitude, differential peak
      - codes 0, 8 and 15
-     - 0.605
-     - 0.642
-     - 0.652
+     - 0.607
+     - 0.645
+     - 0.653
      - V
      - startup
    * - Tank amplitude with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
-     - 0.592
+     - 0.573
      -
-     - 0.680
+     - 0.654
      - V
      - startup, mismatch
    * - Highest differential peak after EN
-     - codes 0, 8 and 15; with mismatch at most 0.691 V
-     - 0.608
-     - 0.645
-     - 0.674
+     - codes 0, 8 and 15; with mismatch at most 0.754 V
+     - 0.626
+     - 0.712
+     - 0.766
      - V
      - startup
    * - Amplitude settling to within 10% after EN
      - codes 0, 8 and 15
-     - 26.1
-     - 65.5
-     - 100.0
+     - 14.4
+     - 48.1
+     - 66.0
      - ns
      - startup
    * - Amplitude settling with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
-     - 23.0
+     - 12.4
      -
-     - 110.4
+     - 67.1
+     - ns
+     - startup, mismatch
+   * - Amplitude settling to within 2% after EN
+     - codes 0, 8 and 15
+     - 71.4
+     - 87.8
+     - 99.6
+     - ns
+     - startup
+   * - Amplitude settling to within 2% with mismatch
+     - 8 seeds at each corner, codes 0, 8 and 15
+     - 52.1
+     -
+     - 105.2
      - ns
      - startup, mismatch
    * - Clock start, EN to the first full-swing CLK edge
      - codes 0, 8 and 15
      - 7.0
-     - 8.7
-     - 12.9
+     - 7.6
+     - 8.9
      - ns
      - startup
    * - Overshoot after a 20 mV rise of VREF
      - codes 0 and 15
-     - 2.1
-     - 2.1
-     - 5.8
+     - 1.7
+     - 3.5
+     - 7.5
      - % of the step
      - refstep
    * - Overshoot after a 20 mV fall of VREF
      - codes 0 and 15
-     - 4.6
-     - 4.6
-     - 8.1
+     - 0.6
+     - 1.3
+     - 9.5
      - % of the step
      - refstep
    * - CLK duty cycle into 50 fF
@@ -312,55 +330,60 @@ only, and the other blocks as schematics, except where the source column says ot
      - startup
    * - CLK duty cycle with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
-     - 49.4
+     - 49.0
      -
-     - 52.8
+     - 53.2
      - %
      - startup, mismatch
    * - Supply current, enabled, code 0
      -
-     - 4.26
-     - 4.67
-     - 5.49
+     - 4.34
+     - 4.73
+     - 5.53
      - mA
      - startup
    * - Supply current, enabled, code 8
      -
-     - 5.85
-     - 6.28
-     - 7.14
+     - 6.04
+     - 6.42
+     - 7.47
      - mA
      - startup
    * - Supply current, enabled, code 15
      -
-     - 6.77
-     - 7.23
-     - 8.23
+     - 7.07
+     - 7.38
+     - 8.95
      - mA
      - startup
    * - Supply current, disabled
      - EN low
-     - 137
-     - 150
-     - 192
+     - 239
+     - 254
+     - 296
      - uA
      - cond_disabled
    * - Phase noise at 1 MHz offset, estimate from .noise
      - code 8
-     - -123.5
+     - -123.6
      - -122.2
      - -120.7
      - dBc/Hz
      - pnoise
 
 Typical values are at code 8 where the row covers it, and at code 0 for the reference steps. The
+frequencies are read from the sweep, a transient at a 20 ps step, which runs the tank slow by the
+trapezoidal rule's warp: at tt a 5 ps step reads 0.2 to 0.6% higher, most at code 0, and the smallest drop
+0.2 MHz larger (``make sweep-warp``, in the recorded runs). They also count the metal overlap that Magic's
+extraction adds to every MIM, which lowers both ends by about 2%. The
 supply current includes the tail, the mirror reference, the squarer, the amplifier, the detector and the
 bias, at the settled point. The phase noise is an estimate from .noise with the loop opened at the
 settled VCTRL; ngspice has no periodic noise analysis, and the estimate leaves out the pair's switching
 and the tail noise that the pair mixes up. It is not a measured or a periodic-steady-state figure. The
-disabled current includes the 10 uA that IBIAS sinks, NBIAS, the bias block's preset sink (17 uA and more
-with the code) and its 80 uA plate-bias diode, which stay on so that VCTRL and the bank plates are ready
-at enable.
+disabled current includes the 10 uA that IBIAS sinks, NBIAS, the bias block's preset sink (22 uA and more
+with the code) and the preset's mirror, which returns as much again, its 80 uA plate-bias diode, and the
+30 uA from copies of the IBIAS diode that hold the amplifier's mirror and Miller capacitor at their
+operating voltages, which all stay on so that VCTRL, the amplifier and the bank plates are ready at enable.
 
 Fine trim
 ~~~~~~~~~
@@ -385,14 +408,14 @@ low.
      - Source
    * - Frequency step of one unit
      - coarse code 0, fine code 0 to 30
-     - 5.08
+     - 5.01
      -
      - 6.34
      - MHz
      - finesweep
    * - Frequency step of one unit
      - coarse code 15, fine code 0 to 30
-     - 2.17
+     - 2.15
      -
      - 2.48
      - MHz
@@ -408,19 +431,19 @@ low.
      - 2 GHz
      - 9.59
      - 11.36
-     - 13.34
+     - 13.36
      - fF
      - fineunit
    * - Capacitance an off unit keeps
      - share of its on capacitance
-     - 15.4
+     - 15.2
      -
      - 15.6
      - %
      - fineunit
    * - Q of an on unit
      - 2 GHz
-     - 40.5
+     - 22.4
      -
      -
      -
@@ -434,14 +457,14 @@ low.
      - finetran
    * - Tank amplitude while the fine code steps
      - one unit each 50 ns, 15 to 30 and 30 to 15, coarse code 8, ss_cold and ff_hot
-     - 0.589
+     - 0.626
      -
-     - 0.659
+     - 0.681
      - V
      - finestep
 
 The step is finer where the tank's capacitance is larger: at coarse code 15 a unit moves the frequency by
-about 1/12 of that code's coarse step (25.9 to 27.9 MHz), at code 0 by about 1/12 of 65.4 to 68.6 MHz.
+about 1/12 of that code's coarse step (25.6 to 27.9 MHz), at code 0 by about 1/12 of 64.2 to 68.6 MHz.
 Through the fine steps CLK keeps one full-swing cycle per tank cycle. A unit that turns off lifts its
 plates back to the plate bias through its hold resistors; the finetran bench reads its capacitance over
 each tank cycle after T falls, and from the second cycle on it is within 4% of a step of its final value.
@@ -452,11 +475,12 @@ Trim steps while running
 A change of TRIM0 to TRIM3 while the clock runs keeps CLK at one full-swing cycle per tank cycle. Each bit
 that turns off precharges its plates to the plate bias for 2 to 3 ns; after a step of all four bits off
 at once (code 15 to 0) the plates come back only over hundreds of nanoseconds, as the trim case under the
-operating conditions shows. A change of all four bits at once
-(code 7 to 8) moves 2 pF: the swing then dips for a few ns, to 0.475 V at ss_cold and 0.522 V at ff_hot,
-below the 0.5 to 0.7 V window at ss_cold, and peaks at 0.687 V (codestep bench). This is an open item of
-the project (own row codestep_amp_min). Steps of one bit, and the fine bank's unit steps, stay within the
-window.
+operating conditions shows. A change of all four bits at once (code 7 to 8) moves 2 pF: the swing then
+dips for a few ns, to 0.475 V at ss_hot, 0.504 V at ss_cold and 0.520 V at ff_hot, and peaks within 2 ns
+of the step at up to 0.718 V (ss_cold), outside the 0.5 to 0.7 V window at ss_hot and ss_cold (codestep
+bench). Both depend on the phase of the tank at which the step lands, and both are open items of the
+project (own rows codestep_amp_min and codestep_amp_max). Steps of one bit, and the fine bank's unit
+steps, stay within the window.
 
 Divided clock and clock monitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -527,16 +551,18 @@ Curves
 
 .. figure:: frequency_code.png
 
-   Frequency against trim code at the three corners. The bars mark the specification's 2.1 GHz floor at code 0 and 1.9 GHz ceiling at code 15.
-   From the sweep runs of the ``signoff run`` of ``.ci/run`` on a clean clone of commit 497474c (extracted
-   core), drawn by ``scripts/plot_frequency.py``; ``make curves`` reruns them.
+   Frequency against trim code at the four corners. The bars mark the specification's 2.1 GHz floor at
+   code 0 and 1.9 GHz ceiling at code 15. From the sweep runs of the ``signoff run`` of ``.ci/run`` on a
+   clean clone of commit 824f2c9 (extracted core), drawn by ``scripts/plot_frequency.py``; ``make curves``
+   reruns them.
 
 .. figure:: settling_corners.png
 
-   Tank envelope after EN rises at 5 ns, code 8, at the three corners. The dashed lines are the 0.5 to 0.7 V window, the dotted lines
-   each corner's band of 10% about its final value, and the dots where the envelope enters its band for
-   good (tt 65.5 ns, ss_cold 98.7 ns, ff_hot 32.9 ns after EN). From the startup runs of the same CI run
-   (extracted core), drawn by ``scripts/plot_settling.py``; ``make curves`` reruns them.
+   Tank envelope after EN rises at 5 ns, code 8, at the four corners. The dashed lines are the 0.5 to 0.7 V
+   window, the dotted lines each corner's band of 10% about its final value, and the dots where the
+   envelope enters its band for good (tt 48.1 ns, ss_cold 14.4 ns, ss_hot 41.0 ns, ff_hot 63.4 ns after
+   EN). From the startup runs of the same CI run (extracted core), drawn by ``scripts/plot_settling.py``;
+   ``make curves`` reruns them.
 
 .. figure:: model_transistors.png
 
@@ -550,7 +576,7 @@ Curves
 
 .. figure:: layout_tail.png
 
-   Tail mirror with the VCTRL preset, 2032 um2.
+   Tail mirror with the VCTRL preset and its loop, 2279 um2.
 
 .. figure:: layout_bank.png
 
@@ -609,7 +635,7 @@ The model steps the amplitude envelope A of the tank (differential peak) by forw
   I1 = (2/pi) k_sat I. The pair's gm per device follows the tail current I, straight in log-log between
   the pair runs. k_sat is solved at each code that has a saturation run so that the describing function
   holds the amplitude that the core holds there with the loop open, and is linear in code between
-  them. It is 1.009 to 1.181 over the three corners, largest at code 0, because the core holds more swing
+  them. It is 1.037 to 1.247 over the four corners, largest at code 0, because the core holds more swing
   per tail current than a square tail current would give.
 - Detector: VDET moves toward the level that the followers settle to at A with the attack time constant
   when rising and the hold time constant when falling. That level is the detector table at A, shifted by
@@ -679,7 +705,7 @@ Agreement with the transistors
 
 The ``model`` bench of ``signoff/purtone.toml`` fits the model at the corner, runs it at codes 0, 8 and
 15 and runs the transistor start-up beside it. The figures below come from the model bench of
-the ``signoff run`` of ``.ci/run`` on a clean clone of commit 497474c, with the extracted core.
+the ``signoff run`` of ``.ci/run`` on a clean clone of commit 824f2c9, with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -693,90 +719,116 @@ the ``signoff run`` of ``.ci/run`` on a clean clone of commit 497474c, with the 
      - Frequency, transistors (GHz)
      - Loop margin, model (deg)
    * - tt, 0
-     - 0.638
-     - 0.616
-     - 38.3
-     - 45.8
+     - 0.639
+     - 0.613
+     - 31.1
+     - 57.2
      - 2.272
-     - 2.282
-     - 83.1
+     - 2.281
+     - 72.8
    * - tt, 8
-     - 0.637
-     - 0.642
-     - 49.4
-     - 65.5
+     - 0.639
+     - 0.644
+     - 34.7
+     - 48.1
      - 1.907
      - 1.915
-     - 84.1
+     - 75.2
    * - tt, 15
-     - 0.637
-     - 0.642
-     - 39.1
-     - 55.9
+     - 0.639
+     - 0.644
+     - 38.5
+     - 55.8
      - 1.703
      - 1.708
-     - 84.6
+     - 76.2
    * - ss_cold, 0
-     - 0.632
-     - 0.605
-     - 85.7
-     - 73.2
+     - 0.634
+     - 0.607
+     - 25.4
+     - 39.1
      - 2.172
      - 2.187
-     - 82.3
+     - 71.3
    * - ss_cold, 8
-     - 0.629
-     - 0.621
-     - 100.8
-     - 98.7
+     - 0.634
+     - 0.632
+     - 25.9
+     - 14.4
      - 1.814
      - 1.826
-     - 83.8
+     - 73.8
    * - ss_cold, 15
-     - 0.627
-     - 0.622
-     - 103.5
-     - 100.0
-     - 1.615
-     - 1.624
-     - 84.4
-   * - ff_hot, 0
-     - 0.645
+     - 0.634
      - 0.640
      - 29.5
-     - 27.8
+     - 15.2
+     - 1.615
+     - 1.624
+     - 75.2
+   * - ss_hot, 0
+     - 0.633
+     - 0.620
+     - 33.0
+     - 30.5
+     - 2.160
+     - 2.164
+     - 77.4
+   * - ss_hot, 8
+     - 0.633
+     - 0.629
+     - 12.8
+     - 41.0
+     - 1.806
+     - 1.809
+     - 80.8
+   * - ss_hot, 15
+     - 0.633
+     - 0.623
+     - 14.3
+     - 43.6
+     - 1.609
+     - 1.609
+     - 82.6
+   * - ff_hot, 0
+     - 0.644
+     - 0.634
+     - 37.4
+     - 64.9
      - 2.382
      - 2.381
-     - 83.5
+     - 73.1
    * - ff_hot, 8
-     - 0.645
-     - 0.651
-     - 9.2
-     - 32.9
+     - 0.644
+     - 0.653
+     - 42.5
+     - 63.4
      - 2.011
-     - 2.010
-     - 84.5
+     - 2.011
+     - 75.5
    * - ff_hot, 15
-     - 0.646
-     - 0.652
-     - 9.4
-     - 26.1
+     - 0.644
+     - 0.651
+     - 47.1
+     - 66.0
      - 1.802
      - 1.799
-     - 85.0
+     - 76.5
 
 The bench prints amp_error_pct, the worst amplitude error of the three codes, against the specification's
-model_agreement limit of 10%: 3.70% at tt, 4.53% at ss_cold and 1.03% at ff_hot. The own row
-model_settling holds the ratio of the model's settling to the transistors' at code 0 within 0.67 to
-1.5: 0.837 at tt, 1.170 at ss_cold and 1.061 at ff_hot.
+model_agreement limit of 10%: 4.22% at tt, 4.43% at ss_cold, 2.06% at ss_hot and 1.61% at ff_hot. The own
+row model_settling holds the ratio of the model's settling to the transistors' at code 0 within 0.67 to
+1.5: 0.543 at tt, 0.649 at ss_cold, 1.081 at ss_hot and 0.576 at ff_hot, so the row is missed at three
+corners and stands on the pending list.
 
-The model's settled amplitude reads 0.7 to 4.5% above the transistors' at code 0, where the transistors
-settle lower, and within 1.3% of theirs at codes 8 and 15. Its frequency
-is within 0.7%. Its settling at code 0 is 0.84 to 1.17 times the transistors', and at ss_cold it is
-within 4 ns of theirs at codes 8 and 15. At ff_hot it settles sooner than the transistors at codes 8 and
-15 (9.2 and 9.4 against 32.9 and 26.1 ns), because it starts the oscillation sooner after enable than
-the transistors do (see the note on the model's enable kick). The loop margin is 82.3 to 85.0 deg at
-every code and corner, with a crossover of 2.5 to 3.8 MHz.
+The model's settled amplitude reads 1.6 to 4.4% above the transistors' at code 0, where the transistors
+settle lower, and within 1.6% of theirs at codes 8 and 15. Its frequency is within 0.7%. Its oscillation
+grows from the moment of enable with the tail already at its table current, a few nanoseconds ahead of
+the transistors', so it winds up a higher start-up peak (0.84 V at tt and code 0 against 0.70 V) and
+decays from it sooner; where the transistors settle by the decay of their own peak (tt, ss_cold and
+ff_hot), the model settles in 0.54 to 0.65 of their time (see the note on the model's settling once the
+start winds the tail up). The loop margin is 71.3 to 82.6 deg at every code and corner, with a crossover
+of 2.9 to 8.7 MHz.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
@@ -785,7 +837,7 @@ The model has no phase noise, duty cycle, supply current or mismatch, and no dev
 start-up level. It has no voltage-limited regime of the pair, takes the tail current at one tail-node
 voltage, and takes the detector from a sine drive without the tank's common-mode ripple. A trim change
 moves the capacitance at once, so the bank's switching transient and the amplitude dip that the
-codestep bench records (0.475 V at ss_cold) are not in it. CLK is a square wave with no phase relation to
+codestep bench records (0.475 V at ss_hot) are not in it. CLK is a square wave with no phase relation to
 the tank. The model is fitted at one corner at a time. Settling and reference-step records of the model
 beyond the CI corners are in the recorded runs (``make model-sweep``).
 
@@ -804,10 +856,13 @@ where the bench has it. The model's figures are the model's, as its table says.
    * - Source
      - Run
    * - startup, startup mismatch, sweep, refstep, codestep, finestep, pnoise, finesweep, fineunit,
-       finetran, prescaler, clkmon, model against transistors
-     - the ``signoff run`` of ``.ci/run`` on a clean clone of commit 497474c (its run folders under
-       ``build/signoff/purtone/spec``); finetran is not run by any row there and comes from
-       ``signoff sim signoff/purtone.toml`` with the block benches at the three corners on the same
-       circuits
+       prescaler, clkmon, model against transistors
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of commit 824f2c9 (its run folders under
+       ``build/signoff/purtone/spec``)
+   * - finetran
+     - not run by any row; from ``signoff sim signoff/purtone.toml`` with the block benches at tt, ss_cold
+       and ff_hot on the circuit of commit 497474c, whose fine bank and bias are those of this release
+       except the preset sink, which the fine bank does not use
    * - cond_disabled and the cases outside the operating conditions
-     - ``make conditions`` on the same circuits, at tt and code 8 (cond_disabled at the three corners)
+     - ``make conditions`` on the circuit of commit 824f2c9, at tt and code 8 (cond_disabled at tt, ss_cold
+       and ff_hot)

@@ -38,68 +38,78 @@ it is, T0 to T29 are pins.
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 497474c (79 min on 8
-cores, shared with other simulations). Every whole-circuit bench runs the extracted core (pair, tail and
-bank, capacitance only) with the other blocks as schematics, the fine bank all off, and estimated wire
-loads between blocks. The block rows are schematic except where the bench holds a drawn cell. The worst
-value is over the three CI corners, tt, ss_cold and ff_hot, and the mismatch rows over 8 seeds at every
-corner and codes 0, 8 and 15 (72 runs). `signoff run` ends SIGNOFF OPEN on the purtone configuration:
-every row is met except the own row codestep_amp_min, which is on the pending list.
+The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 824f2c9, on 8 cores with
+the machine to itself. Every whole-circuit bench runs the extracted core (pair, tail and bank, capacitance
+only) with the other blocks as schematics, the fine bank all off, and estimated wire loads between blocks.
+The block rows are schematic except where the bench holds a drawn cell. The worst value is over the four
+CI corners, tt, ss_cold, ss_hot and ff_hot, and the mismatch rows over 8 seeds at every corner and codes
+0, 8 and 15 (96 runs). `signoff run` ends SIGNOFF OPEN on the purtone and bank configurations: every row of
+the specification is met, and the project's own rows that are missed stand on the pending list, in bold
+below.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
 | CLK cycles per tank cycle, code 8 (clock_tt, clock) | 0.99 to 1.01 | 1.000 | every corner | extracted core |
-| frequency at code 0 | at least 2.1 GHz | 2.186 GHz | ss_cold | extracted core |
+| frequency at code 0 | at least 2.1 GHz | 2.164 GHz | ss_hot | extracted core |
 | frequency at code 15 | at most 1.9 GHz | 1.799 GHz | ff_hot | extracted core |
-| smallest drop from one code to the next | at least 0 | 23.8 MHz | ss_cold | extracted core |
-| settled amplitude, codes 0, 8, 15 | 0.5 to 0.7 V | 0.605 to 0.652 V | ss_cold code 0, ff_hot code 15 | extracted core |
-| settled amplitude with mismatch | 0.5 to 0.7 V | 0.592 to 0.680 V | ss_cold code 0, ff_hot code 8 | extracted core |
-| settling after enable | at most 200 ns | 100.0 ns | ss_cold code 15 | extracted core |
-| overshoot after a 20 mV rise of VREF | at most 15% | 5.8% | ff_hot code 0 | extracted core |
-| overshoot after a 20 mV fall of VREF | at most 15% | 8.1% | tt code 15 | extracted core |
+| smallest drop from one code to the next | at least 0 | 23.7 MHz | ss_hot | extracted core |
+| settled amplitude, codes 0, 8, 15 | 0.5 to 0.7 V | 0.607 to 0.653 V | ss_cold code 0, ff_hot code 8 | extracted core |
+| settled amplitude with mismatch | 0.5 to 0.7 V | 0.573 to 0.654 V | ss_cold code 0, ff_hot code 15 | extracted core |
+| settling after enable | at most 200 ns | 66.0 ns | ff_hot code 15 | extracted core |
+| overshoot after a 20 mV rise of VREF | at most 15% | 7.5% | ss_hot code 15 | extracted core |
+| overshoot after a 20 mV fall of VREF | at most 15% | 9.5% | ss_hot code 15 | extracted core |
 | CLK duty cycle into 50 fF | 45 to 55% | 49.8 to 52.1% | ff_hot code 15, tt code 0 | extracted core |
-| CLK duty cycle with mismatch | 45 to 55% | 49.4 to 52.8% | ff_hot code 15, ss_cold code 0 | extracted core |
-| supply current at 1.8 V, 27 C | at most 12 mA | 7.23 mA | tt code 15 | extracted core |
-| error amplifier phase margin, unity gain | at least 60 deg | 85.0 deg | ff_hot | schematic |
-| squarer start-up at 2.46 GHz, 0.25 V peak | at most 200 ns | 6.5 ns | ss_cold | schematic |
-| settled amplitude of the model against the transistors, codes 0, 8, 15 | at most 10% | 4.53% | ss_cold | model and extracted core |
+| CLK duty cycle with mismatch | 45 to 55% | 49.0 to 53.2% | ff_hot code 15, ss_hot code 0 | extracted core |
+| supply current at 1.8 V, 27 C | at most 12 mA | 7.38 mA | tt code 15 | extracted core |
+| error amplifier phase margin, unity gain | at least 60 deg | 77.8 deg | ff_hot | schematic |
+| squarer start-up at 2.46 GHz, 0.25 V peak | at most 200 ns | 7.7 ns | ss_hot | schematic |
+| settled amplitude of the model against the transistors, codes 0, 8, 15 | at most 10% | 4.43% | ss_cold | model and extracted core |
 | phase noise at 1 MHz, .noise estimate (stretch) | at most -110 dBc/Hz | -120.7 dBc/Hz | ff_hot | extracted core |
+
+The sweep's frequencies are read from a transient at a 20 ps step, which runs a tank slow by the
+trapezoidal rule's warp: at tt, a 5 ps step reads code 0 0.6% and code 15 0.3% higher, and the smallest
+drop 0.2 MHz larger (`make sweep-warp`, in `doc/records.rst`). The frequency rows also count the MIM
+overlap that the extraction adds (see the Layout section), which lowers both ends by about 2%.
 
 The project's own rows:
 
 | row | limit | worst | netlist |
 |---|---|---|---|
-| start-up peak, codes 0, 8, 15 (startup_peak) | at most 0.8 V | 0.674 V (ff_hot code 15) | extracted core |
-| clock at codes 0 and 15 (clock_code_ends) | 0.99 to 1.01 | 0.9999 to 1.0001 | extracted core |
-| CLKDIV cycles per 16 tank cycles (divider) | 0.99 to 1.01 | 1.0000 to 1.0001 | extracted core |
-| code step 7 to 8 and back: clock, lowest, highest amplitude | 0.99 to 1.01; at least 0.5 V; at most 0.7 V | 1.000; **0.4754 V, missed, pending** (ss_cold); 0.687 V | extracted core |
-| fine steps 15 to 30 and 30 to 15: lowest, highest amplitude, clock | 0.5 to 0.7 V; 0.99 to 1.01 | 0.589 to 0.659 V; 1.000 | extracted core |
-| VCTRL preset against its settled value (preset_offset) | at most 250 mV | 72.7 mV | extracted core |
+| settling within 2% after enable, codes 0, 8, 15 (settle_2pct) | at most 150 ns | 99.6 ns (ss_hot code 0); 105.2 ns with mismatch | extracted core |
+| start-up peak, codes 0, 8, 15 (startup_peak) | at most 0.8 V | 0.766 V (ff_hot code 15) | extracted core |
+| clock at codes 0 and 15 (clock_code_ends) | 0.99 to 1.01 | 1.0000 to 1.0001 | extracted core |
+| CLKDIV cycles per 16 tank cycles (divider) | 0.99 to 1.01 | 1.0000 | extracted core |
+| code step 7 to 8 and back: clock, lowest, highest amplitude | 0.99 to 1.01; at least 0.5 V; at most 0.7 V | 1.000; **0.4748 V (ss_hot), pending**; **0.7184 V (ss_cold), pending** | extracted core |
+| fine steps 15 to 30 and 30 to 15: lowest, highest amplitude, clock | 0.5 to 0.7 V; 0.99 to 1.01 | 0.626 to 0.681 V; 1.000 | extracted core |
+| VCTRL preset against its settled value (preset_offset) | at most 250 mV | 64.3 mV | extracted core |
 | coil Q from 1.6 to 2.5 GHz at 27 C | 9.9 to 10.1 | 9.906 to 10.094 | schematic |
-| tank resistance at codes 0 and 15 (tank_rp) | at least 150 ohm | 175.2 ohm | extracted bank |
-| bank unit Q, share an off unit keeps | at least 20; at most 8% | 23.1; 7.59% | extracted bank |
-| tail current at VCTRL = 0.3 V (tail_range) | at least 9 mA | 11.05 mA | extracted tail |
-| detector hold time constant, balance point | at most 5.3 ns; 0.558 to 0.642 V | 3.22 ns; 0.605 to 0.614 V | schematic |
-| amplifier gain, offset sigma over 32 seeds | at least 60 dB; at most 6 mV | 67.0 dB; 4.18 mV | schematic |
+| tank resistance at codes 0 and 15 (tank_rp) | at least 150 ohm | **142.2 ohm (ss_hot code 15), pending** | extracted bank |
+| bank unit Q, share an off unit keeps | at least 20; at most 8% | **14.7 (ss_hot), pending**; 7.59% | extracted bank |
+| tail current at VCTRL = 0.3 V (tail_range) | at least 9 mA | 12.41 mA | extracted tail |
+| detector hold time constant, balance point | at most 5.3 ns; 0.558 to 0.642 V | 3.95 ns; 0.603 to 0.614 V | schematic |
+| amplifier gain, offset sigma over 32 seeds | at least 60 dB; at most 6 mV | 65.3 dB; 4.18 mV | schematic |
 | squarer duty at the ends of the tank's range | 45 to 55% | 49.2 to 50.7% | schematic |
-| fine unit Q, share an off unit keeps | at least 20; at most 20% | 40.5; 15.6% | schematic |
-| fine codes monotonic; span of units 0 to 15 at coarse codes 0 and 15 | at least 0; at least 1.1 coarse LSB | 2.17 MHz; 1.29 and 1.30 | schematic, extracted bank |
+| fine unit Q, share an off unit keeps | at least 20; at most 20% | 22.4; 15.6% | schematic |
+| fine codes monotonic; span of units 0 to 15 at coarse codes 0 and 15 | at least 0; at least 1.1 coarse LSB | 2.15 MHz; 1.29 and 1.30 | schematic, extracted bank |
 | prescaler ratio at 1.6 and 2.5 GHz and after a supply ramp | 15.99 to 16.01 | 16.000 | schematic |
-| clock monitor: NOCLK while running; trip after the last edge | at most 0.162 V; 50 to 200 ns | 0.3 mV; 94.9 to 117.1 ns | schematic |
-| model loop margin at codes 0 and 15 | at least 50 deg | 82.3 deg | model |
-| model settling against the transistors at code 0 | 0.67 to 1.5 | 0.837 to 1.170 | model and extracted core |
+| clock monitor: NOCLK while running; trip after the last edge | at most 0.162 V; 50 to 200 ns | 0.3 mV; 94.9 to 118.0 ns | schematic |
+| model loop margin at codes 0 and 15 | at least 50 deg | 71.3 deg | model |
+| model settling against the transistors at code 0 | 0.67 to 1.5 | **0.543 (tt), pending** | model and extracted core |
 
-The frequency rows count the MIM overlap that the extraction adds (see the Layout section), which lowers
-both ends by about 2%. The runs kept outside these rows, the crossings among them, are in
-`doc/records.rst`.
+The runs kept outside these rows, the crossings among them, are in `doc/records.rst`. The code step and
+the bank unit's Q at ss_hot are traded against the capacitance that an off unit keeps, and the model's
+start-up leads the transistors'; the pending list gives each case with its attempts, and `doc/notes/` the
+design failures behind them.
 
 ![Start-up at tt and code 8](doc/startup_tt.png)
 
 The figure shows the differential tank voltage and its envelope after EN rises at 5 ns, at tt and code 8,
 with the core extracted (the startup run of the same CI run at tt and code 8; `make sim` reruns it). The
-dashed lines are the 0.5 to 0.7 V amplitude window. The tail starts from the preset current (3.27 mA at
-EN + 20 ns against 4.50 mA settled), so the envelope rises to the window without overshoot, peaks at
-0.645 V and is within 10% of its final 0.642 V after 65.5 ns.
+dashed lines are the 0.5 to 0.7 V amplitude window. VCTRL starts from its preset, 1.128 V against 1.126 V
+settled, and holds it through enable, because the amplifier's Miller capacitor and mirror are preset at
+their operating voltages. The amplifier winds the tail up a little while the oscillation grows from
+noise, so the envelope peaks at 0.712 V about 45 ns after EN, is within 10% of its final 0.645 V after
+48.1 ns and within 2% after 87.8 ns.
 
 ## Pins
 
@@ -151,8 +161,8 @@ coil stays outside the core.
 | cell | area | wiring capacitance | row on the cell alone |
 |---|---|---|---|
 | pair | 589 um2 | 151 fF | gm per device at 3.32 mA of tail, at least 20.12 mS (3 x 2/Rp at code 0; 20.72 mS) |
-| tail | 2032 um2 | 300 fF | tail current at VCTRL = 0.3 V, at least 9 mA (11.05 mA at ss_cold) |
-| bank | 20655 um2 | 1586 fF | tank resistance at codes 0 and 15, at least 150 ohm (175.2 ohm at ff_hot, code 15) |
+| tail | 2279 um2 | 398 fF | tail current at VCTRL = 0.3 V, at least 9 mA (12.41 mA at ss_hot) |
+| bank | 20655 um2 | 1586 fF | tank resistance at codes 0 and 15, at least 150 ohm (**142.2 ohm at ss_hot, code 15, pending**; 175.2 ohm at ff_hot) |
 
 The bank's wiring capacitance includes about 460 fF that Magic's sky130 rules count across the MIMs as
 metal4 to metal3 overlap on top of the devices themselves. It is listed as a tool item in
@@ -217,13 +227,13 @@ tank shorted through a noiseless 1 ohm, taken through Leeson's tank response. It
 switching and the tail noise that the pair mixes up.
 
 Four planted faults in `tests/faults/` are patches that `signoff run` applies to a copy and must see
-fail: a one-unit replica follower (the detector_balance row, 0.470 to 0.499 V against 0.558 to 0.642 V),
+fail: a one-unit replica follower (the detector_balance row, 0.454 to 0.499 V against 0.558 to 0.642 V),
 a unit-order typo in the pair's layout that gives one device seven units and the other five (LVS of the
-pair), the Miller capacitor drawn at a tenth of its size (the model's loop margin at code 0, 19.0 to
-33.5 deg against 50 deg), and a fine unit's switch drawn at a tenth of its width (the fine unit's Q row,
-3.8 to 6.5 against 20); the figures are from the faults check of CI's `signoff run`. The Miller
-capacitor fault also takes the amplifier's own unity-gain margin to 47.7 to 63.0 deg, below its 60 deg
-row at two corners (`signoff sim` of ea_loop on a patched copy).
+pair), the Miller capacitor drawn at a tenth of its size (the model's loop margin at code 0, -12.8 to
+2.1 deg against 50 deg), and a fine unit's switch drawn at a tenth of its width (the fine unit's Q row,
+2.2 to 6.5 against 20); the figures are from the faults check of CI's `signoff run`. The Miller
+capacitor fault also takes the amplifier's own unity-gain margin to 16.1 to 36.6 deg, below its 60 deg
+row at every corner (`signoff sim` of ea_loop on a patched copy).
 
 The corners in CI are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 125 C,
 res and cap high, where the tank is lossiest and the loop slowest) and ff_hot (1.98 V, 125 C, res and cap
@@ -239,3 +249,20 @@ The crossings of the supply, temperature and passive ranges run outside CI with 
 CI corner ss_hot), ff at -40 C and 1.62 V, and ff at 125 C and 1.62 V, each with its process's own passive
 corner and with the opposite one. Their results are in
 `doc/records.rst`.
+
+`.ci/run` on a clean clone of commit 824f2c9 took 23 min 37 s on 8 cores with the machine to itself: the
+purtone configuration's spec check 1170 s and its faults 184 s. Its heaviest benches, in core-seconds of
+one ngspice thread a run (`scripts/ci_budget.py build/signoff/purtone`; every bench is in
+`doc/records.rst`):
+
+| bench | runs | core-seconds | longest run (s) |
+|---|---|---|---|
+| startup | 108 | 4230 | 53 |
+| finestep | 4 | 1136 | 295 |
+| model | 4 | 823 | 223 |
+| refstep | 8 | 769 | 105 |
+| sweep | 4 | 719 | 194 |
+| model_loop | 4 | 358 | 92 |
+| pnoise | 4 | 274 | 78 |
+| codestep | 3 | 262 | 92 |
+| all | 320 | 9227 | 295 |

@@ -3,8 +3,8 @@
 After the start-up repairs for the slow hot corner, the transistors settle at code 0 by the decay of a
 start-up peak of 0.70 to 0.75 V (tt, ss_cold, ff_hot), which the amplifier winds up while the oscillation
 grows from noise. The model's peak comes earlier, since its oscillation grows from the moment of enable with
-the tail already at its table current, and decays faster. Its settling at code 0 fell to 0.55 to 0.65 of the
-transistors' at those three corners, against the own row's 0.67 to 1.5 (1.11 at ss_hot).
+the tail already at its table current, and decays faster. Its settling at code 0 fell to 0.54 to 0.65 of the
+transistors' at those three corners, against the own row's 0.67 to 1.5 (1.08 at ss_hot).
 
 Three changes to the model were run on parameter files from block runs at every corner, and none held all
 four corners inside the row. The detector's level at zero swing, added to its table, cut the error that the
