@@ -3,12 +3,13 @@
 signoff run (build/signoff/purtone): start-up and preset, mismatch, reference step, code step and fine step."""
 
 import os
-import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CODES = [0, 8, 15]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 
 
 def figures(folder):
@@ -18,10 +19,7 @@ def figures(folder):
         if not os.path.isfile(path):
             raise SystemExit(f"{path}: no such file")
         with open(path) as handle:
-            for line in handle:
-                match = FIGURE.match(line)
-                if match:
-                    values[match.group(1)] = float(match.group(2))
+            values.update(model.parse_figures(handle.read()))
     return values
 
 

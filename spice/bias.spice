@@ -37,8 +37,8 @@ XPM8 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 p
 XPU PBIAS EN VPLATE VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds PBIAS at VPLATE, minimum
 
 * preset sink, always on, rising with the trim code
-* The tail starts at 0.7 to 0.95 of the current that each code settles at, and the amplifier's first move at
-* enable and the loop raise the rest, so the start-up peak stays low. The base and the step grew by 1.3 when
+* The tail starts at 0.7 to 0.95 of the current that each code settles at, and the loop raises the rest, so
+* the start-up peak stays low. The base and the step grew by 1.3 when
 * the preset's mirror was made to hold over corners, which had given up to 30% more at ff than intended.
 XNP1 IPRE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XNP2 IPRE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=1 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ 12 uA, 22 uA with xnp1
