@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_hot_1v62_passives_low,ff_cold_1v62,ff_cold_1v62_passives_high,ff_hot_1v62,ff_hot_1v62_passives_high
-BLOCK_BENCHES := coilq tank bankunit pairgm tailiv preset detector ea_ac ea_loop squarer_start squarer_duty prescaler clkmon fineunit finetran finesweep
+BLOCK_BENCHES := coilq tank bankunit pairgm tailiv preset detector ea_ac ea_loop squarer_start squarer_duty prescaler clkmon swing fineunit finetran finesweep
 comma := ,
 CURVE_CORNERS := tt,ss_cold,ss_hot,ff_hot
 CURVE_RUNS := $(subst $(comma), ,$(CURVE_CORNERS))
@@ -54,11 +54,15 @@ signoff: layout
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# outside CI: block benches, then start-up at the trim ends, at every crossing
+# outside CI: block benches, then start-up at the trim ends, at every crossing; the lost bias and the stopped
+# tank at the sign-off corners too
+SAFE_CORNERS := $(CURVE_CORNERS),$(CROSSINGS)
 crossings: layout
 	@status=0; \
 	signoff sim signoff/crossings/purtone.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks || status=1; \
 	signoff sim signoff/crossings/purtone.toml startup --corner $(CROSSINGS) --samples 0 --at code=0,15 --out build/crossings/startup || status=1; \
+	signoff sim signoff/crossings/purtone.toml biasloss --corner $(SAFE_CORNERS) --samples 0 --at code=8 --at missing=0,1 --out build/crossings/biasloss || status=1; \
+	signoff sim signoff/crossings/purtone.toml tankstop --corner $(SAFE_CORNERS) --samples 0 --at code=0,8 --out build/crossings/tankstop || status=1; \
 	exit $$status
 
 # outside CI: the datasheet's operating-condition cases, each run once at tt

@@ -1,12 +1,13 @@
-clock monitor with CLKDIV running at both ends of its range, then stopped
+clock monitor with CLKDIV running at both ends of its range, then stopped, and with the bias current lost while CLKDIV runs
 
-.param per=9.09n count=66 stophigh=0
+.param per=9.09n count=66 stophigh=0 lost=0
 
-xdut vddmon 0 en clkdiv noclk pbias clkmon
-xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
+xdut vddmon 0 eni clkdiv noclk pbias clkmon
+xbias vdd 0 en eni enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 vsup vdd 0 {vdd}
 vmon vddmon 0 {vdd}
-ibias ibias 0 10u
+* IBIAS stops at 400 ns in the last run, while CLKDIV still runs
+ibias ibias 0 pwl(0 10u 400n 10u 401n {10u*(1-lost)})
 cnoclk noclk 0 5f
 
 ven ensource 0 pulse(0 {vdd} 5n 100p 100p 1 2)
@@ -51,5 +52,20 @@ foreach tag 110 155
   echo "trip_ns_$tag = $&trip_ns"
   echo "idd_ua_$tag = $&idd_ua"
 end
+
+* CLKDIV at 110 MHz past the end of the run, IBIAS lost at 400 ns
+alterparam per = 9.09n
+alterparam count = 200
+alterparam stophigh = 0
+alterparam lost = 1
+reset
+tran 20p 600n 0 20p
+let half = v(vddmon)[0]/2
+meas tran lost_running max v(noclk) from=100n to=400n
+meas tran lost_trip when v(noclk)=$&half rise=1 td=400n
+let noclk_running_max_v_lost = lost_running
+let lost_ns = 1e9*(lost_trip - 400n)
+echo "noclk_running_max_v_lost = $&noclk_running_max_v_lost"
+echo "lost_ns = $&lost_ns"
 .endc
 .end

@@ -13,7 +13,7 @@ vvref vref 0 {vref}
 ven enx 0 pulse(0 {vdd} 2n 100p 100p 1 2)
 ren enx en 50
 ibias ibias 0 10u
-xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
+xbias vdd 0 en eni enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 
 * error amplifier inputs, 77 to 89 fF by the ea_ac bench
 cdet vdet 0 90f

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 ibias ibias 0 10u
 ven enx 0 {vdd}
 ren enx en 50
-xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
+xbias vdd 0 en eni enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 
 xdut vdda 0 en enb inp inn out pbias ibias erramp
 

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 ibias ibias 0 10u
 ven enx 0 {vdd}
 ren enx en 50
-xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
+xbias vdd 0 en eni enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 
 * OUT drives INN through the probe vinj, and INP sits at the preset level, so OUT settles at the
 * VCTRL that the preset unit gives
@@ -21,7 +21,7 @@ rtail vdd tail 100
 * enable copy: EN rises at 20 ns with the hold node at VSS, then INP steps above INN at 1 us
 vsen senx 0 pwl(0 0 20n 0 20.1n {vdd})
 rsen senx sen 50
-xsbias vdd 0 sen senb sibias snbias spbias sipre svplate 0 0 0 0 bias
+xsbias vdd 0 sen seni senb sibias snbias spbias sipre svplate 0 0 0 0 bias
 isbias sibias 0 10u
 xsdut vdd 0 sen senb sinp sinn sout spbias sibias erramp
 vsinp sinpx 0 pwl(0 0 1u 0 1.001u 0.9)

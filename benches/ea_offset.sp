@@ -5,7 +5,7 @@ vdda vdda 0 {vdd}
 ibias ibias 0 10u
 ven enx 0 {vdd}
 ren enx en 50
-xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
+xbias vdd 0 en eni enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 
 * the replica sets INN as in the loop, with the tank at rest
 xdet vdd 0 en enb vdd vdd vbd vref vdet vrep nbias detector

@@ -6,7 +6,7 @@ xbank vdd 0 lp ln trim0 trim1 trim2 trim3 vplate bank
 xfine vdd 0 lp ln t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 vplate fine
 cwlp lp 0 37f
 cwln ln 0 37f
-xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
+xbias vdd 0 en eni enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}

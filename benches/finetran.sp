@@ -3,7 +3,7 @@
 .param ton=3n toff=10n amp=0.3
 
 xunit lp ln t vplate vdd 0 fine_unit
-xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
+xbias vdd 0 en eni enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}

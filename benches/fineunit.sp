@@ -6,7 +6,7 @@ xgate vdd vdd tin vpunit vdd 0 fine_unit
 xgateon vdd vdd tinon vpunit vdd 0 fine_unit
 xbankoff vddoff 0 bop bon 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vpoff fine
 xbankon vddon 0 vdd vdd ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton ton vpon fine
-xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
+xbias vdd 0 en eni enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}

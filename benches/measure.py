@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Figures from the waveforms that the startup, sweep, refstep, codestep, finestep, prescaler and finetran decks write
-with wrdata."""
+"""Figures from the waveforms that the startup, sweep, refstep, codestep, finestep, prescaler, finetran, tankstop
+and biasloss decks write with wrdata."""
 
 import argparse
 import os
@@ -472,6 +472,122 @@ def unit_step(args, vdd):
         raise MeasureError("; ".join(failed))
 
 
+def excursions(time, value, low, high):
+    """Pulses of a logic signal: each stretch above low, as (start, stop, peak), and each stretch below
+    high, as (start, stop, trough)."""
+    pulses = []
+    for above in (True, False):
+        inside = value > low if above else value < high
+        edges = np.nonzero(inside[1:] != inside[:-1])[0] + 1
+        bounds = np.concatenate(([0], edges, [value.size]))
+        for first, last in zip(bounds[:-1], bounds[1:]):
+            if inside[first]:
+                segment = value[first:last]
+                extreme = np.max(segment) if above else np.min(segment)
+                pulses.append((above, time[first], time[last - 1], float(extreme)))
+    return pulses
+
+
+def partial_pulses(time, value, low, high, start, stop):
+    """Pulses that start inside the window and never reach the far level: highs below high, lows above low."""
+    count = 0
+    for above, first, _, extreme in excursions(time, value, low, high):
+        if start <= first <= stop and (extreme < high if above else extreme > low):
+            count += 1
+    return count
+
+
+def pulses_after(time, value, low, high, start, stop):
+    """Pulses above low that start inside the window, full or partial."""
+    return sum(1 for above, first, _, _ in excursions(time, value, low, high) if above and start <= first <= stop)
+
+
+def envelope_below(times, peaks, level, start, stop):
+    """Time after start from which every tank peak up to stop stays below level."""
+    inside = (times > start) & (times < stop)
+    times, peaks = times[inside], peaks[inside]
+    if times.size < 2:
+        raise MeasureError("too few tank peaks after the stop")
+    above = np.nonzero(peaks >= level)[0]
+    if above.size == 0:
+        return float(start)
+    if above[-1] + 1 >= times.size:
+        raise MeasureError(f"the swing is still above {level:.3g} V when the window ends")
+    return float(times[above[-1] + 1])
+
+
+def level_settles_high(time, value, level, start):
+    """Time after start from which value stays above level; fails if it ends below."""
+    after = time >= start
+    time, value = time[after], value[after]
+    if value[-1] <= level:
+        raise MeasureError(f"the signal ends below {level:.3g} V")
+    below = np.nonzero(value <= level)[0]
+    if below.size == 0:
+        return float(start)
+    last = below[-1]
+    return float(time[last] + (level - value[last]) * (time[last + 1] - time[last]) / (value[last + 1] - value[last]))
+
+
+def tankstop(args, vdd):
+    table = read_table(args.data, ["vd", "clk", "clkdiv", "noclk"])
+    time, vd = table["time"], table["vd"]
+    stop, restart = args.stop_ns * 1e-9, args.return_ns * 1e-9
+    if time[-1] < restart:
+        raise MeasureError("the run ends before VREF returns")
+    times, peaks = half_cycle_peaks(time, vd)
+    low, high = 0.1 * vdd, 0.9 * vdd
+
+    def noclk_rise():
+        rises = crossings(time, table["noclk"], vdd / 2, +1)
+        rises = rises[(rises > stop) & (rises < restart)]
+        if rises.size == 0:
+            raise MeasureError("NOCLK does not rise while the tank is stopped")
+        return float(rises[0])
+
+    def noclk_fall():
+        falls = crossings(time, table["noclk"], vdd / 2, -1)
+        falls = falls[falls > restart]
+        if falls.size == 0:
+            raise MeasureError("NOCLK does not fall after VREF returns")
+        return float(falls[0])
+
+    below_threshold = lambda: envelope_below(times, peaks, args.threshold_v, stop, restart)
+    below_floor = lambda: envelope_below(times, peaks, args.floor_v, stop, restart)
+    figures = {
+        "stop_ns": lambda: 1e9 * (below_floor() - stop),
+        "noclk_after_stop_ns": lambda: 1e9 * (noclk_rise() - below_floor()),
+        "partial_pulses": lambda: partial_pulses(time, table["clkdiv"], low, high, below_threshold(), restart),
+        "clk_partial_pulses": lambda: partial_pulses(time, table["clk"], low, high, below_threshold(), restart),
+        "clkdiv_pulses_stopped": lambda: pulses_after(time, table["clkdiv"], low, high, below_floor(), restart),
+        "clk_pulses_stopped": lambda: pulses_after(time, table["clk"], low, high, below_floor(), restart),
+        "noclk_fall_ns": lambda: 1e9 * (noclk_fall() - restart),
+    }
+    failed = print_figures(figures)
+    if failed:
+        raise MeasureError("; ".join(failed))
+
+
+def biasloss(args, vdd):
+    table = read_table(args.data, ["vd", "clk", "noclk"])
+    time, vd = table["time"], table["vd"]
+    # a run with the bias missing from the start counts from time zero
+    loss = 0.0 if args.missing else args.loss_ns * 1e-9
+    after = time >= loss
+    if np.count_nonzero(after) < 10:
+        raise MeasureError("the run ends at the loss")
+    noclk = lambda: level_settles_high(time, table["noclk"], vdd / 2, loss)
+    figures = {
+        "swing_after_loss_v": lambda: float(np.max(np.abs(vd[after]))),
+        "noclk_after_loss_ns": lambda: 1e9 * (noclk() - loss),
+        "clk_pulses_after_noclk": lambda: pulses_after(time, table["clk"], 0.1 * vdd, 0.9 * vdd, noclk() + 1e-12, time[-1]),
+        "swing_end_v": lambda: float(np.max(np.abs(vd[time >= time[-1] - args.window_ns * 1e-9]))),
+    }
+    failed = print_figures(figures)
+    if failed:
+        raise MeasureError("; ".join(failed))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -514,6 +630,17 @@ def main(argv=None):
     unit.add_argument("--freq-ghz", type=float, default=2.0)
     unit.add_argument("--window-cycles", type=int, default=4)
     unit.add_argument("--band", type=float, default=0.05)
+    stopped = sub.add_parser("tankstop")
+    stopped.add_argument("--data", default="tankstop.dat")
+    stopped.add_argument("--stop-ns", type=float, required=True)
+    stopped.add_argument("--return-ns", type=float, required=True)
+    stopped.add_argument("--threshold-v", type=float, required=True)
+    stopped.add_argument("--floor-v", type=float, default=0.1)
+    lost = sub.add_parser("biasloss")
+    lost.add_argument("--data", default="biasloss.dat")
+    lost.add_argument("--loss-ns", type=float, required=True)
+    lost.add_argument("--window-ns", type=float, default=20.0)
+    lost.add_argument("--missing", type=float, default=float(os.environ.get("SIGNOFF_MISSING", "0")))
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if folder:
@@ -524,8 +651,7 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         benches = {"startup": startup, "sweep": sweep, "refstep": refstep, "codestep": codestep, "finestep": finestep,
-                   "prescaler": prescaler,
-                   "finetran": unit_step}
+                   "prescaler": prescaler, "finetran": unit_step, "tankstop": tankstop, "biasloss": biasloss}
         benches[args.bench](args, vdd)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

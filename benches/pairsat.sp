@@ -6,7 +6,7 @@ xcoil lp ln vdd coil
 xpair lp ln tail vss pair
 xbank vdd vss lp ln trim0 trim1 trim2 trim3 vplate bank
 xtail vdd vss en enb vctrl tailm ipre tail
-xbias vdd vss en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
+xbias vdd vss en eni enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 
 * the top cell's wire loads on the tank and the tail strap, which the tail current is read across
 rwt tailm tail 0.2

@@ -2,7 +2,7 @@ prescaler division from the squarer's tap, after enable and after power-up
 
 .param freq=2.5g amp=0.25 vstart={vdd} ten=5n trise=100p
 
-xsq vdd 0 en lp ln clk clktap squarer
+xsq vdd 0 en en lp ln clk clktap squarer
 xdut vddpre 0 en clktap clkdiv prescaler
 cload clk 0 50f
 cdiv clkdiv 0 30f

@@ -1,6 +1,6 @@
 * VCTRL preset at every trim code, with EN low
 xtail vdd 0 en enb vctrl tail ipre tail
-xbias vdd 0 en enb ibias nbias pbias ipre vplate trim0 trim1 trim2 trim3 bias
+xbias vdd 0 en eni enb ibias nbias pbias ipre vplate trim0 trim1 trim2 trim3 bias
 vsup vdd 0 {vdd}
 ven en 0 0
 ibias ibias 0 10u

@@ -2,7 +2,7 @@ squarer start-up at the highest tank frequency and lowest amplitude
 
 .param freq=2.46g amp=0.25
 
-xdut vdd 0 en lp ln clk clktap squarer
+xdut vdd 0 en en lp ln clk clktap squarer
 vdd vdd 0 {vdd}
 cload clk 0 50f
 

@@ -1,7 +1,7 @@
 * tail current against VCTRL, tail node at the 0.35 V headroom of the cold corner
 .param vtail=0.35
 xtail vdd 0 en enb vctrl tail ipre tail
-xbias vdd 0 en enb ibias nbias pbias ipre vplate 0 0 0 0 bias
+xbias vdd 0 en eni enb ibias nbias pbias ipre vplate 0 0 0 0 bias
 vsup vdd 0 {vdd}
 ven enx 0 {vdd}
 ren enx en 50

@@ -1,8 +1,20 @@
-.subckt bias VDD VSS EN ENB IBIAS NBIAS PBIAS IPRE VPLATE TRIM0 TRIM1 TRIM2 TRIM3
+.subckt bias VDD VSS EN ENI ENB IBIAS NBIAS PBIAS IPRE VPLATE TRIM0 TRIM1 TRIM2 TRIM3
 
-* enable inverter
-XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a few gates only
-XIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos
+* bias sense
+* A copy of the input diode against a resistor reads whether IBIAS flows, on a node that EN does not gate.
+* Without it the internal enable stays low, so a lost or missing bias current leaves the IP disabled, with
+* the tail clamped, the clock held and NOCLK high, instead of the tail at full current.
+XSP bok IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ibias unit
+XSR bok VSS VSS sky130_fd_pr__res_high_po W=0.35 L=210 $ 200 kohm: bok falls through the gate's trip point below 3 to 6 uA
+XIU IPRE bok VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ takes the preset node, and VCTRL with it, to VDD without bias
+
+* internal enable, EN and the bias sensed
+XIN1 ENB EN ins VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand, drives a few gates only
+XIN2 ins bok VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand
+XIP1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand
+XIP2 ENB bok VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nand
+XEN ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the squarer's footers and the detector's switches
+XEP ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ twice the nmos
 
 * input diode, the 10 uA pmos unit
 * stays on while EN is low, because the VCTRL preset and the plate bias run from it
@@ -25,7 +37,7 @@ XPB5 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58
 XPB6 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
 XPB7 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
 XPB8 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit
-XPS PBIAS EN pbs VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch
+XPS PBIAS ENI pbs VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch
 XPM1 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XPM2 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XPM3 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
@@ -34,7 +46,7 @@ XPM5 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 p
 XPM6 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XPM7 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XPM8 pbs NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
-XPU PBIAS EN VPLATE VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds PBIAS at VPLATE, minimum
+XPU PBIAS ENI VPLATE VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds PBIAS at VPLATE, minimum
 
 * preset sink, always on, rising with the trim code
 * The tail starts at 0.7 to 0.95 of the current that each code settles at, and the loop raises the rest, so

@@ -22,7 +22,7 @@ XI2 i2 PBIAS i1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8
 XI3 i3 PBIAS i2 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 XI4 ramp PBIAS i3 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 XCR ramp VSS sky130_fd_pr__cap_mim_m3_1 W=10.7 L=10.7 MF=1 $ about 240 ff, so the ramp crosses the sense trip point about 100 ns after the last edge
-XEN ramp EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the ramp and NOCLK high while EN is low, when PBIAS is at VDD
+XEN ramp EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp and NOCLK high while EN is low, and raises NOCLK within a few ns of a lost bias
 
 * output
 XS1P sense ramp VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trip point near half the supply

@@ -1,4 +1,4 @@
-.subckt squarer VDD VSS EN LP LN CLK CLKTAP
+.subckt squarer VDD VSS EN RUN LP LN CLK CLKTAP
 
 * coupling and self-bias
 XC1 in LP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ 100 ff, over ten times the stage input so 93% of the tank swing arrives; bottom plate on the tank
@@ -19,11 +19,11 @@ XM7 third second VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=
 XM8 third second foot3 VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of xm2
 XM9 foot3 EN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xm3
 
-* enable gate and prescaler tap, CLKTAP high and CLK low while EN is low
+* clock gate and prescaler tap, CLKTAP high and CLK low while RUN is low
 XM10 CLKTAP third VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ keeps the driver's gate edges short at ss cold
-XM11 CLKTAP EN VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches xm10
+XM11 CLKTAP RUN VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches xm10
 XM12 CLKTAP third stack VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ switching input next to the output, sized with xm10
-XM13 stack EN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches xm12
+XM13 stack RUN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ matches xm12
 
 * output driver
 XM14 CLK CLKTAP VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ twice the width that full swing needs, so the slow pfet at ss cold costs little duty

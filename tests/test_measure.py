@@ -481,6 +481,85 @@ class FineUnit(unittest.TestCase):
             measure.cycle_admittance(time, vd, current, self.frequency, 4e-9, 4)
 
 
+class SafeStates(unittest.TestCase):
+    def figures(self, bench, columns, *args):
+        result = run_measure(bench, table_text(columns), *args)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+    def stopped_tank(self, partial_high, partial_low):
+        """A tank that decays from 0.6 V with a 10 ns time constant after 150 ns and restarts at 450 ns, a divided
+        clock with two partial highs and partial_low partial lows once the swing is under 0.35 V, and NOCLK
+        rising 80 ns after the swing falls under 0.1 V."""
+        time = np.arange(0, 600e-9, 10e-12)
+        decay = 0.6 * np.exp(-np.clip(time - 150e-9, 0, None) / 10e-9)
+        envelope = np.where(time < 450e-9, decay, 0.6 * (1 - np.exp(-(time - 450e-9) / 5e-9)))
+        threshold = 150e-9 + 10e-9 * math.log(0.6 / 0.35)
+        floor = 150e-9 + 10e-9 * math.log(0.6 / 0.1)
+        clkdiv = np.where((time < threshold) | (time > 460e-9), square(time, 2e9 / 16, 0.5, 0.0, 1.8), 0.0)
+        for index in range(partial_high):
+            clkdiv[(time > threshold + (2 + 4 * index) * 1e-9) & (time < threshold + (3 + 4 * index) * 1e-9)] = 1.0
+        gap = (time > threshold + 20e-9) & (time < 300e-9)
+        clkdiv[gap] = 1.8
+        for index in range(partial_low):
+            clkdiv[(time > threshold + (25 + 4 * index) * 1e-9) & (time < threshold + (26 + 4 * index) * 1e-9)] = 0.9
+        clock = np.where(time < floor, square(time, 2e9, 0.5, 0.0, 1.8), 0.0)
+        noclk = np.where((time > floor + 80e-9) & (time < 470e-9), 1.8, 0.0)
+        return {"time": time, "vd": tank(time, 2e9, envelope), "clk": clock, "clkdiv": clkdiv, "noclk": noclk}
+
+    def test_tankstop_on_a_known_signal(self):
+        arguments = ("--stop-ns", "150", "--return-ns", "450", "--threshold-v", "0.35")
+        for high, low in ((2, 1), (0, 3)):
+            figures = self.figures("tankstop", self.stopped_tank(high, low), *arguments)
+            self.assertAlmostEqual(figures["stop_ns"], 10 * math.log(6), delta=0.5)
+            self.assertAlmostEqual(figures["noclk_after_stop_ns"], 80, delta=0.5)
+            self.assertEqual(figures["partial_pulses"], high + low)
+            self.assertEqual(figures["clk_partial_pulses"], 0)
+            self.assertEqual(figures["clk_pulses_stopped"], 0)
+            self.assertAlmostEqual(figures["noclk_fall_ns"], 20, delta=0.1)
+
+    def test_tankstop_fails_without_noclk(self):
+        columns = self.stopped_tank(0, 0)
+        columns["noclk"] = np.zeros(columns["time"].size)
+        result = run_measure("tankstop", table_text(columns), "--stop-ns", "150", "--return-ns", "450",
+                             "--threshold-v", "0.35")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("NOCLK does not rise", result.stderr)
+
+    def lost_bias(self, noclk_ns, peak):
+        time = np.arange(0, 300e-9, 10e-12)
+        after = np.clip(time - 150e-9, 0, None)
+        envelope = np.where(time < 150e-9, 0.6, 0.6 + (peak - 0.6) * (after / 5e-9) * np.exp(1 - after / 5e-9))
+        envelope = envelope * np.exp(-np.clip(time - 160e-9, 0, None) / 5e-9)
+        noclk = np.where((time > 20e-9) & (time < 150e-9 + noclk_ns * 1e-9), 0.0, 1.8)
+        clock = np.where(time < 150e-9 + noclk_ns * 1e-9 - 1e-9, square(time, 2e9, 0.5, 0.0, 1.8), 0.0)
+        return {"time": time, "vd": tank(time, 2e9, envelope), "clk": clock, "noclk": noclk}
+
+    def test_biasloss_on_a_known_signal(self):
+        for noclk_ns, peak in ((12.0, 0.7), (30.0, 0.9)):
+            columns = self.lost_bias(noclk_ns, peak)
+            figures = self.figures("biasloss", columns, "--loss-ns", "150")
+            expected = float(np.max(np.abs(columns["vd"][columns["time"] >= 150e-9])))
+            self.assertAlmostEqual(figures["swing_after_loss_v"], expected, delta=1e-3)
+            self.assertAlmostEqual(figures["noclk_after_loss_ns"], noclk_ns, delta=0.05)
+            self.assertEqual(figures["clk_pulses_after_noclk"], 0)
+
+    def test_biasloss_with_noclk_high_throughout(self):
+        columns = self.lost_bias(12.0, 0.7)
+        columns["noclk"] = np.full(columns["time"].size, 1.8)
+        for arguments in (("--loss-ns", "0"), ("--loss-ns", "150", "--missing", "1")):
+            figures = self.figures("biasloss", columns, *arguments)
+            self.assertEqual(figures["noclk_after_loss_ns"], 0)
+            self.assertAlmostEqual(figures["swing_after_loss_v"], float(np.max(np.abs(columns["vd"]))), delta=1e-3)
+
+    def test_biasloss_fails_when_noclk_ends_low(self):
+        columns = self.lost_bias(12.0, 0.7)
+        columns["noclk"] = np.zeros(columns["time"].size)
+        result = run_measure("biasloss", table_text(columns), "--loss-ns", "150")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("ends below", result.stderr)
+
+
 if __name__ == "__main__":
     suite = unittest.defaultTestLoader.loadTestsFromModule(sys.modules[__name__])
     result = unittest.TextTestRunner(verbosity=1).run(suite)
