@@ -2,7 +2,8 @@
 .include spice/purtone.spice
 * KLU and device bypass give the same figures here within 0.2% in two thirds of the time
 .option klu bypass=1
-.param code=8 vref_v=1.355 vbd_v=1.1 loss_ns=120 missing=0 end_ns=200
+.param code=8 vref_v=1.355 vbd_v=1.1 loss_ns=120 missing=0 end_ns=540
+* the run lasts 420 ns after the loss, so a NOCLK that never rises reads above its row's 400 ns
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -38,7 +39,9 @@ inoise xdut.lp xdut.ln dc 0 trrandom(2 50p 0 0.81u 0)
 
 .control
 save v(xdut.lp) v(xdut.ln) v(clk) v(clkdiv) v(noclk) v(xdut.run) v(xdut.vctrl) v(xdut.eni)
-tran 20p $&tend 0 20p
+* no step limit: the noise source's 50 ps steps and the error control bound the step, and the figures
+* match those of a 20 ps limit, in less time once the tank has stopped
+tran 20p $&tend 0
 let vd = v(xdut.lp) - v(xdut.ln)
 let clk = v(clk)
 let clkdiv = v(clkdiv)

@@ -576,7 +576,14 @@ def biasloss(args, vdd):
     after = time >= loss
     if np.count_nonzero(after) < 10:
         raise MeasureError("the run ends at the loss")
-    noclk = lambda: level_settles_high(time, table["noclk"], vdd / 2, loss)
+
+    def noclk():
+        """When NOCLK rises for good; if it is low at the end, the end of the run, so that the figure is a lower
+        bound, which the deck makes longer than the row's limit."""
+        if table["noclk"][-1] <= vdd / 2:
+            return float(time[-1])
+        return level_settles_high(time, table["noclk"], vdd / 2, loss)
+
     figures = {
         "swing_after_loss_v": lambda: float(np.max(np.abs(vd[after]))),
         "noclk_after_loss_ns": lambda: 1e9 * (noclk() - loss),

@@ -2,7 +2,7 @@
 .include spice/purtone.spice
 * KLU and device bypass give the same figures here within 0.2% in two thirds of the time
 .option klu bypass=1
-.param code=0 vref_v=1.355 vbd_v=1.1 up=120n down=230n
+.param code=0 vref_v=1.355 vbd_v=1.1 up=135n down=245n
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -37,7 +37,7 @@ inoise xdut.lp xdut.ln dc 0 trrandom(2 50p 0 0.81u 0)
 .control
 save v(xdut.lp) v(xdut.ln)
 * 20 ps steps move amplitude by 0.2% and duty by 0.1 points against 10 ps, at half the run time
-tran 20p 340n 0 20p
+tran 20p 355n 0 20p
 let vd = v(xdut.lp) - v(xdut.ln)
 set wr_singlescale
 set wr_vecnames

@@ -2,7 +2,8 @@
 .include spice/purtone.spice
 * KLU and device bypass give the same figures here within 0.2% in two thirds of the time
 .option klu bypass=1
-.param code=8 noise_scale=1 vref_v=1.355 vbd_v=1.1
+.param code=8 noise_scale=1 vref_v=1.355 vbd_v=1.1 tstep=20p
+.csparam tstep={tstep}
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -38,7 +39,7 @@ inoise xdut.lp xdut.ln dc 0 trrandom(2 50p 0 {0.81u*noise_scale} 0)
 .control
 save v(xdut.lp) v(xdut.ln) v(clk) v(clkdiv) i(vsup) v(xdut.vctrl) v(xdut.tailm) v(xdut.tail)
 * 20 ps steps move amplitude by 0.2% and duty by 0.1 points against 10 ps, at half the run time
-tran 20p 150n 0 20p
+tran $&tstep 150n 0 $&tstep
 let vd = v(xdut.lp) - v(xdut.ln)
 let clk = v(clk)
 let clkdiv = v(clkdiv)

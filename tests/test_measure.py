@@ -552,12 +552,19 @@ class SafeStates(unittest.TestCase):
             self.assertEqual(figures["noclk_after_loss_ns"], 0)
             self.assertAlmostEqual(figures["swing_after_loss_v"], float(np.max(np.abs(columns["vd"]))), delta=1e-3)
 
-    def test_biasloss_fails_when_noclk_ends_low(self):
+    def test_biasloss_noclk_low_at_the_end_reads_the_rest_of_the_run(self):
+        for loss in ("150", "100"):
+            columns = self.lost_bias(12.0, 0.7)
+            columns["noclk"] = np.zeros(columns["time"].size)
+            figures = self.figures("biasloss", columns, "--loss-ns", loss)
+            self.assertAlmostEqual(figures["noclk_after_loss_ns"], 300 - float(loss) - 0.01, delta=0.02)
+
+    def test_biasloss_garbled_noclk_fails(self):
         columns = self.lost_bias(12.0, 0.7)
-        columns["noclk"] = np.zeros(columns["time"].size)
+        del columns["noclk"]
         result = run_measure("biasloss", table_text(columns), "--loss-ns", "150")
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("ends below", result.stderr)
+        self.assertIn("no column noclk", result.stderr)
 
 
 if __name__ == "__main__":

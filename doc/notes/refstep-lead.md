@@ -15,3 +15,10 @@ Fix: the step comes at 200 ns, 110 ns before the step back, and the run ends at 
 window before the step then moves by less than 2%, and at ss_cold the overshoots are 5.0 and 5.5% up and
 5.0 and 7.4% down at codes 0 and 15 (`signoff sim signoff/purtone.toml refstep --corner ss_cold --samples
 0`, extracted core). The reference-step rows are unchanged.
+
+The same happened at ff_hot and code 15 once the swing detector joined the tank: the swing settled within
+2% 106 ns after enable, and the window before the step at 120 ns moved by 2.0%, so the CI run of commit
+c1bba62 had no reference-step figure there. The steps now come at 135 and 245 ns and the run ends at
+355 ns. The overshoots are then 0.9 to 7.3% up and 1.6 to 8.7% down over the four corners at codes 0 and
+15 (`signoff sim signoff/purtone.toml refstep --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, extracted
+core).
