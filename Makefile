@@ -63,6 +63,9 @@ crossings: layout
 	signoff sim signoff/crossings/purtone.toml startup --corner $(CROSSINGS) --samples 0 --at code=0,15 --out build/crossings/startup || status=1; \
 	signoff sim signoff/crossings/purtone.toml biasloss --corner $(SAFE_CORNERS) --samples 0 --at code=8 --at missing=0,1 --out build/crossings/biasloss || status=1; \
 	signoff sim signoff/crossings/purtone.toml tankstop --corner $(SAFE_CORNERS) --samples 0 --at code=0,8 --out build/crossings/tankstop || status=1; \
+	signoff sim signoff/crossings/purtone.toml swing --corner $(CURVE_CORNERS) --samples 8 --out build/crossings/swing_mismatch || status=1; \
+	signoff sim signoff/crossings/purtone.toml tankstop --corner ss_cold --samples 8 --at code=8 --out build/crossings/tankstop_mismatch || status=1; \
+	$(PYTHON) scripts/crossings_tables.py build/crossings > build/crossings/tables.rst || status=1; \
 	exit $$status
 
 # outside CI: the datasheet's operating-condition cases, each run once at tt
@@ -76,7 +79,7 @@ conditions: layout
 	$(CONDITIONS) cond_ramp --corner tt --samples 0 --out build/conditions/ramp || status=1; \
 	$(CONDITIONS) cond_trim --corner tt --samples 0 --out build/conditions/trim || status=1; \
 	$(CONDITIONS) cond_trim_settle --corner tt --samples 0 --out build/conditions/trim_settle || status=1; \
-	$(CONDITIONS) cond_disabled --corner tt,ss_cold,ff_hot --samples 0 --out build/conditions/disabled || status=1; \
+	$(CONDITIONS) cond_disabled --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/conditions/disabled || status=1; \
 	$(CONDITIONS) cond_ibias --corner tt --samples 0 --at ibias_a=8u,10u,12u --out build/conditions/ibias || status=1; \
 	exit $$status
 

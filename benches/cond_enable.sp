@@ -2,6 +2,8 @@
 .include spice/purtone.spice
 * KLU and device bypass give the same figures here within 0.2% in two thirds of the time
 .option klu bypass=1
+* EN is low at time zero; without this start KLU's gmin stepping can end with the internal enable halfway
+.nodeset v(xdut.eni)=0 v(xdut.enb)={vdd}
 .param code=8 vref_v=1.355 vbd_v=1.1 off=150n on=170n
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk

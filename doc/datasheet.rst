@@ -9,13 +9,17 @@ each about 1/12 of a trim step. An automatic amplitude control loop holds the di
 Miller error amplifier, whose output VCTRL sets the tail current. A self-biased inverter squarer,
 AC-coupled from one tank node with a matched dummy on the other, delivers the CMOS clock. A prescaler
 divides the clock by 16 (CLKDIV), and a clock monitor raises NOCLK when CLKDIV stops. The references, the
-bias current and the trim bits come from pins.
+bias current and the trim bits come from pins. A swing detector of its own holds CLK and CLKDIV low while
+the tank swing is below its threshold, so a stopped tank makes no edges, and a sense on the IBIAS diode
+keeps the IP disabled while no bias current flows, so a lost bias stops the tank instead of driving the
+tail to full current.
 
 The tail starts from a preset current that follows the trim code, 0.7 to 0.95 of the current that the code
 settles at, and the amplifier wakes with its Miller capacitor and mirror at their operating voltages, so
-VCTRL holds its preset through enable and the loop raises the rest. The clock runs within 9 ns, the swing
-peaks at most 0.77 V after enable, and the amplitude is within 10% of its final value within 67 ns and
-within 2% within 106 ns at every corner. A trim code can be changed while the clock runs, and the fine bank is sized so that it can be stepped one unit at a time
+VCTRL holds its preset through enable and the loop raises the rest. The clock runs within 31 ns, once the
+swing has passed the swing detector's release, the swing peaks at most 0.76 V after enable, and the
+amplitude is within 10% of its final value within 72 ns and within 2% within 105 ns at every corner with
+mismatch. A trim code can be changed while the clock runs, and the fine bank is sized so that it can be stepped one unit at a time
 by a spread-spectrum sequencer, which is not part of this release.
 
 Block diagram
@@ -35,9 +39,13 @@ Block diagram
        |             [tail mirror]<--VCTRL----+-------------+
        |                 |                    |             |
        |                VSS          [detector + replica]  [erramp]
-    [squarer]--> CLK                   VDET, VREP --------->|
-       |  (dummy input stage on LN)   VBD, VREF  IBIAS -> [bias]
-       +--> [prescaler] --> CLKDIV --> [clkmon] --> NOCLK
+       |                               VDET, VREP --------->|
+       |                              VBD, VREF  IBIAS -> [bias + bias sense] --> internal enable
+       +--> [swing detector] --> RUN                         EN -^
+       |                          |
+    [squarer, gated by RUN] --> CLK
+       |  (dummy input stage on LN)
+       +--> [prescaler, reset while RUN is low] --> CLKDIV --> [clkmon] --> NOCLK
 
 Pins
 ----
@@ -72,11 +80,12 @@ Pins
    * - IBIAS
      - input
      - 10 uA sunk
-     - bias current
+     - bias current; below 3 to 6 uA the IP stays disabled
    * - CLK
      - output
      - CMOS
-     - clock, specified into 50 fF
+     - clock, specified into 50 fF, low while EN is low and while the tank swing is below the swing
+       detector's threshold
    * - T0 to T29
      - input
      - CMOS
@@ -84,11 +93,11 @@ Pins
    * - CLKDIV
      - output
      - CMOS
-     - CLK divided by 16, low while EN is low, specified into 30 fF
+     - CLK divided by 16, low while CLK is held, specified into 30 fF
    * - NOCLK
      - output
      - CMOS
-     - high from about 100 ns after the last CLKDIV edge, and while EN is low
+     - high from about 100 ns after the last CLKDIV edge, while EN is low, and within 15 ns of a lost bias
 
 Operating conditions
 --------------------
@@ -139,19 +148,19 @@ Operating conditions
 
 The amplitude follows the difference VREF - VBD at about 3 mV per mV (the refstep bench moves VREF by
 20 mV and the amplitude by about 60 mV), and not the level of VBD: with the difference at 0.255 V, VBD at
-1.0 V and at 1.2 V settle at 0.648 V both (tt, code 8, runs of 400 ns). The electrical characteristics hold
+1.0 V and at 1.2 V settle at 0.647 V and 0.644 V (tt, code 8, runs of 400 ns). The electrical characteristics hold
 at the typical 0.255 V. The range of minus 10 mV and plus 6 mV keeps the lowest mismatch sample above 0.5 V
 and the highest below 0.7 V (the range of the mismatch row below, which moves by about 30 mV down and
 18 mV up at the ends of the range), so both pins should come from one reference and move together. VREF
 and VBD may come up before VDD (see the supply-ramp case below). IBIAS from 8 to 12 uA keeps the amplitude
-between 0.644 and 0.647 V and settles it within 10% in 29 to 52 ns and within 2% in 84 to 101 ns, as the
+between 0.640 and 0.646 V and settles it within 10% in 21 to 50 ns and within 2% in 83 to 107 ns, as the
 preset current follows IBIAS (tt, code 8, ``make conditions``). The supply and temperature ranges are the
 sign-off corners, and the crossings of the two with the passive corners are in the recorded runs.
 
 With EN high while VDD rises, the supply should take 5 us or more to reach its range, or EN should rise
 after VDD has settled. The tail current is set by VDD - VCTRL while the amplifier's output integrates
 against VSS, so VCTRL follows a rising supply only with an input error of (dVDD/dt) / (2 pi GBW): about
-60 mV at 1.8 V/us and the amplifier's 4.8 MHz, which holds the swing near 1 V for as long as the ramp
+60 mV at 1.8 V/us and the amplifier's 4.8 MHz, which holds the swing near 0.9 V for as long as the ramp
 lasts (see the supply-ramp case below). The error falls in proportion to the ramp rate.
 
 Outside the operating conditions
@@ -168,33 +177,39 @@ circuit of the electrical characteristics below.
    * - Case
      - Result
    * - VREF - VBD too small (0.1 V)
-     - The loop settles at a smaller swing, 0.228 V with 1.82 mA of tail. CLK still runs at one cycle per
-       tank cycle.
+     - The loop settles at a smaller swing, 0.226 V with 1.81 mA of tail. That is below the swing
+       detector's release, so CLK and CLKDIV stay low and NOCLK high.
    * - VREF - VBD reversed (-0.1 V)
      - The detector reads above the replica at any amplitude, so the amplifier drives VCTRL to 1.79 V
-       and the tail off. The tank stops, CLK stays high and the supply current is 1.11 mA.
+       and the tail off. The tank stops, CLK stays within 10 uV of VSS and the supply current is 1.04 mA,
+       most of it in the squarer's self-biased stages.
    * - IBIAS open
-     - No bias current flows. VCTRL rises to 1.77 V, the tail stays off and the tank does not start. CLK
-       stays within 30 mV of VDD, and the supply current is 0.71 mA. IBIAS must be connected.
+     - The bias sense holds the IP disabled: the tail is clamped, VCTRL sits at VDD, the tank does not
+       start, CLK stays within 10 uV of VSS, NOCLK is high and the supply current is 14 uA.
+   * - IBIAS lost, or VREF stepped to VBD, while running
+     - The tank stops, CLK and CLKDIV rest low with no partial pulse, and NOCLK rises (see Safe states,
+       under the electrical characteristics).
    * - EN low for 20 ns while running
-     - The tank decays to 22 uV and VCTRL returns to its preset (1.131 V against 1.128 V after a long
-       disable). After EN rises again the amplitude settles at 0.647 V, within 10% 16.0 ns and within 2%
-       81.5 ns after the rise, and peaks at 0.711 V. The supply current in the last 10 ns with EN low is
-       0.256 mA.
+     - The tank decays to 23 uV and VCTRL returns to its preset (1.133 V against 1.128 V after a long
+       disable). After EN rises again the amplitude settles at 0.643 V, within 10% 18.6 ns and within 2%
+       87.8 ns after the rise, and peaks at 0.697 V. The supply current in the last 10 ns with EN low is
+       0.266 mA.
    * - VDD ramped from 0 to 1.8 V in 1 us, EN tied to VDD
-     - The tank starts at VDD = 1.25 V and CLK toggles from VDD = 1.26 V on. The swing rises to 1.011 V
-       while VDD ramps, because VCTRL follows the ramp only with the amplifier's tracking error (see the
-       operating conditions), is within 10% of its final 0.646 V 19 ns and within 2% 36 ns after the ramp
-       ends, and CLK runs at one cycle per tank cycle. Before the tank starts, CLK reaches at most 0.88 V.
-       With VREF and VBD applied before VDD, at most 1.0 uA flows from VBD.
+     - The tank starts at VDD = 1.27 V, and CLK toggles from VDD = 1.28 V on, once the swing has passed
+       the swing detector's release. The swing rises to 0.911 V while VDD ramps, because VCTRL follows the
+       ramp only with the amplifier's tracking error (see the operating conditions), is within 10% of its
+       final 0.644 V 19 ns and within 2% 34 ns after the ramp ends, and CLK runs at one cycle per tank
+       cycle. Before the tank starts, CLK reaches at most 0.12 V. With VREF and VBD applied before VDD, at
+       most 0.93 uA flows from VBD.
    * - Trim code 0 to 15 and back while running
-     - CLK keeps one cycle per tank cycle through both steps. The swing falls to 0.323 V after the step
-       to code 15 and rises to 1.066 V after the step back. When all four bits turn off at once, their
-       plates do not return to the plate bias with the precharge pulse: bit 3's plates sit at 0.28 V
-       100 ns after the step back and at 0.76 V after 400 ns, against 1.25 V, and the frequency then
-       still reads 0.13% low (2.2913 against 2.2942 GHz). In a run of 3.3 us after a step from code 15 to
-       0 the plates pass the plate bias after about 2 us and reach 1.42 V at 3 us, and the frequency moves
-       by 0.13% over that time (2.2795 to 2.2824 GHz). A step of all bits at once is therefore not for use
+     - CLK keeps one cycle per tank cycle through both steps; the swing stays above the swing
+       detector's hold threshold. The swing falls to 0.326 V after the step to code 15 and rises to
+       1.071 V after the step back. When all four bits turn off at once, their plates do not return to the
+       plate bias with the precharge pulse: bit 3's plates sit at 0.38 V 100 ns after the step back and at
+       0.81 V after 400 ns, against 1.25 V, and the frequency then still reads 0.12% low (2.2868 against
+       2.2895 GHz). In a run of 3.3 us after a step from code 15 to
+       0 the plates pass the plate bias between 1 and 2 us and reach 1.32 V at 3 us, and the frequency
+       moves by 0.07% over that time (2.2756 to 2.2773 GHz). A step of all bits at once is therefore not for use
        while the clock is in use; the note on the plate bias after a full trim step gives the likely cause.
 
 A step of all four bits from code 7 to 8 and back at ss_cold, ss_hot and ff_hot is under Trim steps while
@@ -209,7 +224,7 @@ high) and ff_hot (1.98 V, 125 C, resistors and capacitors low), and over the mis
 row says so. Every figure comes from a transistor run of the whole circuit with the drawn core (pair,
 tail and bank) extracted, capacitance only, and the other blocks as schematics, except where the source
 column says otherwise. The runs are those of the ``signoff run`` of ``.ci/run`` on a clean clone of commit
-824f2c9, except the disabled current, which ``make conditions`` ran at tt, ss_cold and ff_hot on the same
+a6b4634, except the disabled current, which ``make conditions`` ran at the four corners on the same
 circuit.
 
 .. list-table::
@@ -225,165 +240,166 @@ circuit.
      - Source
    * - Frequency, code 0
      -
-     - 2.164
-     - 2.282
-     - 2.381
+     - 2.160
+     - 2.277
+     - 2.376
      - GHz
      - sweep
    * - Frequency, code 8
      -
-     - 1.808
-     - 1.916
-     - 2.013
+     - 1.806
+     - 1.914
+     - 2.010
      - GHz
      - sweep
    * - Frequency, code 15
      -
-     - 1.609
-     - 1.708
-     - 1.799
+     - 1.607
+     - 1.707
+     - 1.797
      - GHz
      - sweep
    * - Frequency drop from one code to the next
      - codes 0 to 15
-     - 23.7
+     - 23.6
      -
      -
      - MHz
      - sweep
    * - Tank amplitude, differential peak
      - codes 0, 8 and 15
-     - 0.607
-     - 0.645
+     - 0.610
+     - 0.643
      - 0.653
      - V
      - startup
    * - Tank amplitude with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
-     - 0.573
+     - 0.576
      -
-     - 0.654
+     - 0.658
      - V
      - startup, mismatch
    * - Highest differential peak after EN
-     - codes 0, 8 and 15; with mismatch at most 0.754 V
-     - 0.626
-     - 0.712
-     - 0.766
+     - codes 0, 8 and 15; with mismatch at most 0.742 V
+     - 0.628
+     - 0.704
+     - 0.760
      - V
      - startup
    * - Amplitude settling to within 10% after EN
      - codes 0, 8 and 15
-     - 14.4
-     - 48.1
-     - 66.0
+     - 16.3
+     - 21.2
+     - 69.9
      - ns
      - startup
    * - Amplitude settling with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
-     - 12.4
+     - 14.5
      -
-     - 67.1
+     - 72.1
      - ns
      - startup, mismatch
    * - Amplitude settling to within 2% after EN
      - codes 0, 8 and 15
-     - 71.4
-     - 87.8
-     - 99.6
+     - 68.6
+     - 93.6
+     - 102.3
      - ns
      - startup
    * - Amplitude settling to within 2% with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
-     - 52.1
+     - 26.8
      -
-     - 105.2
+     - 104.9
      - ns
      - startup, mismatch
    * - Clock start, EN to the first full-swing CLK edge
      - codes 0, 8 and 15
-     - 7.0
-     - 7.6
-     - 8.9
+     - 18.7
+     - 20.1
+     - 30.9
      - ns
      - startup
    * - Overshoot after a 20 mV rise of VREF
      - codes 0 and 15
-     - 1.7
-     - 3.5
-     - 7.5
+     - 0.9
+     - 1.5
+     - 7.3
      - % of the step
      - refstep
    * - Overshoot after a 20 mV fall of VREF
      - codes 0 and 15
-     - 0.6
-     - 1.3
-     - 9.5
+     - 1.6
+     - 5.1
+     - 8.7
      - % of the step
      - refstep
    * - CLK duty cycle into 50 fF
      - codes 0, 8 and 15
      - 49.8
      - 50.7
-     - 52.1
+     - 52.2
      - %
      - startup
    * - CLK duty cycle with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
-     - 49.0
+     - 49.2
      -
-     - 53.2
+     - 53.8
      - %
      - startup, mismatch
    * - Supply current, enabled, code 0
      -
-     - 4.34
-     - 4.73
-     - 5.53
+     - 4.46
+     - 4.83
+     - 5.63
      - mA
      - startup
    * - Supply current, enabled, code 8
      -
-     - 6.04
-     - 6.42
-     - 7.47
+     - 6.15
+     - 6.50
+     - 7.57
      - mA
      - startup
    * - Supply current, enabled, code 15
      -
-     - 7.07
-     - 7.38
-     - 8.95
+     - 7.17
+     - 7.49
+     - 9.07
      - mA
      - startup
    * - Supply current, disabled
      - EN low
-     - 239
-     - 254
-     - 296
+     - 246
+     - 261
+     - 306
      - uA
      - cond_disabled
    * - Phase noise at 1 MHz offset, estimate from .noise
      - code 8
      - -123.6
-     - -122.2
-     - -120.7
+     - -122.3
+     - -120.8
      - dBc/Hz
      - pnoise
 
 Typical values are at code 8 where the row covers it, and at code 0 for the reference steps. The
 frequencies are read from the sweep, a transient at a 20 ps step, which runs the tank slow by the
-trapezoidal rule's warp: at tt a 5 ps step reads 0.2 to 0.6% higher, most at code 0, and the smallest drop
-0.2 MHz larger (``make sweep-warp``, in the recorded runs). They also count the metal overlap that Magic's
+trapezoidal rule's warp: at tt a 5 ps step reads 0.2 to 0.64% higher, most at code 0, and the smallest drop
+0.3 MHz larger (``make sweep-warp``, in the recorded runs). They also count the metal overlap that Magic's
 extraction adds to every MIM, which lowers both ends by about 2%. The
-supply current includes the tail, the mirror reference, the squarer, the amplifier, the detector and the
-bias, at the settled point. The phase noise is an estimate from .noise with the loop opened at the
+supply current includes the tail, the mirror reference, the squarer, the amplifier, the detector, the
+swing detector and the bias, at the settled point. The phase noise is an estimate from .noise with the loop opened at the
 settled VCTRL; ngspice has no periodic noise analysis, and the estimate leaves out the pair's switching
 and the tail noise that the pair mixes up. It is not a measured or a periodic-steady-state figure. The
 disabled current includes the 10 uA that IBIAS sinks, NBIAS, the bias block's preset sink (22 uA and more
 with the code) and the preset's mirror, which returns as much again, its 80 uA plate-bias diode, and the
 30 uA from copies of the IBIAS diode that hold the amplifier's mirror and Miller capacitor at their
-operating voltages, which all stay on so that VCTRL, the amplifier and the bank plates are ready at enable.
+operating voltages, which all stay on so that VCTRL, the amplifier and the bank plates are ready at enable,
+and the bias sense's 7 to 10 uA.
 
 Fine trim
 ~~~~~~~~~
@@ -459,7 +475,7 @@ low.
      - one unit each 50 ns, 15 to 30 and 30 to 15, coarse code 8, ss_cold and ff_hot
      - 0.626
      -
-     - 0.681
+     - 0.684
      - V
      - finestep
 
@@ -476,18 +492,19 @@ A change of TRIM0 to TRIM3 while the clock runs keeps CLK at one full-swing cycl
 that turns off precharges its plates to the plate bias for 2 to 3 ns; after a step of all four bits off
 at once (code 15 to 0) the plates come back only over hundreds of nanoseconds, as the trim case under the
 operating conditions shows. A change of all four bits at once (code 7 to 8) moves 2 pF: the swing then
-dips for a few ns, to 0.475 V at ss_hot, 0.504 V at ss_cold and 0.520 V at ff_hot, and peaks within 2 ns
-of the step at up to 0.718 V (ss_cold), outside the 0.5 to 0.7 V window at ss_hot and ss_cold (codestep
-bench). Both depend on the phase of the tank at which the step lands, and both are open items of the
-project (own rows codestep_amp_min and codestep_amp_max). Steps of one bit, and the fine bank's unit
+dips for a few ns, to 0.476 V at ss_hot, 0.483 V at ss_cold and 0.528 V at ff_hot, below the 0.5 to 0.7 V
+window at ss_hot and ss_cold, and peaks within 2 ns of the step at up to 0.698 V (codestep bench). Both
+depend on the phase of the tank at which the step lands, and the dip is an open item of the project
+(own row codestep_amp_min). Steps of one bit, and the fine bank's unit
 steps, stay within the window.
 
 Divided clock and clock monitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 CLKDIV is CLK divided by 16, from a buffer on the squarer's last-but-one stage and four true-single-phase
-divide-by-two stages, and is held low while EN is low. NOCLK is high while EN is low and from about
-100 ns after the last CLKDIV edge, so the sequencer can be reset when the tank stops with EN high.
+divide-by-two stages, and is held low while CLK is held (EN low, or the tank swing below the swing
+detector's threshold). NOCLK is high while the internal enable is low and from about 100 ns after the last
+CLKDIV edge, so the sequencer can be reset when the tank stops with EN high.
 
 .. list-table::
    :header-rows: 1
@@ -502,9 +519,9 @@ divide-by-two stages, and is held low while EN is low. NOCLK is high while EN is
      - Source
    * - CLKDIV cycles per 16 tank cycles
      - whole circuit, codes 0, 8 and 15, settled
-     - 0.9999
      - 1.0000
-     - 1.0001
+     - 1.0000
+     - 1.0000
      -
      - startup
    * - Division ratio
@@ -523,16 +540,16 @@ divide-by-two stages, and is held low while EN is low. NOCLK is high while EN is
      - prescaler, tt
    * - NOCLK rise after the last CLKDIV edge
      - CLKDIV at 110 and 155 MHz before it stops
-     - 94.9
-     - 102.8 to 104.6
-     - 117.1
+     - 91.4
+     - 102.9 to 104.7
+     - 117.9
      - ns
      - clkmon
    * - NOCLK fall after the first CLKDIV edge
      - after enable
      - 0.8
      -
-     - 6.2
+     - 6.3
      - ns
      - clkmon
    * - Clock monitor supply current
@@ -543,8 +560,116 @@ divide-by-two stages, and is held low while EN is low. NOCLK is high while EN is
      - uA
      - clkmon, tt
 
-While CLKDIV runs, the monitor's ramp stays below 71 mV and NOCLK within 0.4 mV of VSS. The prescaler and
+While CLKDIV runs, the monitor's ramp stays below 77 mV and NOCLK within 0.4 mV of VSS. The prescaler and
 the clock monitor together draw under 0.1 mA at tt, part of the supply current above.
+
+Safe states
+~~~~~~~~~~~
+
+Two parts keep the outputs truthful when the tank does not run. A swing detector, NMOS rectifiers
+AC-coupled to LP and LN against a load of bias units, drives the internal clock gate RUN. While the tank
+swing is below its threshold, RUN holds the squarer's output gate, so CLK rests low, and puts the
+prescaler in its EN-low state, so CLKDIV rests low; the clock monitor then raises NOCLK about 100 ns after
+the last CLKDIV edge. The threshold is a ratio of bias currents against the rectifiers' transfer, with
+their gates at a replica's VGS, so it does not move with VREF or VBD; it rises with temperature. A
+quarter bias unit of hysteresis puts the release above the hold, and the clock starts once the swing
+passes the release, 18.7 to 30.9 ns after EN.
+
+A sense on a copy of the IBIAS diode holds the internal enable low while less than 3 to 6 uA flows. A
+lost or missing bias current therefore gives the disabled state: the tail mirror is clamped, VCTRL and
+the preset node are pulled to VDD, the tank stops, CLK and CLKDIV rest low and NOCLK is high. EN does not
+gate the sense, so a normal disable keeps the VCTRL preset and the next enable is unchanged. When the bias
+returns with EN high, the IP starts as from an enable, from VCTRL at VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 10 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Swing at which the clock is released
+     - swing rising at 2.5 mV/ns
+     - 0.308
+     - 0.345
+     - 0.405
+     - V
+     - swing
+   * - Swing at which the clock is held
+     - swing falling at 2.5 mV/ns
+     - 0.212
+     - 0.269
+     - 0.333
+     - V
+     - swing
+   * - Swing at which the clock is held
+     - swing falling at 10 mV/ns
+     - 0.167
+     - 0.229
+     - 0.296
+     - V
+     - swing
+   * - NOCLK rise after the swing falls below 0.1 V
+     - VREF stepped to VBD, code 8
+     - @STOP_MIN@
+     - @STOP_TYP@
+     - @STOP_MAX@
+     - ns
+     - tankstop
+   * - Partial-swing CLK or CLKDIV pulses once the swing is below 0.45 V
+     - VREF stepped to VBD, codes 0 and 8
+     - 0
+     - 0
+     - 0
+     -
+     - tankstop
+   * - NOCLK fall after VREF returns
+     - code 8
+     - @RET_MIN@
+     - @RET_TYP@
+     - @RET_MAX@
+     - ns
+     - tankstop
+   * - Highest differential swing after IBIAS is lost
+     - IBIAS to 0 with EN high, code 8
+     - @LOSS_MIN@
+     - @LOSS_TYP@
+     - @LOSS_MAX@
+     - V
+     - biasloss
+   * - NOCLK rise after IBIAS is lost
+     - IBIAS to 0 with EN high, code 8
+     - @NL_MIN@
+     - @NL_TYP@
+     - @NL_MAX@
+     - ns
+     - biasloss
+   * - NOCLK rise after IBIAS is lost, clock monitor alone
+     - CLKDIV at 110 MHz
+     - 5.1
+     - 6.2
+     - 10.7
+     - ns
+     - clkmon
+   * - Swing detector supply current
+     - swing 0.45 to 0.5 V
+     - 81
+     - 87
+     - 92
+     - uA
+     - swing
+
+The swing detector's figures come from its block bench, on its schematic, with the tank nodes driven
+through 125 ohm; the others from the whole circuit with the core extracted. The tankstop and biasloss
+figures cover the four corners from ``make crossings``, as do the partial pulses at codes 0 and 8. With
+mismatch, the release reaches @REL_MM@ V at ff_hot and the hold at 10 mV/ns falls to @FAST_MM@ V at ss_cold
+(8 samples at ss_cold, ss_hot and ff_hot), where the squarer stops giving full-swing edges at about 0.12 to
+0.16 V; eight mismatch samples of the tankstop bench at ss_cold gave no partial pulse on CLK or CLKDIV.
+With IBIAS missing from the start, the IP stays disabled, the swing stays under 1 mV and NOCLK stays high.
 
 Curves
 ------
@@ -553,14 +678,14 @@ Curves
 
    Frequency against trim code at the four corners. The bars mark the specification's 2.1 GHz floor at
    code 0 and 1.9 GHz ceiling at code 15. From the sweep runs of the ``signoff run`` of ``.ci/run`` on a
-   clean clone of commit 824f2c9 (extracted core), drawn by ``scripts/plot_frequency.py``; ``make curves``
+   clean clone of commit a6b4634 (extracted core), drawn by ``scripts/plot_frequency.py``; ``make curves``
    reruns them.
 
 .. figure:: settling_corners.png
 
    Tank envelope after EN rises at 5 ns, code 8, at the four corners. The dashed lines are the 0.5 to 0.7 V
    window, the dotted lines each corner's band of 10% about its final value, and the dots where the
-   envelope enters its band for good (tt 48.1 ns, ss_cold 14.4 ns, ss_hot 41.0 ns, ff_hot 63.4 ns after
+   envelope enters its band for good (tt 21.2 ns, ss_cold 16.3 ns, ss_hot 44.8 ns, ff_hot 66.5 ns after
    EN). From the startup runs of the same CI run (extracted core), drawn by ``scripts/plot_settling.py``;
    ``make curves`` reruns them.
 
@@ -705,7 +830,7 @@ Agreement with the transistors
 
 The ``model`` bench of ``signoff/purtone.toml`` fits the model at the corner, runs it at codes 0, 8 and
 15 and runs the transistor start-up beside it. The figures below come from the model bench of
-the ``signoff run`` of ``.ci/run`` on a clean clone of commit 824f2c9, with the extracted core.
+the ``signoff run`` of ``.ci/run`` on a clean clone of commit a6b4634, with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -720,115 +845,115 @@ the ``signoff run`` of ``.ci/run`` on a clean clone of commit 824f2c9, with the 
      - Loop margin, model (deg)
    * - tt, 0
      - 0.639
-     - 0.613
-     - 31.1
-     - 57.2
+     - 0.612
+     - 31.2
+     - 58.2
      - 2.272
-     - 2.281
+     - 2.277
      - 72.8
    * - tt, 8
      - 0.639
-     - 0.644
-     - 34.7
-     - 48.1
+     - 0.643
+     - 34.9
+     - 21.2
      - 1.907
-     - 1.915
+     - 1.913
      - 75.2
    * - tt, 15
      - 0.639
-     - 0.644
-     - 38.5
-     - 55.8
+     - 0.645
+     - 38.7
+     - 45.1
      - 1.703
-     - 1.708
+     - 1.707
      - 76.2
    * - ss_cold, 0
      - 0.634
-     - 0.607
-     - 25.4
-     - 39.1
+     - 0.610
+     - 23.4
+     - 16.6
      - 2.172
-     - 2.187
+     - 2.182
      - 71.3
    * - ss_cold, 8
      - 0.634
-     - 0.632
-     - 25.9
-     - 14.4
+     - 0.634
+     - 22.4
+     - 16.3
      - 1.814
-     - 1.826
+     - 1.823
      - 73.8
    * - ss_cold, 15
      - 0.634
-     - 0.640
-     - 29.5
-     - 15.2
+     - 0.641
+     - 27.1
+     - 16.3
      - 1.615
-     - 1.624
+     - 1.622
      - 75.2
    * - ss_hot, 0
      - 0.633
-     - 0.620
-     - 33.0
-     - 30.5
+     - 0.617
+     - 27.6
+     - 34.7
      - 2.160
-     - 2.164
+     - 2.160
      - 77.4
    * - ss_hot, 8
      - 0.633
-     - 0.629
-     - 12.8
-     - 41.0
+     - 0.628
+     - 13.7
+     - 44.8
      - 1.806
-     - 1.809
+     - 1.806
      - 80.8
    * - ss_hot, 15
      - 0.633
-     - 0.623
-     - 14.3
-     - 43.6
+     - 0.625
+     - 15.3
+     - 47.0
      - 1.609
-     - 1.609
+     - 1.608
      - 82.6
    * - ff_hot, 0
      - 0.644
-     - 0.634
-     - 37.4
-     - 64.9
+     - 0.632
+     - 37.2
+     - 69.9
      - 2.382
-     - 2.381
+     - 2.376
      - 73.1
    * - ff_hot, 8
      - 0.644
      - 0.653
-     - 42.5
-     - 63.4
+     - 42.1
+     - 66.5
      - 2.011
-     - 2.011
+     - 2.008
      - 75.5
    * - ff_hot, 15
      - 0.644
-     - 0.651
-     - 47.1
-     - 66.0
+     - 0.653
+     - 46.8
+     - 67.8
      - 1.802
-     - 1.799
+     - 1.797
      - 76.5
 
 The bench prints amp_error_pct, the worst amplitude error of the three codes, against the specification's
-model_agreement limit of 10%: 4.22% at tt, 4.43% at ss_cold, 2.06% at ss_hot and 1.61% at ff_hot. The own
+model_agreement limit of 10%: 4.39% at tt, 3.92% at ss_cold, 2.61% at ss_hot and 1.95% at ff_hot. The own
 row model_settling holds the ratio of the model's settling to the transistors' at code 0 within 0.67 to
-1.5: 0.543 at tt, 0.649 at ss_cold, 1.081 at ss_hot and 0.576 at ff_hot, so the row is missed at three
-corners and stands on the pending list.
+1.5: 0.536 at tt, 1.404 at ss_cold, 0.796 at ss_hot and 0.533 at ff_hot, so the row is missed at tt and
+ff_hot and stands on the pending list.
 
-The model's settled amplitude reads 1.6 to 4.4% above the transistors' at code 0, where the transistors
-settle lower, and within 1.6% of theirs at codes 8 and 15. Its frequency is within 0.7%. Its oscillation
+The model's settled amplitude reads 2.0 to 4.4% above the transistors' at code 0, where the transistors
+settle lower, and within 1.4% of theirs at codes 8 and 15. Its frequency is within 0.6%. Its oscillation
 grows from the moment of enable with the tail already at its table current, a few nanoseconds ahead of
 the transistors', so it winds up a higher start-up peak (0.84 V at tt and code 0 against 0.70 V) and
-decays from it sooner; where the transistors settle by the decay of their own peak (tt, ss_cold and
-ff_hot), the model settles in 0.54 to 0.65 of their time (see the note on the model's settling once the
-start winds the tail up). The loop margin is 71.3 to 82.6 deg at every code and corner, with a crossover
-of 2.9 to 8.7 MHz.
+decays from it sooner; where the transistors settle by the decay of their own peak (tt and ff_hot), the
+model settles in about 0.53 of their time (see the note on the model's settling once the start winds the
+tail up). The loop margin is 71.3 to 82.6 deg at every code and corner, with a crossover of 2.9 to
+8.7 MHz.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
@@ -837,8 +962,9 @@ The model has no phase noise, duty cycle, supply current or mismatch, and no dev
 start-up level. It has no voltage-limited regime of the pair, takes the tail current at one tail-node
 voltage, and takes the detector from a sine drive without the tank's common-mode ripple. A trim change
 moves the capacitance at once, so the bank's switching transient and the amplitude dip that the
-codestep bench records (0.475 V at ss_hot) are not in it. CLK is a square wave with no phase relation to
-the tank. The model is fitted at one corner at a time. Settling and reference-step records of the model
+codestep bench records (0.476 V at ss_hot) are not in it. CLK is a square wave with no phase relation to
+the tank, and it runs while the model's swing is above a fixed 0.2 V, without the swing detector's
+thresholds and hysteresis. The model has no IBIAS, so it has no bias sense either. The model is fitted at one corner at a time. Settling and reference-step records of the model
 beyond the CI corners are in the recorded runs (``make model-sweep``).
 
 Sources of the figures
@@ -856,13 +982,15 @@ where the bench has it. The model's figures are the model's, as its table says.
    * - Source
      - Run
    * - startup, startup mismatch, sweep, refstep, codestep, finestep, pnoise, finesweep, fineunit,
-       prescaler, clkmon, model against transistors
-     - the ``signoff run`` of ``.ci/run`` on a clean clone of commit 824f2c9 (its run folders under
+       prescaler, clkmon, swing, model against transistors; tankstop at ss_cold and ff_hot, biasloss at
+       ss_cold and ss_hot
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of commit a6b4634 (its run folders under
        ``build/signoff/purtone/spec``)
+   * - tankstop and biasloss at the other corners, swing and tankstop with mismatch
+     - ``make crossings`` on the circuit of commit a6b4634
    * - finetran
-     - not run by any row; from ``signoff sim signoff/purtone.toml`` with the block benches at tt, ss_cold
-       and ff_hot on the circuit of commit 497474c, whose fine bank and bias are those of this release
-       except the preset sink, which the fine bank does not use
+     - not run by any row; from ``signoff sim signoff/purtone.toml finetran`` at the four corners on the
+       circuit of commit a6b4634
    * - cond_disabled and the cases outside the operating conditions
-     - ``make conditions`` on the circuit of commit 824f2c9, at tt and code 8 (cond_disabled at tt, ss_cold
-       and ff_hot)
+     - ``make conditions`` on the circuit of commit a6b4634, at tt and code 8 (cond_disabled at the four
+       corners)

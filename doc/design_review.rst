@@ -228,14 +228,24 @@ yet and stands in ``signoff/pending``.
      - A lost IBIAS with EN high lets the amplifier take VCTRL to VSS, and the swing rises to 1.44 to
        1.54 V with the clock still running.
      - Serious
-     - Open. A lost bias must turn the tail off, stop the tank, hold the clock and raise NOCLK.
-     - Open (``failsafe_bias`` in the pending list).
+     - A copy of the IBIAS diode against a 200 kohm resistor senses the bias current, and below 3 to 6 uA it
+       holds the internal enable low. A lost or missing IBIAS then gives the disabled state: the tail mirror
+       is clamped, VCTRL is pulled to VDD through the preset node, the clock is held and NOCLK rises (note on
+       the bias sense's speed).
+     - Own rows ``swing_after_loss`` (at most 0.8 V) and ``noclk_after_loss`` (at most 400 ns) on the
+       biasloss bench at ss_cold and ss_hot, with IBIAS lost at 120 ns and missing from the start; every
+       corner and crossing in ``make crossings``; fault ``clkmon_pin_enable``.
    * - H3
      - With the tank stopped by VREF at VBD, the squarer and prescaler turn the tank's noise into CLKDIV edges
        at ff_hot, and NOCLK never rises.
      - Serious
-     - Open. A stopped tank must make no edges.
-     - Open (``stopped_tank`` in the pending list).
+     - A swing detector of its own, NMOS rectifiers on both tank nodes against a load of bias units, holds the
+       squarer's clock gate and puts the prescaler in its EN-low state while the swing is below 0.21 to
+       0.33 V, and releases them above 0.31 to 0.40 V. CLK and CLKDIV then rest low and the clock monitor
+       raises NOCLK (note on the swing detector's threshold).
+     - Own rows ``noclk_after_stop`` (at most 200 ns) and ``partial_pulses`` (none) on the tankstop bench at
+       ss_cold and ff_hot, ``swing_release`` and ``swing_hold`` on the swing bench at every corner; every
+       corner and crossing, at codes 0 and 8, in ``make crossings``.
    * - H4
      - A frequency read from a transient runs slow by about (wh)^2/12 for a step h, and the warp moves when
        the step pattern does, so the fine steps in finestep read -0.2 to +0.81 MHz against -2.9 MHz.
@@ -253,20 +263,26 @@ yet and stands in ``signoff/pending``.
      - Neither planned way of detecting a stopped tank works: VDET sits above VREP at zero swing with VREF at
        VBD, and 77 of 158 edges after the tank died at ff_hot were full swing.
      - Serious
-     - Open. The stop is to be detected from the tank swing against a threshold of its own.
-     - Open (``stopped_tank``).
+     - The swing detector's threshold is a ratio of bias currents against the rectifiers' transfer, with their
+       gates at a replica's VGS, so neither VREF nor VBD enters it. It moves with temperature, from 0.21 V
+       (hold) at ss_cold to 0.40 V (release) at ff_hot. The full-swing count is not used.
+     - As H3.
    * - P2
      - With the bias lost, the clock monitor's ramp is charged only by leakage and NOCLK would take about
        200 us to rise.
      - Serious
-     - Open, with the fail-safe bias.
-     - Open (``failsafe_bias``).
+     - A lost bias drops the internal enable, and the clock monitor's ramp is pulled to VDD while that enable
+       is low, so NOCLK rises within 5 to 11 ns of the loss in the clock monitor's bench and within 15 ns on
+       the whole circuit.
+     - Own row ``clkmon_lost`` on the clock monitor's bench, which removes IBIAS while CLKDIV runs; the
+       biasloss rows of H2.
    * - P3
      - Taken literally, the fail-safe would send VCTRL to VDD at every disable and remove the start preset.
      - Serious
-     - Open. The loss is to be sensed on a node that EN does not gate. The presets of the slow hot corner's
-       repair take their current from copies of the IBIAS diode, which EN does not gate either.
-     - Open (``failsafe_bias``); ``preset_offset`` and ``settling`` at every corner.
+     - The bias is sensed on a copy of the IBIAS diode, which EN does not gate, and only a lost bias takes
+       VCTRL to VDD. With EN low and the bias present the tail is clamped and VCTRL keeps its preset, as
+       before.
+     - ``preset_offset``, ``settling`` and ``settle_2pct`` at every corner.
    * - P4
      - A fourth corner adds a third to every bench and CI goes past 30 minutes as the benches stood.
      - Serious

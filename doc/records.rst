@@ -4,7 +4,7 @@ Recorded runs
 These runs sit outside the rows of the sign-off configuration, or print figures beside its rows that a
 design question needs. Where a section names a bench at CORNER, the figures were read from that bench's
 run folders (build/signoff/purtone/spec/BENCH/CORNER) in the `signoff run` of `.ci/run` on a clean clone
-of commit 824f2c9, the circuit repaired for the slow hot corner (ss_hot), on 8 cores with the machine to
+of commit a6b4634, the circuit with the swing detector and the bias sense, on 8 cores with the machine to
 itself. Whole-circuit benches in that run simulate the extracted core (pair, tail and bank, capacitance
 only) with the other blocks as schematics. The tables of the sections on start-up, mismatch, reference
 step, code step and fine step are typed from those run folders by ``scripts/records_tables.py``. Sections
@@ -37,129 +37,129 @@ oscillates. The figures are from the startup bench at CORNER, codes 0, 8 and 15.
      - Supply (mA)
    * - tt, 0
      - 1.195
-     - 1.192
-     - 3.72
+     - 1.202
+     - 3.39
      - 2.94
-     - 57.2
-     - 81.8
-     - 0.613
-     - 0.705
-     - 4.73
+     - 58.2
+     - 84.5
+     - 0.612
+     - 0.696
+     - 4.83
    * - tt, 8
      - 1.128
-     - 1.130
-     - 3.66
+     - 1.139
+     - 3.53
      - 4.52
-     - 48.1
-     - 87.8
-     - 0.644
-     - 0.712
-     - 6.42
+     - 21.2
+     - 93.6
+     - 0.643
+     - 0.704
+     - 6.50
    * - tt, 15
      - 1.089
-     - 1.088
-     - 6.33
-     - 5.40
-     - 55.7
-     - 92.3
-     - 0.644
-     - 0.732
-     - 7.38
+     - 1.098
+     - 4.59
+     - 5.42
+     - 45.1
+     - 89.6
+     - 0.645
+     - 0.710
+     - 7.49
    * - ss_cold, 0
      - 0.815
-     - 0.800
-     - 3.00
-     - 2.83
-     - 39.1
-     - 71.7
-     - 0.607
-     - 0.678
-     - 4.34
+     - 0.804
+     - 2.98
+     - 2.85
+     - 16.6
+     - 68.6
+     - 0.610
+     - 0.656
+     - 4.46
    * - ss_cold, 8
      - 0.758
-     - 0.747
-     - 3.79
-     - 4.40
-     - 14.4
-     - 73.3
-     - 0.632
-     - 0.685
-     - 6.04
+     - 0.751
+     - 3.55
+     - 4.42
+     - 16.3
+     - 71.1
+     - 0.634
+     - 0.668
+     - 6.15
    * - ss_cold, 15
-     - 0.731
-     - 0.717
-     - 4.90
-     - 5.32
-     - 15.2
-     - 79.9
-     - 0.640
-     - 0.700
-     - 7.07
+     - 0.730
+     - 0.719
+     - 6.07
+     - 5.33
+     - 16.3
+     - 72.7
+     - 0.641
+     - 0.681
+     - 7.17
    * - ss_hot, 0
      - 1.064
-     - 1.064
-     - 2.56
-     - 3.41
-     - 30.5
-     - 99.6
-     - 0.620
-     - 0.650
-     - 5.06
+     - 1.076
+     - 2.82
+     - 3.40
+     - 34.7
+     - 87.7
+     - 0.617
+     - 0.637
+     - 5.14
    * - ss_hot, 8
      - 0.986
-     - 0.987
-     - 3.95
-     - 5.60
-     - 41.0
-     - 71.4
+     - 0.999
+     - 4.04
+     - 5.61
+     - 44.8
+     - 77.7
+     - 0.628
      - 0.629
-     - 0.629
-     - 7.47
+     - 7.57
    * - ss_hot, 15
      - 0.942
-     - 0.942
-     - 5.42
-     - 6.93
-     - 43.6
-     - 87.4
-     - 0.623
-     - 0.626
-     - 8.95
+     - 0.952
+     - 5.13
+     - 6.95
+     - 47.0
+     - 92.8
+     - 0.625
+     - 0.628
+     - 9.07
    * - ff_hot, 0
      - 1.608
-     - 1.605
-     - 3.86
+     - 1.614
+     - 3.43
      - 3.28
-     - 64.9
-     - 89.5
-     - 0.634
-     - 0.751
-     - 5.53
+     - 69.9
+     - 94.3
+     - 0.632
+     - 0.756
+     - 5.63
    * - ff_hot, 8
      - 1.527
-     - 1.528
-     - 4.45
-     - 4.93
-     - 63.4
-     - 97.4
+     - 1.538
+     - 4.01
+     - 4.94
+     - 66.5
+     - 102.3
      - 0.653
-     - 0.746
-     - 7.27
+     - 0.745
+     - 7.38
    * - ff_hot, 15
      - 1.473
-     - 1.472
-     - 5.48
-     - 5.93
-     - 66.0
-     - 98.0
-     - 0.651
-     - 0.766
-     - 8.37
+     - 1.482
+     - 6.36
+     - 5.95
+     - 67.8
+     - 100.9
+     - 0.653
+     - 0.760
+     - 8.50
 
-The highest peak after enable is 0.766 V (own row startup_peak, at most 0.8 V), at ff_hot, where the
+The highest peak after enable is 0.760 V (own row startup_peak, at most 0.8 V), at ff_hot, where the
 amplifier winds the tail up most while the oscillation grows from noise. The slowest settling within 2%
-is 99.6 ns, at ss_hot and code 0. The note on settling at the slow hot corner gives the causes of the
-earlier 215 ns there and their fixes.
+is 102.3 ns, at ff_hot and code 8. The note on settling at the slow hot corner gives the causes of an
+earlier 215 ns at ss_hot and their fixes.
 
 Mismatch
 --------
@@ -176,88 +176,86 @@ The startup bench at CORNER with 8 seeds at each corner and code (96 runs).
      - Settling, 2% (ns)
      - Highest peak (V)
    * - tt, 0
-     - 0.583 to 0.614
-     - 51.2 to 52.8
-     - 51.1 to 57.8
-     - 77.3 to 86.3
-     - 0.660 to 0.704
+     - 0.583 to 0.617
+     - 51.5 to 53.2
+     - 53.0 to 60.6
+     - 79.7 to 89.1
+     - 0.648 to 0.693
    * - tt, 8
-     - 0.611 to 0.651
-     - 49.9 to 51.2
-     - 18.2 to 51.8
-     - 81.1 to 92.4
-     - 0.673 to 0.712
+     - 0.610 to 0.647
+     - 50.1 to 51.5
+     - 20.0 to 52.2
+     - 85.8 to 93.5
+     - 0.662 to 0.702
    * - tt, 15
      - 0.614 to 0.650
-     - 49.6 to 50.9
-     - 15.3 to 53.0
-     - 83.9 to 90.6
-     - 0.671 to 0.719
+     - 49.9 to 51.1
+     - 17.1 to 52.9
+     - 83.6 to 92.8
+     - 0.665 to 0.701
    * - ss_cold, 0
-     - 0.573 to 0.610
-     - 50.6 to 52.8
-     - 13.1 to 47.4
-     - 62.2 to 78.3
-     - 0.633 to 0.723
+     - 0.576 to 0.611
+     - 50.8 to 53.5
+     - 15.0 to 42.0
+     - 62.7 to 78.1
+     - 0.625 to 0.712
    * - ss_cold, 8
-     - 0.598 to 0.635
-     - 49.3 to 51.2
-     - 12.5 to 41.0
-     - 63.2 to 78.7
-     - 0.640 to 0.719
+     - 0.597 to 0.636
+     - 49.4 to 51.6
+     - 14.5 to 41.6
+     - 26.8 to 78.4
+     - 0.630 to 0.718
    * - ss_cold, 15
-     - 0.605 to 0.643
-     - 49.1 to 50.7
-     - 12.4 to 41.8
-     - 52.1 to 80.0
-     - 0.641 to 0.724
+     - 0.606 to 0.645
+     - 49.2 to 51.1
+     - 14.7 to 37.8
+     - 27.8 to 80.3
+     - 0.637 to 0.719
    * - ss_hot, 0
-     - 0.586 to 0.623
-     - 50.1 to 53.2
-     - 22.2 to 38.7
-     - 87.2 to 105.2
-     - 0.607 to 0.651
+     - 0.586 to 0.622
+     - 50.5 to 53.8
+     - 25.6 to 41.1
+     - 55.5 to 102.9
+     - 0.608 to 0.652
    * - ss_hot, 8
-     - 0.593 to 0.629
-     - 49.6 to 51.9
-     - 31.6 to 53.4
-     - 52.6 to 92.9
-     - 0.594 to 0.630
+     - 0.595 to 0.634
+     - 49.8 to 52.1
+     - 35.8 to 53.7
+     - 60.7 to 93.5
+     - 0.596 to 0.636
    * - ss_hot, 15
-     - 0.593 to 0.628
-     - 49.5 to 51.4
-     - 34.8 to 58.6
-     - 74.5 to 103.3
-     - 0.596 to 0.632
+     - 0.590 to 0.628
+     - 49.8 to 51.8
+     - 39.5 to 58.6
+     - 78.4 to 104.9
+     - 0.593 to 0.632
    * - ff_hot, 0
-     - 0.604 to 0.635
-     - 50.2 to 51.9
-     - 63.9 to 67.1
-     - 87.6 to 94.7
-     - 0.703 to 0.750
+     - 0.603 to 0.638
+     - 50.7 to 51.9
+     - 63.2 to 72.1
+     - 89.3 to 99.2
+     - 0.699 to 0.739
    * - ff_hot, 8
      - 0.618 to 0.653
-     - 49.2 to 50.7
-     - 49.8 to 62.7
-     - 92.1 to 98.9
-     - 0.703 to 0.739
+     - 49.6 to 50.8
+     - 55.1 to 66.8
+     - 94.0 to 102.3
+     - 0.693 to 0.734
    * - ff_hot, 15
-     - 0.618 to 0.654
-     - 49.0 to 50.3
-     - 52.8 to 64.2
-     - 95.1 to 98.2
-     - 0.709 to 0.754
+     - 0.619 to 0.658
+     - 49.4 to 50.4
+     - 52.0 to 66.0
+     - 95.1 to 101.3
+     - 0.699 to 0.742
 
-The amplitude with mismatch is 0.573 to 0.654 V, and the aim of 0.55 to 0.65 V is missed only by the
-highest sample at ff_hot, which reads 0.654 V.
+The amplitude with mismatch is 0.576 to 0.658 V, and the aim of 0.55 to 0.65 V is missed only by the
+highest samples at ff_hot, up to 0.658 V.
 
 Noise source scaling
 --------------------
 
-Earlier circuit: recorded before the spread-spectrum blocks and the start-up repairs, not rerun.
-
 The trrandom current that stands in for device noise was scaled by 0.1 and by 10 at code 15 and ss_cold,
-with the extracted core.
+with the extracted core, on the circuit of commit a6b4634.
 ``signoff sim signoff/purtone.toml startup --corner ss_cold --samples 0 --at code=15 --at noise_scale=0.1,10``.
 
 .. list-table::
@@ -267,17 +265,17 @@ with the extracted core.
      - Settling (ns)
      - Amplitude (V)
    * - 0.1
-     - 59.06
-     - 0.617
+     - 16.97
+     - 0.641
    * - 1 (startup at ss_cold, code 15)
-     - 59.07
-     - 0.617
+     - 16.29
+     - 0.642
    * - 10
-     - 59.67
-     - 0.617
+     - 16.55
+     - 0.641
 
-The settling time moves by 0.6 ns over a factor of 100 in the source, a few growth time constants of
-the start-up, so the figure does not depend on the stand-in.
+The settling time moves by 0.7 ns over a factor of 100 in the source, so the figure does not depend on
+the stand-in.
 
 Detector
 --------
@@ -292,9 +290,10 @@ Reference step
 --------------
 
 The refstep bench at CORNER, codes 0 and 15 (overshoot in % of the amplitude step). VREF rises 20 mV at
-120 ns and falls back at 230 ns. At ss_hot and code 15, where the loop is slowest, the envelope has not
+135 ns and falls back at 245 ns. At ss_hot and code 15, where the loop is slowest, the envelope has not
 quite settled within the 110 ns after each step, and the overshoot figure there counts part of the
-remaining approach.
+remaining approach. The steps came at 120 and 230 ns until the swing at ff_hot and code 15 was found
+still moving by 2.0% before the first step (note on the reference step's lead).
 
 .. list-table::
    :header-rows: 1
@@ -303,37 +302,38 @@ remaining approach.
      - 20 mV rise
      - 20 mV fall
    * - tt, 0
-     - 3.50
-     - 1.34
+     - 1.47
+     - 5.12
    * - tt, 15
-     - 4.08
-     - 1.50
+     - 0.86
+     - 2.00
    * - ss_cold, 0
-     - 4.10
-     - 2.97
+     - 3.12
+     - 6.04
    * - ss_cold, 15
-     - 3.09
-     - 1.44
+     - 2.10
+     - 2.89
    * - ss_hot, 0
-     - 1.94
-     - 3.94
+     - 5.09
+     - 3.73
    * - ss_hot, 15
-     - 7.50
-     - 9.51
+     - 7.26
+     - 4.76
    * - ff_hot, 0
-     - 5.42
-     - 3.61
+     - 5.93
+     - 8.72
    * - ff_hot, 15
-     - 1.69
-     - 0.63
+     - 1.70
+     - 1.61
 
 Code step
 ---------
 
 The codestep bench at CORNER steps all four trim bits at once from code 7 to 8 at 130 ns and back at
 230 ns. The lowest amplitude leaves the 0.5 to 0.7 V window for a few nanoseconds after the 7 to 8 step at
-ss_hot, and the highest within 2 ns of it at ss_cold (own rows codestep_amp_min and codestep_amp_max, on
-the pending list). The cause and the attempts are in the note on the amplitude dip at a code step.
+ss_hot and ss_cold (own row codestep_amp_min, on the pending list), and the highest, within 2 ns of it,
+stays under 0.7 V at 0.698 V (own row codestep_amp_max). The cause and the attempts are in the note on the
+amplitude dip at a code step.
 
 .. list-table::
    :header-rows: 1
@@ -343,37 +343,37 @@ the pending list). The cause and the attempts are in the note on the amplitude d
      - ss_hot
      - ff_hot
    * - frequency at code 7, before (GHz)
-     - 1.863
-     - 1.845
-     - 2.049
+     - 1.860
+     - 1.843
+     - 2.046
    * - frequency at code 8 (GHz)
-     - 1.823
-     - 1.807
-     - 2.010
+     - 1.821
+     - 1.805
+     - 2.007
    * - frequency at code 7, after (GHz)
-     - 1.859
-     - 1.842
-     - 2.047
+     - 1.856
+     - 1.840
+     - 2.044
    * - fastest tank cycle after 7 to 8 (GHz)
-     - 2.182
-     - 2.080
-     - 2.219
+     - 2.106
+     - 2.122
+     - 2.317
    * - amplitude before (V)
      - 0.633
-     - 0.622
-     - 0.666
+     - 0.624
+     - 0.659
    * - lowest amplitude after 7 to 8 (V)
-     - 0.5040
-     - 0.4748
-     - 0.5197
+     - 0.4832
+     - 0.4756
+     - 0.5280
    * - lowest amplitude after 8 to 7 (V)
-     - 0.5284
-     - 0.5453
-     - 0.5486
+     - 0.5189
+     - 0.5259
+     - 0.5458
    * - highest amplitude after the steps (V)
-     - 0.7184
-     - 0.6873
-     - 0.6955
+     - 0.6918
+     - 0.6981
+     - 0.6975
    * - CLK cycles per tank cycle through the steps
      - 1.000
      - 1.000
@@ -384,8 +384,8 @@ Fine step
 
 The finestep bench at CORNER steps the fine code one unit each 50 ns at coarse code 8, from 15 to 30 in
 one run and from 30 to 15 in another, after 110 ns of start-up. The rows at ss_hot come from
-``signoff sim signoff/purtone.toml finestep --corner ss_hot`` on the same circuit, with the bench's
-earlier start-up of 150 ns.
+``signoff sim signoff/purtone.toml finestep --corner ss_hot --samples 0 --at down=0,1`` on the same
+circuit.
 
 .. list-table::
    :header-rows: 1
@@ -398,46 +398,46 @@ earlier start-up of 150 ns.
      - Highest amplitude (V)
      - CLK cycles per tank cycle
    * - ss_cold, 15 to 30
-     - 1.7791
-     - 1.7359
-     - 0.638
-     - 0.6263
-     - 0.6423
+     - 1.7770
+     - 1.7339
+     - 0.639
+     - 0.6256
+     - 0.6417
      - 1.0000
    * - ss_cold, 30 to 15
-     - 1.7360
-     - 1.7791
-     - 0.643
-     - 0.6274
-     - 0.6465
-     - 1.0000
-   * - ff_hot, 15 to 30
-     - 1.9651
-     - 1.9224
-     - 0.669
-     - 0.6361
-     - 0.6814
-     - 1.0000
-   * - ff_hot, 30 to 15
-     - 1.9226
-     - 1.9649
-     - 0.664
-     - 0.6398
-     - 0.6767
+     - 1.7338
+     - 1.7770
+     - 0.638
+     - 0.6285
+     - 0.6414
      - 1.0000
    * - ss_hot, 15 to 30
-     - 1.7626
-     - 1.7199
-     - 0.627
-     - 0.6187
-     - 0.6375
+     - 1.7604
+     - 1.7180
+     - 0.618
+     - 0.6124
+     - 0.6360
      - 1.0000
    * - ss_hot, 30 to 15
-     - 1.7198
-     - 1.7627
-     - 0.628
-     - 0.6248
-     - 0.6362
+     - 1.7177
+     - 1.7606
+     - 0.614
+     - 0.6058
+     - 0.6406
+     - 1.0000
+   * - ff_hot, 15 to 30
+     - 1.9625
+     - 1.9199
+     - 0.671
+     - 0.6410
+     - 0.6837
+     - 1.0000
+   * - ff_hot, 30 to 15
+     - 1.9201
+     - 1.9623
+     - 0.668
+     - 0.6422
+     - 0.6811
      - 1.0000
 
 Squarer at the highest frequency and lowest amplitude
@@ -445,6 +445,7 @@ Squarer at the highest frequency and lowest amplitude
 
 The squarer_start bench at CORNER drives 2.46 GHz at 0.25 V peak on each tank node. CLK toggles rail to
 rail on every cycle from 4.9 ns after EN at tt, 6.5 ns at ss_cold, 7.7 ns at ss_hot and 4.1 ns at ff_hot.
+The bench ties the squarer's clock gate to EN; in the whole circuit the swing detector releases it later.
 
 Phase noise estimate
 --------------------
@@ -462,25 +463,25 @@ operating point.
      - Tail, .noise bias (mA)
      - Tank frequency (GHz)
    * - tt
-     - -122.2
-     - 4.50
-     - 4.45
-     - 1.915
+     - -122.3
+     - 4.51
+     - 4.46
+     - 1.913
    * - ss_cold
      - -123.6
-     - 4.41
-     - 4.35
-     - 1.826
+     - 4.42
+     - 4.36
+     - 1.823
    * - ss_hot
-     - -121.1
+     - -121.2
      - 5.53
      - 5.48
-     - 1.809
+     - 1.806
    * - ff_hot
-     - -120.7
-     - 4.90
-     - 4.86
-     - 2.011
+     - -120.8
+     - 4.91
+     - 4.88
+     - 2.008
 
 Extracted core
 --------------
@@ -507,11 +508,8 @@ Each cell's area and wiring capacitance come from its own configuration in the s
      - 23523
      - 2135
 
-Earlier circuit for the rest of this section: the comparison below was recorded on the bank before its
-precharge devices and the fine bank, and was not rerun.
-
 The sweep bench at CORNER gives the extracted figures. The schematic figures come from
-``signoff sim signoff/purtone.toml sweep --corner CORNER --schematic`` on the same circuits.
+``signoff sim signoff/purtone.toml sweep --corner CORNER --schematic`` on the circuit of commit a6b4634.
 
 .. list-table::
    :header-rows: 1
@@ -522,28 +520,25 @@ The sweep bench at CORNER gives the extracted figures. The schematic figures com
      - Code 15, schematic (GHz)
      - Code 15, extracted (GHz)
    * - tt
-     - 2.459
-     - 2.299 (-6.5%)
-     - 1.763
-     - 1.709 (-3.0%)
+     - 2.442
+     - 2.277 (-6.7%)
+     - 1.759
+     - 1.707 (-3.0%)
    * - ss_cold
-     - 2.342
-     - 2.203 (-5.9%)
-     - 1.670
-     - 1.625 (-2.7%)
+     - 2.326
+     - 2.182 (-6.2%)
+     - 1.667
+     - 1.622 (-2.7%)
    * - ff_hot
-     - 2.584
-     - 2.400 (-7.1%)
-     - 1.865
-     - 1.800 (-3.5%)
+     - 2.564
+     - 2.376 (-7.3%)
+     - 1.860
+     - 1.797 (-3.4%)
 
-The fixed MIMs were cut from 22.8 um to 21 um after the first extracted sweep put code 0 at 2.057 GHz at
-ss_cold. Magic's sky130 rules count the metal4 to metal3 overlap (84 aF/um2 and its edges) across each
-MIM on top of the device, 12.6 fF on a unit MIM and about 460 fF in the whole bank. With those
-capacitors taken out of a copy of the extracted bank (22.8 um fixed MIMs), the tank bench moved code 0 by
-about 2% and code 15 by about 2% less than the extracted netlist does. The rows therefore judge a
-slightly pessimistic code 0 and a slightly optimistic code 15. The schematic has no wiring at all, so its
-1.865 GHz at code 15 and ff_hot is an upper bound on the drawn core, and it stays under 1.9 GHz.
+Magic's sky130 rules count the metal4 to metal3 overlap (84 aF/um2 and its edges) across each MIM on top
+of the device, about 460 fF in the whole bank, so the rows judge a slightly pessimistic code 0 and a
+slightly optimistic code 15 (note on the bank's extracted centre). The schematic has no wiring at all, so
+its 1.860 GHz at code 15 and ff_hot is an upper bound on the drawn core, and it stays under 1.9 GHz.
 
 Crossings
 ---------
@@ -682,14 +677,12 @@ coefficient.
 Model sweep
 -----------
 
-Earlier circuit: recorded before the spread-spectrum blocks and the start-up repairs, not rerun.
-
 ``make model-sweep`` runs the ``model_sweep`` bench of ``signoff/modelsweep/purtone.toml`` at tt, ss and
 ff (each with its own passive corner), at -40, 27 and 125 C and 1.8 V. At each corner it runs the tank
 bench at all 16 codes and the detector at each code's frequency, fits the model, runs it at every code,
 and steps VREF by 20 mV up at 250 ns and back down at 400 ns at codes 0 and 15. The tables are typed by
-``scripts/model_sweep_table.py`` from that run, on the commit that added the saturation runs to the
-model, with the core extracted. Every figure below is the model's.
+``scripts/model_sweep_table.py`` from that run, on the circuit of commit a6b4634, with the core
+extracted. Every figure below is the model's.
 
 .. list-table:: Settled amplitude (V)
    :header-rows: 1
@@ -705,164 +698,164 @@ model, with the core extracted. Every figure below is the model's.
      - ff_27
      - ff_125
    * - 0
-     - 0.636
+     - 0.637
+     - 0.639
      - 0.638
-     - 0.643
-     - 0.632
-     - 0.636
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
      - 0.644
-     - 0.638
-     - 0.642
      - 0.645
    * - 1
-     - 0.635
-     - 0.638
-     - 0.644
-     - 0.632
-     - 0.636
-     - 0.644
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 2
-     - 0.636
-     - 0.639
-     - 0.644
-     - 0.632
-     - 0.636
-     - 0.644
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 3
-     - 0.636
-     - 0.639
-     - 0.644
-     - 0.632
-     - 0.636
-     - 0.643
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 4
-     - 0.636
-     - 0.639
-     - 0.644
-     - 0.632
-     - 0.636
-     - 0.642
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 5
-     - 0.636
-     - 0.639
-     - 0.644
-     - 0.632
-     - 0.636
-     - 0.641
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 6
-     - 0.636
-     - 0.639
-     - 0.643
-     - 0.632
-     - 0.636
-     - 0.639
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 7
-     - 0.636
-     - 0.639
-     - 0.643
-     - 0.632
-     - 0.636
      - 0.637
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 8
-     - 0.636
-     - 0.639
-     - 0.642
-     - 0.632
-     - 0.635
-     - 0.635
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 9
-     - 0.636
-     - 0.639
-     - 0.642
-     - 0.632
-     - 0.635
-     - 0.634
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 10
-     - 0.636
-     - 0.639
-     - 0.641
-     - 0.632
-     - 0.635
-     - 0.632
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 11
-     - 0.636
-     - 0.639
-     - 0.640
-     - 0.632
-     - 0.635
-     - 0.630
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 12
-     - 0.636
-     - 0.639
-     - 0.640
-     - 0.632
-     - 0.634
-     - 0.627
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 13
-     - 0.636
-     - 0.639
-     - 0.639
-     - 0.632
-     - 0.634
-     - 0.625
-     - 0.638
-     - 0.642
-     - 0.646
-   * - 14
-     - 0.636
      - 0.639
      - 0.638
-     - 0.632
      - 0.633
-     - 0.623
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 2
+     - 0.637
+     - 0.639
      - 0.638
-     - 0.642
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 3
+     - 0.637
+     - 0.639
+     - 0.638
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 4
+     - 0.637
+     - 0.639
+     - 0.638
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 5
+     - 0.637
+     - 0.639
+     - 0.638
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 6
+     - 0.637
+     - 0.639
+     - 0.638
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 7
+     - 0.637
+     - 0.639
+     - 0.638
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 8
+     - 0.637
+     - 0.639
+     - 0.638
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 9
+     - 0.637
+     - 0.639
+     - 0.638
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 10
+     - 0.637
+     - 0.639
+     - 0.638
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 11
+     - 0.637
+     - 0.639
+     - 0.638
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 12
+     - 0.637
+     - 0.639
+     - 0.638
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 13
+     - 0.637
+     - 0.639
+     - 0.638
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
+     - 0.645
+   * - 14
+     - 0.637
+     - 0.639
+     - 0.638
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
      - 0.645
    * - 15
-     - 0.636
-     - 0.638
      - 0.637
-     - 0.632
-     - 0.633
-     - 0.621
+     - 0.639
      - 0.638
-     - 0.642
+     - 0.633
+     - 0.634
+     - 0.633
+     - 0.640
+     - 0.644
      - 0.645
 
 .. list-table:: Settling after enable (ns)
@@ -879,165 +872,165 @@ model, with the core extracted. Every figure below is the model's.
      - ff_27
      - ff_125
    * - 0
-     - 61.1
-     - 80.5
-     - 105.6
-     - 71.7
-     - 92.0
-     - 113.6
-     - 50.0
-     - 66.8
-     - 92.3
-   * - 1
-     - 61.4
-     - 80.0
-     - 103.1
-     - 71.2
-     - 90.0
-     - 107.8
-     - 50.4
-     - 67.0
-     - 91.5
-   * - 2
-     - 61.2
-     - 79.0
-     - 99.7
-     - 70.2
-     - 87.2
-     - 100.4
-     - 50.6
-     - 66.8
-     - 90.2
-   * - 3
-     - 61.0
-     - 77.8
-     - 95.9
-     - 68.8
-     - 84.0
-     - 91.9
-     - 50.8
-     - 66.5
-     - 88.6
-   * - 4
-     - 60.5
-     - 76.1
-     - 90.8
-     - 67.0
-     - 79.5
-     - 80.0
-     - 50.8
-     - 66.0
-     - 86.3
-   * - 5
-     - 59.7
-     - 74.0
-     - 85.0
-     - 64.8
-     - 74.5
-     - 65.7
-     - 50.8
-     - 65.4
-     - 83.9
-   * - 6
-     - 59.0
-     - 71.8
-     - 78.5
-     - 62.1
-     - 68.7
-     - 47.7
-     - 50.7
-     - 64.7
-     - 81.2
-   * - 7
-     - 58.0
-     - 69.2
-     - 70.6
-     - 59.1
-     - 61.6
+     - 25.8
+     - 31.2
+     - 39.1
+     - 26.6
+     - 30.1
+     - 34.9
      - 22.2
-     - 50.5
-     - 63.6
-     - 78.0
-   * - 8
-     - 56.6
-     - 65.8
-     - 60.6
-     - 55.4
-     - 52.6
-     - 9.6
-     - 50.2
-     - 62.5
-     - 74.0
-   * - 9
-     - 55.5
-     - 62.8
-     - 50.5
-     - 52.0
-     - 43.9
-     - 10.3
-     - 50.0
-     - 61.5
-     - 70.2
-   * - 10
-     - 54.2
-     - 59.4
-     - 37.9
-     - 48.0
-     - 33.0
-     - 11.2
-     - 49.8
-     - 60.2
-     - 65.7
-   * - 11
-     - 53.0
-     - 55.8
-     - 23.1
-     - 44.0
-     - 9.1
-     - 12.1
-     - 49.4
-     - 59.0
-     - 61.1
-   * - 12
-     - 51.6
-     - 51.8
-     - 9.7
-     - 39.4
-     - 9.6
-     - 13.2
-     - 49.1
-     - 57.6
-     - 56.0
-   * - 13
-     - 50.0
-     - 47.3
-     - 10.2
-     - 34.0
-     - 10.1
-     - 14.6
-     - 48.7
-     - 56.2
-     - 50.0
-   * - 14
-     - 48.5
-     - 42.3
-     - 10.8
+     - 27.6
+     - 37.6
+   * - 1
+     - 26.1
+     - 31.6
+     - 39.0
+     - 26.5
+     - 29.2
+     - 31.3
+     - 22.5
      - 28.0
-     - 10.7
-     - 16.6
-     - 48.4
-     - 54.5
+     - 38.2
+   * - 2
+     - 26.4
+     - 31.5
+     - 38.1
+     - 25.7
+     - 26.7
+     - 11.8
+     - 22.9
+     - 28.2
+     - 38.6
+   * - 3
+     - 26.7
+     - 31.9
+     - 38.2
+     - 25.7
+     - 25.9
+     - 12.1
+     - 23.1
+     - 28.7
+     - 39.2
+   * - 4
+     - 26.9
+     - 31.9
+     - 37.6
+     - 25.3
+     - 24.4
+     - 12.2
+     - 23.5
+     - 28.9
+     - 39.4
+   * - 5
+     - 27.3
+     - 32.4
+     - 37.7
+     - 25.4
+     - 23.4
+     - 12.4
+     - 23.8
+     - 29.4
+     - 40.1
+   * - 6
+     - 27.5
+     - 32.4
+     - 36.7
+     - 24.4
+     - 11.2
+     - 13.0
+     - 24.1
+     - 29.7
+     - 40.4
+   * - 7
+     - 27.9
+     - 32.8
+     - 36.9
+     - 24.8
+     - 11.2
+     - 13.2
+     - 24.4
+     - 30.1
+     - 41.1
+   * - 8
+     - 28.9
+     - 34.9
+     - 40.2
+     - 29.1
+     - 30.0
+     - 11.8
+     - 24.8
+     - 31.0
+     - 42.2
+   * - 9
+     - 29.4
+     - 35.5
+     - 41.0
+     - 29.8
+     - 30.7
+     - 11.9
+     - 25.1
+     - 31.5
+     - 43.0
+   * - 10
+     - 29.6
+     - 35.9
+     - 40.6
+     - 29.9
+     - 30.1
+     - 12.3
+     - 25.3
+     - 31.9
      - 43.5
+   * - 11
+     - 30.1
+     - 36.5
+     - 41.7
+     - 30.6
+     - 31.0
+     - 12.4
+     - 25.6
+     - 32.4
+     - 44.5
+   * - 12
+     - 30.4
+     - 37.0
+     - 42.2
+     - 31.0
+     - 31.8
+     - 12.4
+     - 25.9
+     - 32.7
+     - 44.9
+   * - 13
+     - 30.9
+     - 37.6
+     - 43.1
+     - 31.7
+     - 32.6
+     - 12.5
+     - 26.1
+     - 33.2
+     - 45.8
+   * - 14
+     - 31.2
+     - 38.0
+     - 43.2
+     - 31.9
+     - 32.4
+     - 12.8
+     - 26.4
+     - 33.5
+     - 46.2
    * - 15
-     - 46.6
-     - 36.8
-     - 11.4
-     - 9.5
-     - 11.3
-     - 21.3
-     - 48.0
-     - 52.9
-     - 36.0
+     - 31.6
+     - 38.7
+     - 44.0
+     - 32.6
+     - 33.4
+     - 12.9
+     - 26.6
+     - 34.0
+     - 47.2
 
 .. list-table:: Loop margin and 20 mV reference steps
    :header-rows: 1
@@ -1050,86 +1043,84 @@ model, with the core extracted. Every figure below is the model's.
      - Step up, code 15 (%)
      - Step down, code 15 (%)
    * - tt_m40
-     - 81.0
-     - 82.6
-     - 0.4
-     - 0.3
-     - 1.1
-     - 1.0
+     - 68.3
+     - 72.2
+     - 0.0
+     - 0.8
+     - 0.0
+     - 0.0
    * - tt_27
-     - 82.7
-     - 84.3
-     - 1.1
-     - 1.1
-     - 2.3
-     - 2.2
+     - 72.5
+     - 76.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
    * - tt_125
-     - 84.1
-     - 85.8
-     - 2.6
-     - 2.5
-     - 4.2
-     - 4.3
+     - 75.4
+     - 79.2
+     - 0.1
+     - 0.0
+     - 0.5
+     - 0.4
    * - ss_m40
-     - 81.9
-     - 83.8
-     - 0.8
-     - 0.8
-     - 2.0
-     - 1.9
+     - 70.3
+     - 73.8
+     - 0.0
+     - 0.3
+     - 0.0
+     - 0.0
    * - ss_27
-     - 83.4
-     - 85.2
-     - 1.8
-     - 1.8
-     - 3.5
-     - 3.5
+     - 74.0
+     - 77.6
+     - 0.0
+     - 0.0
+     - 0.2
+     - 0.1
    * - ss_125
-     - 84.8
-     - 86.6
-     - 3.7
-     - 3.4
-     - 5.3
-     - 6.1
+     - 76.9
+     - 80.9
+     - 0.2
+     - 0.1
+     - 1.1
+     - 1.1
    * - ff_m40
-     - 79.7
-     - 81.2
+     - 66.9
+     - 69.5
      - 0.1
-     - 0.1
-     - 0.4
-     - 0.4
+     - 1.7
+     - 0.0
+     - 0.3
    * - ff_27
-     - 81.4
-     - 83.1
-     - 0.5
-     - 0.5
-     - 1.2
-     - 1.2
+     - 70.5
+     - 73.2
+     - 0.0
+     - 0.1
+     - 0.0
+     - 0.0
    * - ff_125
-     - 82.9
-     - 84.7
-     - 1.6
-     - 1.5
-     - 3.0
-     - 2.9
+     - 73.2
+     - 77.0
+     - 0.0
+     - 0.0
+     - 0.1
+     - 0.1
 
-The model settles at 0.621 to 0.646 V over every code and corner, and within 113.6 ns of enable. Its
-loop margin is 79.7 to 86.6 deg, lowest at ff and -40 C, where the loop crosses highest (6.0 MHz at
-code 0). The model's overshoot after a reference step is 0.1 to 6.1%. At tt and 27 C it is 1.1% for the
-rise and the fall at code 0 and 2.3% at code 15, where the transistors' refstep bench gives 4.4 and 3.3%
-at code 0 and 3.1 and 3.4% at code 15, so the model reads low on overshoot. At the CI corners and code
-0 its settling after enable is 0.81 to 1.01 times the transistors', and its settled amplitude reads 0.1
-to 4.7% above theirs (the ``model`` bench).
+The model settles at 0.633 to 0.645 V over every code and corner, and within 47.2 ns of enable. Its
+loop margin is 66.9 to 80.9 deg, lowest at ff and -40 C, where the loop crosses highest (12.9 MHz at
+code 0). The model's overshoot after a reference step is at most 1.7%, against 0.9 to 8.7% for the
+transistors' refstep bench at the CI corners, so the model reads low on overshoot. At the CI corners and
+code 0 its settling after enable is 0.53 to 1.40 times the transistors', and its settled amplitude reads
+2.0 to 4.4% above theirs (the ``model`` bench).
 
 Frequency warp of the sweep
 ---------------------------
 
 The trapezoidal rule runs a simulated tank slow by about (wh)^2/12 for a time step h, and the sweep bench
 limits its step to 20 ps. ``make sweep-warp`` reruns the sweep at tt with a 5 ps limit and types each
-code's frequency from both runs with ``scripts/sweep_warp.py``. The table below is that output for the
-circuit of this record, from ``signoff sim signoff/purtone.toml sweep --corner tt`` with and without
-``--at tstep=5e-12``, on the extracted core, run while the sweep still started its codes after 130 ns
-rather than the 80 ns of CI; CI's sweep at tt reads each code within 0.23% of the 20 ps column.
+code's frequency from both runs with ``scripts/sweep_warp.py``. The table below is that output on the
+circuit of commit a6b4634, from ``signoff sim signoff/purtone.toml sweep --corner tt`` with and without
+``--at tstep=5e-12``, on the extracted core; its 20 ps column reads the same as CI's sweep at tt.
 
 .. list-table::
    :header-rows: 1
@@ -1139,101 +1130,104 @@ rather than the 80 ns of CI; CI's sweep at tt reads each code within 0.23% of th
      - Fine step (GHz)
      - Difference (%)
    * - 0
-     - 2.2816
-     - 2.2959
-     - -0.624
+     - 2.2769
+     - 2.2915
+     - -0.640
    * - 1
-     - 2.2248
-     - 2.2377
-     - -0.575
+     - 2.2205
+     - 2.2338
+     - -0.594
    * - 2
-     - 2.1700
-     - 2.1818
-     - -0.539
+     - 2.1662
+     - 2.1779
+     - -0.536
    * - 3
-     - 2.1230
-     - 2.1340
-     - -0.513
+     - 2.1195
+     - 2.1303
+     - -0.507
    * - 4
-     - 2.0771
-     - 2.0825
-     - -0.260
+     - 2.0693
+     - 2.0793
+     - -0.483
    * - 5
-     - 2.0341
-     - 2.0391
-     - -0.248
+     - 2.0267
+     - 2.0360
+     - -0.458
    * - 6
-     - 1.9940
-     - 1.9986
-     - -0.231
+     - 1.9910
+     - 1.9957
+     - -0.239
    * - 7
-     - 1.9568
-     - 1.9612
-     - -0.226
+     - 1.9539
+     - 1.9584
+     - -0.229
    * - 8
-     - 1.9163
-     - 1.9208
-     - -0.235
+     - 1.9137
+     - 1.9180
+     - -0.224
    * - 9
-     - 1.8825
-     - 1.8868
-     - -0.223
+     - 1.8800
+     - 1.8842
+     - -0.220
    * - 10
-     - 1.8490
-     - 1.8530
-     - -0.217
+     - 1.8467
+     - 1.8505
+     - -0.209
    * - 11
-     - 1.8168
-     - 1.8232
-     - -0.347
+     - 1.8172
+     - 1.8209
+     - -0.200
    * - 12
-     - 1.7870
-     - 1.7934
-     - -0.354
+     - 1.7876
+     - 1.7913
+     - -0.204
    * - 13
-     - 1.7592
-     - 1.7652
-     - -0.340
+     - 1.7572
+     - 1.7633
+     - -0.347
    * - 14
-     - 1.7330
-     - 1.7388
-     - -0.332
+     - 1.7311
+     - 1.7369
+     - -0.330
    * - 15
-     - 1.7084
-     - 1.7140
-     - -0.324
+     - 1.7066
+     - 1.7120
+     - -0.319
 
-Smallest drop: 24.59 MHz at the CI step, 24.80 MHz at the fine step; the drops differ by -5.54 to +2.30 MHz.
+Smallest drop: 24.56 MHz at the CI step, 24.84 MHz at the fine step; the drops differ by -4.54 to +2.46 MHz.
 
-At the 20 ps step the sweep reads 0.2 to 0.6% low, most at code 0, where the tank is fastest. The rows
+At the 20 ps step the sweep reads 0.2 to 0.64% low, most at code 0, where the tank is fastest. The rows
 f_code0 and f_code15 are therefore about 0.6% conservative at code 0 and 0.3% optimistic at code 15, and
-the smallest drop moves by 0.2 MHz. A single drop from one code to the next reads up to 5.5 MHz low or
-2.3 MHz high, because the step pattern moves between dwells, so figures finer than a coarse step come
+the smallest drop moves by 0.3 MHz. A single drop from one code to the next reads up to 4.5 MHz low or
+2.5 MHz high, because the step pattern moves between dwells, so figures finer than a coarse step come
 from the small-signal finesweep bench instead.
 
 Step limit of the start-up benches
 ----------------------------------
 
-Earlier circuit: recorded before the spread-spectrum blocks and the start-up repairs, not rerun.
-
-The startup and refstep decks limit the step to 20 ps. A copy of the startup run at tt and code 8 with
-the extracted core was run by plain ngspice at a 10 ps limit with the trapezoidal and the gear method,
-and at 20 ps. Against 10 ps trapezoidal, the 20 ps run moved the amplitude by -0.2%, the duty by -0.07
-points and the frequency by -0.35%, and took 52 s against 108 s. Gear at 10 ps moved the frequency by
--0.2%. The sweep and codestep decks keep 10 ps for their frequency figures.
+The startup and refstep decks limit the step to 20 ps. The startup run at tt and code 8 was repeated at a
+10 ps limit on the circuit of commit a6b4634
+(``signoff sim signoff/purtone.toml startup --corner tt --samples 0 --at code=8 --at tstep=10e-12``,
+extracted core). Against 10 ps, the 20 ps run of CI reads the amplitude 0.54% lower (0.6430 against
+0.6465 V), the duty 0.14 points lower and the frequency 0.35% lower, and its 10% settling 2.9 ns shorter.
+The 10 ps run took 521 s on a machine loaded with other runs, so its time is not compared. The trapezoidal
+rule's frequency warp is in the section on the sweep; the sweep, codestep and finestep decks run at 20 ps
+too. The gear method was not rerun on this circuit.
 
 Wall times
 ----------
 
-One ngspice thread a run. The whole of ``.ci/run`` on a clean clone of commit 824f2c9 took 23 min 37 s on 8
+One ngspice thread a run. The whole of ``.ci/run`` on a clean clone of commit a6b4634 took 28 min 27 s on 8
 cores with the machine to itself (load under 1 when it started): the purtone configuration's spec check
-took 1170 s and its faults 184 s, and the three drawn cells, the measurement and model tests and the
+took 1438 s and its faults 201 s, and the three drawn cells, the measurement and model tests and the
 package installs took the rest. The table gives each bench's runs in that spec check as
 ``scripts/ci_budget.py`` reads them from the run folders: each run is one core from its deck or command
-file to the last file it left. The same check on commit 9d95a00, before the model's sources were made
-cheaper and the longest benches' rows moved first, took 1499 s for 11357 core-seconds, and the whole of
-``.ci/run`` 30 min 14 s. Its startup runs, whose decks are the same in both, took 5361 core-seconds
-against 4230 here, so a good part of the difference is the machine's own variation from run to run.
+file to the last file it left. The same check on commit 824f2c9, before the swing detector, the bias
+sense and their benches, took 1170 s for 9227 core-seconds and the whole of ``.ci/run`` 23 min 37 s. Of
+the 2167 core-seconds more, biasloss, tankstop and swing take 817; the startup runs, whose decks gained
+only the new blocks, took 4868 core-seconds against 4230, and the refstep runs, now 15 ns longer, 1059
+against 769. Runs on other days have moved by up to a quarter with the same decks, so a CI time is good
+to a few minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1244,76 +1238,88 @@ against 4230 here, so a good part of the difference is the machine's own variati
      - Longest run (s)
    * - startup
      - 108
-     - 4230
-     - 53
+     - 4868
+     - 56
    * - finestep
      - 4
-     - 1136
-     - 295
-   * - model
-     - 4
-     - 823
-     - 223
+     - 1289
+     - 338
    * - refstep
      - 8
-     - 769
-     - 105
+     - 1059
+     - 151
+   * - model
+     - 4
+     - 944
+     - 259
    * - sweep
      - 4
-     - 719
-     - 194
+     - 831
+     - 230
+   * - biasloss
+     - 4
+     - 423
+     - 120
    * - model_loop
      - 4
-     - 358
-     - 92
-   * - pnoise
-     - 4
-     - 274
-     - 78
+     - 343
+     - 89
+   * - tankstop
+     - 2
+     - 296
+     - 149
    * - codestep
      - 3
-     - 262
-     - 92
+     - 268
+     - 99
+   * - pnoise
+     - 4
+     - 263
+     - 73
    * - prescaler
      - 4
      - 174
      - 45
    * - clkmon
      - 4
-     - 119
-     - 32
+     - 171
+     - 45
+   * - swing
+     - 4
+     - 98
+     - 26
    * - ea_offset
      - 128
-     - 87
+     - 89
      - 1
    * - squarer_start
      - 4
-     - 85
+     - 86
      - 22
    * - ea_loop
      - 4
-     - 50
+     - 51
      - 14
    * - squarer_duty
      - 4
-     - 46
+     - 47
      - 12
    * - finesweep
      - 4
      - 43
-     - 19
+     - 20
    * - detector
      - 4
-     - 25
-     - 6
-   * - tank
-     - 8
-     - 9
-     - 1
+     - 26
+     - 7
    * - tailiv
      - 4
      - 9
      - 3
+   * - tank
+     - 8
+     - 9
+     - 1
    * - ea_ac
      - 4
      - 4
@@ -1331,6 +1337,6 @@ against 4230 here, so a good part of the difference is the machine's own variati
      - 0
      - 0
    * - all
-     - 320
-     - 9227
-     - 295
+     - 330
+     - 11394
+     - 338

@@ -1,10 +1,19 @@
 .subckt prescaler VDD VSS EN IN CLKDIV
 
-* enable inverter
+* reset, late on EN's fall
 * The tap stands high while EN is low, so the clock stops and the dynamic nodes would leak to
-* mid-rail and draw current. EN low therefore holds every stage's output low.
-XEN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
-XEP enb EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+* mid-rail and draw current. EN low therefore holds every stage's output low. The hold comes a
+* delay after EN falls, so an edge already rippling through the stages completes first; a reset
+* that met a rising output cut CLKDIV to a partial pulse. EN's rise releases the stages at once.
+XD1P end1 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XD1N end1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XD2P end2 end1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, end2 recovers quickly
+XD2N end2 end1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: its slow fall is the delay
+XDC end2 VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 $ about 20 fF
+XEP1 ens EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor of EN and its delayed copy
+XEP2 enb end2 ens VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor
+XEN1 enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, releases at once
+XEN2 enb end2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor
 
 * input buffer
 XBP ck1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small next to the squarer's 26 um driver on the tap

@@ -7,7 +7,9 @@ the differential tank swing at 0.6 V peak across trim, process and temperature: 
 peak detector and a matched replica follower feed a two-stage Miller error amplifier, whose output VCTRL
 sets the tail current. A self-biased inverter squarer, AC-coupled from one tank node, delivers the CMOS
 clock, and a prescaler divides it by 16 for the spread-spectrum sequencer, whose clock a monitor watches.
-The references, the bias current and the trim bits come from pins.
+The references, the bias current and the trim bits come from pins. A swing detector holds CLK and CLKDIV
+low while the tank swing is below its threshold, and a sense on the bias current keeps the IP disabled
+while IBIAS is lost, so a stopped tank or a lost bias makes no clock edge and raises NOCLK.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the reference manual: operating conditions and
 what happens outside them, electrical characteristics, curves, and the real-number model of the
@@ -28,9 +30,13 @@ of the transistors.
    |             [tail mirror]<--VCTRL----+-------------+
    |                 |                    |             |
    |                VSS          [detector + replica]  [erramp]
-[squarer]--> CLK                   VDET, VREP --------->|
-   |  (dummy input stage on LN)   VBD, VREF  IBIAS -> [bias]
-   +--> [prescaler] --> CLKDIV --> [clkmon] --> NOCLK
+   |                               VDET, VREP --------->|
+   |                              VBD, VREF  IBIAS -> [bias + bias sense] --> internal enable
+   +--> [swing detector] --> RUN                         EN -^
+   |                          |
+[squarer, gated by RUN] --> CLK
+   |  (dummy input stage on LN)
+   +--> [prescaler, reset while RUN is low] --> CLKDIV --> [clkmon] --> NOCLK
 ```
 
 The spread-spectrum sequencer that will drive T0 to T29 from CLKDIV and NOCLK is not built yet. Until
@@ -38,7 +44,7 @@ it is, T0 to T29 are pins.
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 824f2c9, on 8 cores with
+The figures come from the `signoff run` of `.ci/run` on a clean clone of commit a6b4634, on 8 cores with
 the machine to itself. Every whole-circuit bench runs the extracted core (pair, tail and bank, capacitance
 only) with the other blocks as schematics, the fine bank all off, and estimated wire loads between blocks.
 The block rows are schematic except where the bench holds a drawn cell. The worst value is over the four
@@ -50,51 +56,54 @@ below.
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
 | CLK cycles per tank cycle, code 8 (clock_tt, clock) | 0.99 to 1.01 | 1.000 | every corner | extracted core |
-| frequency at code 0 | at least 2.1 GHz | 2.164 GHz | ss_hot | extracted core |
-| frequency at code 15 | at most 1.9 GHz | 1.799 GHz | ff_hot | extracted core |
-| smallest drop from one code to the next | at least 0 | 23.7 MHz | ss_hot | extracted core |
-| settled amplitude, codes 0, 8, 15 | 0.5 to 0.7 V | 0.607 to 0.653 V | ss_cold code 0, ff_hot code 8 | extracted core |
-| settled amplitude with mismatch | 0.5 to 0.7 V | 0.573 to 0.654 V | ss_cold code 0, ff_hot code 15 | extracted core |
-| settling after enable | at most 200 ns | 66.0 ns | ff_hot code 15 | extracted core |
-| overshoot after a 20 mV rise of VREF | at most 15% | 7.5% | ss_hot code 15 | extracted core |
-| overshoot after a 20 mV fall of VREF | at most 15% | 9.5% | ss_hot code 15 | extracted core |
-| CLK duty cycle into 50 fF | 45 to 55% | 49.8 to 52.1% | ff_hot code 15, tt code 0 | extracted core |
-| CLK duty cycle with mismatch | 45 to 55% | 49.0 to 53.2% | ff_hot code 15, ss_hot code 0 | extracted core |
-| supply current at 1.8 V, 27 C | at most 12 mA | 7.38 mA | tt code 15 | extracted core |
+| frequency at code 0 | at least 2.1 GHz | 2.160 GHz | ss_hot | extracted core |
+| frequency at code 15 | at most 1.9 GHz | 1.797 GHz | ff_hot | extracted core |
+| smallest drop from one code to the next | at least 0 | 23.6 MHz | ss_hot | extracted core |
+| settled amplitude, codes 0, 8, 15 | 0.5 to 0.7 V | 0.610 to 0.653 V | ss_cold code 0, ff_hot code 15 | extracted core |
+| settled amplitude with mismatch | 0.5 to 0.7 V | 0.576 to 0.658 V | ss_cold code 0, ff_hot code 15 | extracted core |
+| settling after enable | at most 200 ns | 69.9 ns | ff_hot code 0 | extracted core |
+| overshoot after a 20 mV rise of VREF | at most 15% | 7.3% | ss_hot code 15 | extracted core |
+| overshoot after a 20 mV fall of VREF | at most 15% | 8.7% | ff_hot code 0 | extracted core |
+| CLK duty cycle into 50 fF | 45 to 55% | 49.8 to 52.2% | ff_hot code 15, tt code 0 | extracted core |
+| CLK duty cycle with mismatch | 45 to 55% | 49.2 to 53.8% | ss_cold code 15, ss_hot code 0 | extracted core |
+| supply current at 1.8 V, 27 C | at most 12 mA | 7.49 mA | tt code 15 | extracted core |
 | error amplifier phase margin, unity gain | at least 60 deg | 77.8 deg | ff_hot | schematic |
 | squarer start-up at 2.46 GHz, 0.25 V peak | at most 200 ns | 7.7 ns | ss_hot | schematic |
-| settled amplitude of the model against the transistors, codes 0, 8, 15 | at most 10% | 4.43% | ss_cold | model and extracted core |
-| phase noise at 1 MHz, .noise estimate (stretch) | at most -110 dBc/Hz | -120.7 dBc/Hz | ff_hot | extracted core |
+| settled amplitude of the model against the transistors, codes 0, 8, 15 | at most 10% | 4.39% | tt | model and extracted core |
+| phase noise at 1 MHz, .noise estimate (stretch) | at most -110 dBc/Hz | -120.8 dBc/Hz | ff_hot | extracted core |
 
 The sweep's frequencies are read from a transient at a 20 ps step, which runs a tank slow by the
-trapezoidal rule's warp: at tt, a 5 ps step reads code 0 0.6% and code 15 0.3% higher, and the smallest
-drop 0.2 MHz larger (`make sweep-warp`, in `doc/records.rst`). The frequency rows also count the MIM
+trapezoidal rule's warp: at tt, a 5 ps step reads code 0 0.64% and code 15 0.32% higher, and the smallest
+drop 0.3 MHz larger (`make sweep-warp`, in `doc/records.rst`). The frequency rows also count the MIM
 overlap that the extraction adds (see the Layout section), which lowers both ends by about 2%.
 
 The project's own rows:
 
 | row | limit | worst | netlist |
 |---|---|---|---|
-| settling within 2% after enable, codes 0, 8, 15 (settle_2pct) | at most 150 ns | 99.6 ns (ss_hot code 0); 105.2 ns with mismatch | extracted core |
-| start-up peak, codes 0, 8, 15 (startup_peak) | at most 0.8 V | 0.766 V (ff_hot code 15) | extracted core |
-| clock at codes 0 and 15 (clock_code_ends) | 0.99 to 1.01 | 1.0000 to 1.0001 | extracted core |
+| settling within 2% after enable, codes 0, 8, 15 (settle_2pct) | at most 150 ns | 102.3 ns (ff_hot code 8); 104.9 ns with mismatch | extracted core |
+| start-up peak, codes 0, 8, 15 (startup_peak) | at most 0.8 V | 0.760 V (ff_hot code 15) | extracted core |
+| clock at codes 0 and 15 (clock_code_ends) | 0.99 to 1.01 | 0.9999 to 1.0000 | extracted core |
 | CLKDIV cycles per 16 tank cycles (divider) | 0.99 to 1.01 | 1.0000 | extracted core |
-| code step 7 to 8 and back: clock, lowest, highest amplitude | 0.99 to 1.01; at least 0.5 V; at most 0.7 V | 1.000; **0.4748 V (ss_hot), pending**; **0.7184 V (ss_cold), pending** | extracted core |
-| fine steps 15 to 30 and 30 to 15: lowest, highest amplitude, clock | 0.5 to 0.7 V; 0.99 to 1.01 | 0.626 to 0.681 V; 1.000 | extracted core |
-| VCTRL preset against its settled value (preset_offset) | at most 250 mV | 64.3 mV | extracted core |
+| code step 7 to 8 and back: clock, lowest, highest amplitude | 0.99 to 1.01; at least 0.5 V; at most 0.7 V | 1.000; **0.4756 V (ss_hot), pending**; 0.6981 V (ss_hot) | extracted core |
+| fine steps 15 to 30 and 30 to 15: lowest, highest amplitude, clock | 0.5 to 0.7 V; 0.99 to 1.01 | 0.626 to 0.684 V; 1.000 | extracted core |
+| stopped tank (VREF to VBD), ss_cold and ff_hot: NOCLK after the swing falls below 0.1 V; partial CLKDIV pulses (noclk_after_stop, partial_pulses) | at most 200 ns; none | 96.0 ns (ss_cold); 0 | extracted core |
+| lost bias (IBIAS to 0 with EN high), and IBIAS missing, ss_cold and ss_hot: highest swing; NOCLK after the loss (swing_after_loss, noclk_after_loss, noclk_bias_missing) | at most 0.8 V; at most 400 ns | 0.727 V (ss_cold); 14.7 ns (ss_cold); 0 ns | extracted core |
+| VCTRL preset against its settled value (preset_offset) | at most 250 mV | 65.3 mV | extracted core |
 | coil Q from 1.6 to 2.5 GHz at 27 C | 9.9 to 10.1 | 9.906 to 10.094 | schematic |
 | tank resistance at codes 0 and 15 (tank_rp) | at least 150 ohm | **142.2 ohm (ss_hot code 15), pending** | extracted bank |
 | bank unit Q, share an off unit keeps | at least 20; at most 8% | **14.7 (ss_hot), pending**; 7.59% | extracted bank |
 | tail current at VCTRL = 0.3 V (tail_range) | at least 9 mA | 12.41 mA | extracted tail |
 | detector hold time constant, balance point | at most 5.3 ns; 0.558 to 0.642 V | 3.95 ns; 0.603 to 0.614 V | schematic |
-| amplifier gain, offset sigma over 32 seeds | at least 60 dB; at most 6 mV | 65.3 dB; 4.18 mV | schematic |
+| amplifier gain, offset sigma over 32 seeds | at least 60 dB; at most 6 mV | 65.3 dB; 4.90 mV | schematic |
 | squarer duty at the ends of the tank's range | 45 to 55% | 49.2 to 50.7% | schematic |
 | fine unit Q, share an off unit keeps | at least 20; at most 20% | 22.4; 15.6% | schematic |
 | fine codes monotonic; span of units 0 to 15 at coarse codes 0 and 15 | at least 0; at least 1.1 coarse LSB | 2.15 MHz; 1.29 and 1.30 | schematic, extracted bank |
 | prescaler ratio at 1.6 and 2.5 GHz and after a supply ramp | 15.99 to 16.01 | 16.000 | schematic |
-| clock monitor: NOCLK while running; trip after the last edge | at most 0.162 V; 50 to 200 ns | 0.3 mV; 94.9 to 118.0 ns | schematic |
+| clock monitor: NOCLK while running; trip after the last edge; NOCLK after IBIAS is removed (clkmon_lost) | at most 0.162 V; 50 to 200 ns; at most 400 ns | 0.3 mV; 91.4 to 117.9 ns; 10.7 ns | schematic |
+| swing detector: swing at which it releases the clock, at which it holds it while the swing falls at 10 mV/ns (swing_release, swing_hold) | at most 0.45 V; at least 0.15 V | 0.405 V (ff_hot); 0.167 V (ss_cold) | schematic |
 | model loop margin at codes 0 and 15 | at least 50 deg | 71.3 deg | model |
-| model settling against the transistors at code 0 | 0.67 to 1.5 | **0.543 (tt), pending** | model and extracted core |
+| model settling against the transistors at code 0 | 0.67 to 1.5 | **0.533 (ff_hot), pending** | model and extracted core |
 
 The runs kept outside these rows, the crossings among them, are in `doc/records.rst`. The code step and
 the bank unit's Q at ss_hot are traded against the capacitance that an off unit keeps, and the model's
@@ -121,10 +130,10 @@ noise, so the envelope peaks at 0.712 V about 45 ns after EN, is within 10% of i
 | T0 to T29 | input | CMOS | fine trim units, high is on, each about 1/12 of a TRIM LSB; from standard-cell flip-flops, at most 12 fF each |
 | VREF | input | 1.355 V | amplitude reference, drives the replica gate only |
 | VBD | input | 1.1 V | detector gate bias, through the detector's bias resistors |
-| IBIAS | input | 10 uA sunk | bias current |
-| CLK | output | CMOS | clock, specified into 50 fF |
-| CLKDIV | output | CMOS | CLK divided by 16, low while EN is low, for the sequencer's clock (30 fF) |
-| NOCLK | output | CMOS | high about 100 ns after the last CLKDIV edge, and while EN is low |
+| IBIAS | input | 10 uA sunk | bias current; below 3 to 6 uA the IP stays disabled |
+| CLK | output | CMOS | clock, specified into 50 fF, low while EN is low or the tank swing is below the swing detector's threshold |
+| CLKDIV | output | CMOS | CLK divided by 16, low while CLK is held, for the sequencer's clock (30 fF) |
+| NOCLK | output | CMOS | high about 100 ns after the last CLKDIV edge, while EN is low, and within 15 ns of a lost bias |
 
 VREF and VBD take one value each at every corner. Their difference, 0.255 V, was chosen once: VREF
 = 1.343 V settles the loop at 0.600 V at tt and code 8, and the further 12 mV centres the eight mismatch
@@ -145,10 +154,11 @@ and every whole-circuit bench simulates their extracted netlists (capacitance on
 | fine | 30 equal units of two 3.5 um MIMs, a 4.8/0.15 lvt switch driven from its T pin, one pull-down and a hold path of two 94 kohm resistors that an lvt PMOS opens while the unit is on; typed out by `spice/fine.py` |
 | detector | two AC-coupled NMOS followers of two 4/0.15 units each on a 1.6 pF hold capacitor, their supply switched by EN, 40 uA discharge switched at its drain, reset switch, replica follower of two units at 60 uA |
 | erramp | two-stage Miller amplifier, lvt PMOS input pair, tail sources and mirror loads of nine units a side, 1.2 pF Miller capacitor, 68.2 dB, 4.77 MHz and 55 uA at tt (ea_ac bench); while disabled the mirror nodes and the Miller capacitor's plate are held at their operating voltages from copies of the IBIAS diode, until its output switch closes |
-| squarer | 100 fF coupling capacitor, self-biased lvt inverter with a poly feedback resistor, two more stages, EN gate and a 16/10 driver, matched dummy on LN; the EN gate's output is the prescaler's tap |
-| prescaler | input buffer on the squarer's tap, four true-single-phase-clock divide-by-two stages held low while EN is low, CLKDIV driver |
-| clkmon | 240 fF ramp capacitor charged by 2.2 uA from four PBIAS units in series and discharged after each CLKDIV edge, inverter chain to NOCLK |
-| bias | IBIAS input diode, NMOS reference and NBIAS always on, PBIAS from its own 80 uA diode gated by EN, VCTRL preset sink of 22 uA plus 1.5 uA a trim code, VPLATE from a 64/0.5 lvt diode at 80 uA |
+| squarer | 100 fF coupling capacitor, self-biased lvt inverter with a poly feedback resistor, two more stages, clock gate on RUN and a 16/10 driver, matched dummy on LN; the gate's output is the prescaler's tap |
+| prescaler | input buffer on the squarer's tap, four true-single-phase-clock divide-by-two stages held low while RUN is low, CLKDIV driver |
+| clkmon | 240 fF ramp capacitor charged by 2.2 uA from four PBIAS units in series and discharged after each CLKDIV edge, pulled to VDD while the internal enable is low, inverter chain to NOCLK |
+| swing | swing detector: three 2/0.5 NMOS rectifiers a side, AC-coupled to LP and LN through 50 fF with their gates at a replica's VGS, against six PBIAS units and a quarter unit of hysteresis; its output RUN, gated by the internal enable, holds the squarer's clock gate and the prescaler |
+| bias | IBIAS input diode, NMOS reference and NBIAS always on, bias sense (a copy of the input diode against 200 kohm) that holds the internal enable low without bias current, PBIAS from its own 80 uA diode gated by the internal enable, VCTRL preset sink of 22 uA plus 1.5 uA a trim code, VPLATE from a 64/0.5 lvt diode at 80 uA |
 
 ## Layout
 
@@ -183,7 +193,7 @@ A run that ends `SIGNOFF OPEN` has every failure on the pending list in `signoff
 | `make sim` | start-up of the whole circuit at the typical corner and code 8, prints its figures and writes `doc/startup_tt.png` |
 | `make test` | the measurement code's tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | the GDS of pair, tail and bank from their Magic scripts, into `build/layout/` |
-| `make crossings` | every block bench, then the start-up at codes 0 and 15, at the five crossings (outside CI) |
+| `make crossings` | every block bench, then the start-up at codes 0 and 15, at the five crossings; the lost bias and the stopped tank at the four CI corners and the crossings, and the swing detector and the stopped tank with mismatch (outside CI) |
 | `make sweep-warp` | the sweep at tt with a 5 ps step beside the CI's 20 ps, and each code's difference (outside CI) |
 | `make plots` | the layout pictures in `doc/` (outside CI, needs KLayout) |
 | `make curves` | the datasheet's frequency and settling curves in `doc/` (outside CI) |
@@ -198,7 +208,7 @@ the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`) for the layout.
 ## Verification
 
 Every bench is a plain ngspice deck in `benches/`. The whole-circuit benches (`startup`, `sweep`,
-`refstep`, `codestep`, `finestep`, `pnoise`) include the top cell, with the fine trim pins tied low where the
+`refstep`, `codestep`, `finestep`, `pnoise`, `biasloss`, `tankstop`) include the top cell, with the fine trim pins tied low where the
 bench does not step them. The transient ones run with KLU and device bypass, which give the same figures
 within 0.2% in two thirds of the time. Block benches drive their block from the bias
 block itself where it has one. Pins are driven through real source impedances (digital
@@ -208,7 +218,7 @@ differential current across LP and LN for the whole run. It stands in for device
 thermal level, 8 pA per root hertz for 250 ohm.
 
 `benches/measure.py` reads the waveforms that the startup, sweep, refstep, codestep, finestep,
-prescaler and finetran decks write and prints their figures. Its tests are in `tests/test_measure.py`.
+prescaler, finetran, tankstop and biasloss decks write and prints their figures. Its tests are in `tests/test_measure.py`.
 `benches/finestep.sp` and `spice/fine.spice` are typed out by `scripts/finestep_deck.py` and
 `spice/fine.py`, and `tests/test_decks.py` and `tests/test_fine.py` check that the committed files are
 current.
@@ -226,14 +236,17 @@ The phase noise figure is an estimate from .noise, with the loop opened at the s
 tank shorted through a noiseless 1 ohm, taken through Leeson's tank response. It leaves out the pair's
 switching and the tail noise that the pair mixes up.
 
-Four planted faults in `tests/faults/` are patches that `signoff run` applies to a copy and must see
+Five planted faults in `tests/faults/` are patches that `signoff run` applies to a copy and must see
 fail: a one-unit replica follower (the detector_balance row, 0.454 to 0.499 V against 0.558 to 0.642 V),
 a unit-order typo in the pair's layout that gives one device seven units and the other five (LVS of the
-pair), the Miller capacitor drawn at a tenth of its size (the model's loop margin at code 0, -12.8 to
-2.1 deg against 50 deg), and a fine unit's switch drawn at a tenth of its width (the fine unit's Q row,
-2.2 to 6.5 against 20); the figures are from the faults check of CI's `signoff run`. The Miller
+pair), the Miller capacitor drawn at a tenth of its size (the model's loop margin at code 0, -12.9 to
+2.1 deg against 50 deg), a fine unit's switch drawn at a tenth of its width (the fine unit's Q row, 2.2
+to 6.5 against 20), and the clock monitor wired to the EN pin instead of the internal enable, so that a
+lost bias leaves NOCLK low (the noclk_after_loss row, which reads the run's 420 ns after the loss against
+400 ns at ss_cold and ss_hot); the figures are from the faults check of CI's `signoff run`. The Miller
 capacitor fault also takes the amplifier's own unity-gain margin to 16.1 to 36.6 deg, below its 60 deg
-row at every corner (`signoff sim` of ea_loop on a patched copy).
+row at every corner (`signoff sim` of ea_loop on a patched copy, on the circuit of commit 824f2c9, whose
+amplifier is this release's).
 
 The corners in CI are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 125 C,
 res and cap high, where the tank is lossiest and the loop slowest) and ff_hot (1.98 V, 125 C, res and cap
@@ -244,25 +257,38 @@ fine code one unit each 50 ns from 15 to 30 and, in a second run beside it, from
 `itl1=400`, because KLU's gmin stepping can end on a false operating point of the whole circuit (note on
 a false operating point with KLU).
 
+The safe states have two whole-circuit benches at code 8. The tankstop bench steps VREF to VBD at 120 ns
+with EN high, keeps the noise source running, and steps VREF back at 330 ns; it reads NOCLK's rise after
+the swing falls below 0.1 V and counts the CLK and CLKDIV pulses that miss 10% or 90% of VDD once the swing
+is below 0.45 V, above the swing detector's highest hold threshold. The biasloss bench takes IBIAS to zero
+at 120 ns with EN high, or leaves it missing from the start, and reads the highest swing after the loss
+and when NOCLK rises for good; it runs 420 ns past the loss, so that a NOCLK that never rises reads above
+its 400 ns row. Each runs in CI at the two corners where its figures are worst (the rows give the
+reasons), and at every corner and crossing in `make crossings`. The swing bench drives the swing detector
+alone with a tank swing ramped up and down at 2.5 mV/ns and falling at 10 mV/ns, and reads the swings at
+which it releases and holds the clock.
+
 The crossings of the supply, temperature and passive ranges run outside CI with `make crossings`, from
 `signoff/crossings/purtone.toml`: ss at 125 C and 1.62 V with the passives low (with them high it is the
 CI corner ss_hot), ff at -40 C and 1.62 V, and ff at 125 C and 1.62 V, each with its process's own passive
 corner and with the opposite one. Their results are in
 `doc/records.rst`.
 
-`.ci/run` on a clean clone of commit 824f2c9 took 23 min 37 s on 8 cores with the machine to itself: the
-purtone configuration's spec check 1170 s and its faults 184 s. Its heaviest benches, in core-seconds of
+`.ci/run` on a clean clone of commit a6b4634 took 28 min 27 s on 8 cores with the machine to itself: the
+purtone configuration's spec check 1438 s and its faults 201 s. Its heaviest benches, in core-seconds of
 one ngspice thread a run (`scripts/ci_budget.py build/signoff/purtone`; every bench is in
 `doc/records.rst`):
 
 | bench | runs | core-seconds | longest run (s) |
 |---|---|---|---|
-| startup | 108 | 4230 | 53 |
-| finestep | 4 | 1136 | 295 |
-| model | 4 | 823 | 223 |
-| refstep | 8 | 769 | 105 |
-| sweep | 4 | 719 | 194 |
-| model_loop | 4 | 358 | 92 |
-| pnoise | 4 | 274 | 78 |
-| codestep | 3 | 262 | 92 |
-| all | 320 | 9227 | 295 |
+| startup | 108 | 4868 | 56 |
+| finestep | 4 | 1289 | 338 |
+| refstep | 8 | 1059 | 151 |
+| model | 4 | 944 | 259 |
+| sweep | 4 | 831 | 230 |
+| biasloss | 4 | 423 | 120 |
+| model_loop | 4 | 343 | 89 |
+| tankstop | 2 | 296 | 149 |
+| codestep | 3 | 268 | 99 |
+| pnoise | 4 | 263 | 73 |
+| all | 330 | 11394 | 338 |
