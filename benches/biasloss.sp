@@ -4,7 +4,7 @@
 .option klu bypass=1
 * EN is low at time zero; without this start KLU's gmin stepping can end with the internal enable halfway
 .nodeset v(xdut.eni)=0 v(xdut.enb)={vdd}
-.param code=8 vref_v=1.355 vbd_v=1.1 loss_ns=120 missing=0 end_ns=540
+.param code=8 vref_v=1.355 vbd_v=1.1 loss_ns=120 missing=0 end_ns=540 return_ns=1e4
 * the run lasts 420 ns after the loss, so a NOCLK that never rises reads above its row's 400 ns
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
@@ -29,7 +29,8 @@ vrefsrc vrefs 0 {vref_v}
 rref vrefs vref 1k
 vbdsrc vbds 0 {vbd_v}
 rbd vbds vbd 1k
-ibias ibias 0 pwl(0 {10u*(1-missing)} {loss_ns*1n} {10u*(1-missing)} {loss_ns*1n+1n} 0)
+* IBIAS comes back at return_ns, after the end of the run unless a record sets it
+ibias ibias 0 pwl(0 {10u*(1-missing)} {loss_ns*1n} {10u*(1-missing)} {loss_ns*1n+1n} 0 {return_ns*1n} 0 {return_ns*1n+1n} 10u)
 cclk clk 0 50f
 cdiv clkdiv 0 25f
 cnoclk noclk 0 5f

@@ -97,7 +97,7 @@ Pins
    * - NOCLK
      - output
      - CMOS
-     - high from about 100 ns after the last CLKDIV edge, while EN is low, and within 15 ns of a lost bias
+     - high from about 100 ns after the last CLKDIV edge, while EN is low, and within 20 ns of a lost bias
 
 Operating conditions
 --------------------
@@ -569,17 +569,22 @@ Safe states
 Two parts keep the outputs truthful when the tank does not run. A swing detector, NMOS rectifiers
 AC-coupled to LP and LN against a load of bias units, drives the internal clock gate RUN. While the tank
 swing is below its threshold, RUN holds the squarer's output gate, so CLK rests low, and puts the
-prescaler in its EN-low state, so CLKDIV rests low; the clock monitor then raises NOCLK about 100 ns after
-the last CLKDIV edge. The threshold is a ratio of bias currents against the rectifiers' transfer, with
-their gates at a replica's VGS, so it does not move with VREF or VBD; it rises with temperature. A
-quarter bias unit of hysteresis puts the release above the hold, and the clock starts once the swing
-passes the release, 18.7 to 30.9 ns after EN.
+prescaler in its EN-low state 1.8 to 4.2 ns later, once an edge already in its stages has completed, so
+CLKDIV rests low; the clock monitor then raises NOCLK about 100 ns after the last CLKDIV edge. The
+threshold is a ratio of bias currents against the rectifiers' transfer, with their gates at a replica's
+VGS, so it does not move with VREF or VBD; it rises with temperature. A quarter bias unit of hysteresis
+puts the release above the hold, and the clock starts once the swing passes the release, 18.7 to 30.9 ns
+after EN.
 
 A sense on a copy of the IBIAS diode holds the internal enable low while less than 3 to 6 uA flows. A
 lost or missing bias current therefore gives the disabled state: the tail mirror is clamped, VCTRL and
 the preset node are pulled to VDD, the tank stops, CLK and CLKDIV rest low and NOCLK is high. EN does not
 gate the sense, so a normal disable keeps the VCTRL preset and the next enable is unchanged. When the bias
-returns with EN high, the IP starts as from an enable, from VCTRL at VDD.
+returns with EN high, the internal enable rises within 7 ns, but VCTRL starts from VDD rather than from
+its preset, so the amplifier must first bring it down: in runs with IBIAS back 130 ns after the loss, the
+clock returned 187 ns after IBIAS at tt and 240 ns at ss_hot, and the swing settled within 10% 205 ns
+after IBIAS at tt (biasloss bench with ``--at return_ns=250``, on the circuit of commit 09060e4). IBIAS
+should therefore be present before EN rises.
 
 .. list-table::
    :header-rows: 1
@@ -615,9 +620,9 @@ returns with EN high, the IP starts as from an enable, from VCTRL at VDD.
      - swing
    * - NOCLK rise after the swing falls below 0.1 V
      - VREF stepped to VBD, code 8
-     - @STOP_MIN@
-     - @STOP_TYP@
-     - @STOP_MAX@
+     - 68.1
+     - 82.5
+     - 95.2
      - ns
      - tankstop
    * - Partial-swing CLK or CLKDIV pulses once the swing is below 0.45 V
@@ -629,23 +634,23 @@ returns with EN high, the IP starts as from an enable, from VCTRL at VDD.
      - tankstop
    * - NOCLK fall after VREF returns
      - code 8
-     - @RET_MIN@
-     - @RET_TYP@
-     - @RET_MAX@
+     - 82.6
+     - 96.0
+     - 126.1
      - ns
      - tankstop
    * - Highest differential swing after IBIAS is lost
      - IBIAS to 0 with EN high, code 8
-     - @LOSS_MIN@
-     - @LOSS_TYP@
-     - @LOSS_MAX@
+     - 0.659
+     - 0.676
+     - 0.727
      - V
      - biasloss
    * - NOCLK rise after IBIAS is lost
      - IBIAS to 0 with EN high, code 8
-     - @NL_MIN@
-     - @NL_TYP@
-     - @NL_MAX@
+     - 7.2
+     - 8.7
+     - 17.3
      - ns
      - biasloss
    * - NOCLK rise after IBIAS is lost, clock monitor alone
@@ -665,9 +670,11 @@ returns with EN high, the IP starts as from an enable, from VCTRL at VDD.
 
 The swing detector's figures come from its block bench, on its schematic, with the tank nodes driven
 through 125 ohm; the others from the whole circuit with the core extracted. The tankstop and biasloss
-figures cover the four corners from ``make crossings``, as do the partial pulses at codes 0 and 8. With
-mismatch, the release reaches @REL_MM@ V at ff_hot and the hold at 10 mV/ns falls to @FAST_MM@ V at ss_cold
-(8 samples at ss_cold, ss_hot and ff_hot), where the squarer stops giving full-swing edges at about 0.12 to
+figures cover the four corners from ``make crossings`` on commit 09060e4, as do the partial pulses at codes
+0 and 8; the crossings of the supply, temperature and passive ranges stay within these limits too (the
+recorded runs). With
+mismatch, the release reaches 0.429 V at ff_hot and the hold at 10 mV/ns falls to 0.126 V at ss_cold
+(8 samples at each of the four corners), where the squarer stops giving full-swing edges at about 0.12 to
 0.16 V; eight mismatch samples of the tankstop bench at ss_cold gave no partial pulse on CLK or CLKDIV.
 With IBIAS missing from the start, the IP stays disabled, the swing stays under 1 mV and NOCLK stays high.
 

@@ -242,7 +242,9 @@ yet and stands in ``signoff/pending``.
      - A swing detector of its own, NMOS rectifiers on both tank nodes against a load of bias units, holds the
        squarer's clock gate and puts the prescaler in its EN-low state while the swing is below 0.21 to
        0.33 V, and releases them above 0.31 to 0.40 V. CLK and CLKDIV then rest low and the clock monitor
-       raises NOCLK (note on the swing detector's threshold).
+       raises NOCLK (note on the swing detector's threshold). The prescaler's reset comes 1.8 to 4.2 ns
+       after the hold, so a divider edge already in flight completes instead of ending as a partial
+       CLKDIV pulse (note on a partial CLKDIV pulse where the hold met a rising output).
      - Own rows ``noclk_after_stop`` (at most 200 ns) and ``partial_pulses`` (none) on the tankstop bench at
        ss_cold and ff_hot, ``swing_release`` and ``swing_hold`` on the swing bench at every corner; every
        corner and crossing, at codes 0 and 8, in ``make crossings``.
@@ -272,7 +274,7 @@ yet and stands in ``signoff/pending``.
        200 us to rise.
      - Serious
      - A lost bias drops the internal enable, and the clock monitor's ramp is pulled to VDD while that enable
-       is low, so NOCLK rises within 5 to 11 ns of the loss in the clock monitor's bench and within 15 ns on
+       is low, so NOCLK rises within 5 to 11 ns of the loss in the clock monitor's bench and within 18 ns on
        the whole circuit.
      - Own row ``clkmon_lost`` on the clock monitor's bench, which removes IBIAS while CLKDIV runs; the
        biasloss rows of H2.

@@ -7,9 +7,9 @@ run folders (build/signoff/purtone/spec/BENCH/CORNER) in the `signoff run` of `.
 of commit a6b4634, the circuit with the swing detector and the bias sense, on 8 cores with the machine to
 itself. Whole-circuit benches in that run simulate the extracted core (pair, tail and bank, capacitance
 only) with the other blocks as schematics. The tables of the sections on start-up, mismatch, reference
-step, code step and fine step are typed from those run folders by ``scripts/records_tables.py``. Sections
-marked "earlier circuit" were recorded on an earlier circuit and were not rerun; each says which, and
-what it held then.
+step, code step and fine step are typed from those run folders by ``scripts/records_tables.py``. Every
+other section names its own run, and every run was made on this circuit or, where the section says so,
+on commit 09060e4, which adds only the prescaler's late reset.
 
 Start-up and the VCTRL preset
 -----------------------------
@@ -543,136 +543,519 @@ its 1.860 GHz at code 15 and ff_hot is an upper bound on the drawn core, and it 
 Crossings
 ---------
 
-Earlier circuit: recorded before the spread-spectrum blocks and the start-up repairs, not rerun.
-
-``make crossings`` runs every block bench, then the startup bench at codes 0 and 15, at the corners of
-``signoff/crossings/purtone.toml``. Pair, tail and bank are extracted in every bench that holds them.
-The columns are ss at 125 C and 1.62 V (A), the same with the passives low (B), ff at -40 C and 1.62 V
-(C), the same with the passives high (D), ff at 125 C and 1.62 V (E), and the same with the passives high
-(F).
+``make crossings`` runs every block bench, then the startup bench at codes 0 and 15, at the crossings of
+``signoff/crossings/purtone.toml``, on the circuit of commit a6b4634: ss at 125 C and 1.62 V with the
+passives low (with them high it is the CI corner ss_hot), ff at -40 C and 1.62 V, and ff at 125 C and
+1.62 V, each with its process's own passive corner and with the opposite one. Pair, tail and bank are
+extracted in every bench that holds them. The startup runs were repeated after the decks gained the
+operating point's start with the internal enable low, which one of them needed (note on a false operating
+point with the internal enable halfway); the table holds the repeated runs.
+The table is typed by ``scripts/crossings_tables.py`` from the run folders.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - A
-     - B
-     - C
-     - D
-     - E
-     - F
+     - ff_cold_1v62
+     - ff_cold_1v62_passives_high
+     - ff_hot_1v62
+     - ff_hot_1v62_passives_high
+     - ss_hot_1v62_passives_low
    * - bank unit Q, switch on (own row at least 20)
-     - 14.5
-     - 18.9
-     - 45.9
-     - 35.3
-     - 21.2
-     - 16.3
+     - 46.1
+     - 35.6
+     - 21.4
+     - 16.5
+     - 19.1
    * - off unit capacitance, % (own row at most 8)
-     - 6.9
-     - 8.3
-     - 7.3
-     - 6.1
-     - 7.3
-     - 6.1
+     - 7.8
+     - 6.5
+     - 7.9
+     - 6.6
+     - 8.9
    * - tank resistance at code 15, ohm (own row at least 150)
-     - 143
-     - 170
-     - 225
-     - 198
-     - 174
-     - 147
+     - 220
+     - 195
+     - 172
+     - 146
+     - 168
    * - tail current at VCTRL = 0.3 V, mA
-     - 10.1
-     - 10.1
-     - 13.0
-     - 13.0
-     - 12.7
-     - 12.7
-   * - pair gm at 3.32 mA, mS
-     - 21.0
-     - 21.0
-     - 31.5
-     - 31.5
-     - 20.4
-     - 20.4
+     - 19.8
+     - 19.8
+     - 15.1
+     - 15.1
+     - 12.4
    * - detector balance, V
-     - 0.602
-     - 0.613
-     - 0.610
-     - 0.599
      - 0.613
      - 0.601
+     - 0.615
+     - 0.604
+     - 0.615
    * - detector hold time constant, ns
-     - 3.94
+     - 2.43
      - 2.98
-     - 2.27
-     - 2.96
-     - 2.97
-     - 3.74
+     - 2.98
+     - 3.76
+     - 3.01
    * - amplifier gain, dB
-     - 64.4
-     - 65.2
-     - 65.7
-     - 64.8
-     - 63.8
-     - 62.9
+     - 68.4
+     - 68.1
+     - 64.9
+     - 64.5
+     - 67.4
    * - amplifier phase margin, deg
-     - 91.9
-     - 88.8
-     - 92.2
-     - 94.7
-     - 89.5
-     - 92.4
+     - 81.6
+     - 88.0
+     - 78.0
+     - 84.8
+     - 77.1
    * - squarer start-up, ns
-     - 7.7
-     - 4.5
      - 3.3
-     - 5.7
+     - 6.1
      - 4.5
      - 7.3
+     - 4.9
    * - squarer duty at 2.46 GHz, %
-     - 50.3
-     - 50.4
-     - 51.0
-     - 50.9
-     - 48.9
-     - 48.9
+     - 51.2
+     - 51.1
+     - 49.1
+     - 49.1
+     - 50.6
+   * - clock monitor trip after the last edge, ns
+     - 86.5
+     - 110.6
+     - 85.1
+     - 108.6
+     - 92.6
+   * - clock monitor NOCLK after IBIAS is removed, ns
+     - 5.7
+     - 9.3
+     - 5.7
+     - 8.6
+     - 6.2
+   * - swing detector release, V
+     - 0.314
+     - 0.296
+     - 0.403
+     - 0.378
+     - 0.418
+   * - swing detector hold at 10 mV/ns, V
+     - 0.192
+     - 0.170
+     - 0.294
+     - 0.267
+     - 0.298
    * - amplitude at code 0 / 15, V
-     - 0.617 / 0.566
-     - 0.625 / 0.626
-     - 0.613 / 0.636
-     - 0.605 / 0.622
-     - 0.631 / 0.635
-     - 0.633 / 0.591
+     - 0.621 / 0.650
+     - 0.607 / 0.637
+     - 0.635 / 0.658
+     - 0.626 / 0.632
+     - 0.641 / 0.650
    * - settling at code 0 / 15, ns
-     - 82.0 / 135.9
-     - 63.7 / 98.3
-     - 63.7 / 31.2
-     - 90.6 / 12.8
-     - 90.3 / 48.0
-     - 113.1 / 104.1
+     - 54.6 / 45.6
+     - 26.4 / 18.1
+     - 31.9 / 28.4
+     - 37.5 / 41.4
+     - 74.8 / 30.3
    * - duty at code 0 / 15, %
-     - 50.6 / 50.6
-     - 51.2 / 50.5
-     - 51.7 / 50.6
-     - 51.3 / 50.5
-     - 50.3 / 50.0
-     - 50.1 / 50.1
+     - 52.9 / 50.7
+     - 52.2 / 50.5
+     - 51.1 / 49.9
+     - 50.9 / 50.0
+     - 52.8 / 50.4
    * - frequency at code 0 / 15, GHz
-     - 2.169 / 1.606
-     - 2.373 / 1.799
-     - 2.415 / 1.814
-     - 2.201 / 1.618
-     - 2.382 / 1.794
-     - 2.173 / 1.602
+     - 2.402 / 1.816
+     - 2.196 / 1.621
+     - 2.370 / 1.796
+     - 2.168 / 1.605
+     - 2.356 / 1.800
 
 The whole circuit holds amplitude, settling, duty and the clock at every crossing, and codes 0 and 15
-stay inside their frequency limits. The bank's own rows miss at A, B and F: the switch loses drive at
-125 C and 1.62 V, and the off capacitance rises with the passives low. The note on bank switch loss
-records three switches tried, and the case stands in ``signoff/pending``. The coil's Q rows are held at
-27 C only, and its Q is 8.6 to 9.3 at 125 C and 10.4 to 10.8 at -40 C from the metal's temperature
-coefficient.
+stay inside their frequency limits. The bank's own rows miss at ff, 125 C and 1.62 V with the passives
+high (unit Q 16.5, tank resistance 146 ohm) and at ss, 125 C and 1.62 V with the passives low (unit Q
+19.1, off capacitance 8.9%): the switch loses drive at 125 C and 1.62 V, and the off capacitance rises
+with the passives low. The note on bank switch loss records three switches tried, and the case stands in
+``signoff/pending``. The coil's Q rows are held at 27 C only, and its Q is 8.6 to 9.3 at 125 C and 10.4 to
+10.8 at -40 C from the metal's temperature coefficient.
+
+Lost bias and stopped tank
+--------------------------
+
+``make crossings`` also runs the biasloss bench (code 8) and the tankstop bench (codes 0 and 8) at the four
+CI corners and the five crossings, the swing bench with 8 mismatch samples at the four CI corners, and the
+tankstop bench with 8 mismatch samples at ss_cold, code 8. The biasloss and tankstop runs and the
+tankstop mismatch were made on commit 09060e4, whose prescaler waits for an edge in flight before its reset
+(note on a partial CLKDIV pulse where the hold met a rising output); the swing runs on the circuit of
+commit a6b4634, whose swing detector is the same. The tables are typed by
+``scripts/crossings_tables.py``.
+
+The lost bias at code 8: IBIAS to zero at 120 ns with EN high, and IBIAS missing from the start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lost: highest swing (V)
+     - Lost: NOCLK after the loss (ns)
+     - Lost: CLK pulses after NOCLK
+     - Missing: highest swing (V)
+     - Missing: NOCLK (ns)
+     - Missing: CLK pulses after NOCLK
+   * - ff_cold_1v62
+     - 0.676
+     - 11.2
+     - 0
+     - 0.000
+     - 0.0
+     - 0
+   * - ff_cold_1v62_passives_high
+     - 0.713
+     - 10.8
+     - 0
+     - 0.000
+     - 0.0
+     - 0
+   * - ff_hot
+     - 0.659
+     - 7.2
+     - 0
+     - 0.000
+     - 0.0
+     - 0
+   * - ff_hot_1v62
+     - 0.680
+     - 8.3
+     - 0
+     - 0.000
+     - 0.0
+     - 0
+   * - ff_hot_1v62_passives_high
+     - 0.685
+     - 11.6
+     - 0
+     - 0.000
+     - 0.0
+     - 0
+   * - ss_cold
+     - 0.727
+     - 17.3
+     - 0
+     - 0.000
+     - 0.0
+     - 0
+   * - ss_hot
+     - 0.673
+     - 13.1
+     - 0
+     - 0.000
+     - 0.0
+     - 0
+   * - ss_hot_1v62_passives_low
+     - 0.661
+     - 9.4
+     - 0
+     - 0.000
+     - 0.0
+     - 0
+   * - tt
+     - 0.676
+     - 8.7
+     - 0
+     - 0.000
+     - 0.0
+     - 0
+
+The stopped tank: VREF stepped to VBD at 120 ns with EN high and back at 330 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Swing under 0.1 V after the step (ns)
+     - NOCLK after that (ns)
+     - Partial CLKDIV pulses
+     - Partial CLK pulses
+     - CLKDIV pulses under 0.1 V
+     - CLK pulses under 0.1 V
+     - NOCLK fall after VREF returns (ns)
+   * - ff_cold_1v62, 0
+     - 36.4
+     - 79.8
+     - 0
+     - 0
+     - 0
+     - 0
+     - 75.1
+   * - ff_cold_1v62, 8
+     - 43.2
+     - 76.6
+     - 0
+     - 0
+     - 0
+     - 0
+     - 77.3
+   * - ff_cold_1v62_passives_high, 0
+     - 60.6
+     - 93.6
+     - 0
+     - 0
+     - 0
+     - 0
+     - 73.1
+   * - ff_cold_1v62_passives_high, 8
+     - 71.9
+     - 89.1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 74.8
+   * - ff_hot, 0
+     - 48.7
+     - 76.5
+     - 0
+     - 0
+     - 0
+     - 0
+     - 118.8
+   * - ff_hot, 8
+     - 54.9
+     - 68.1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 121.4
+   * - ff_hot_1v62, 0
+     - 50.0
+     - 66.1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 119.7
+   * - ff_hot_1v62, 8
+     - 57.9
+     - 62.1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 121.4
+   * - ff_hot_1v62_passives_high, 0
+     - 75.7
+     - 80.2
+     - 0
+     - 0
+     - 0
+     - 0
+     - 120.3
+   * - ff_hot_1v62_passives_high, 8
+     - 89.6
+     - 74.8
+     - 0
+     - 0
+     - 0
+     - 0
+     - 119.9
+   * - ss_cold, 0
+     - 51.2
+     - 100.5
+     - 0
+     - 0
+     - 0
+     - 0
+     - 80.5
+   * - ss_cold, 8
+     - 63.5
+     - 95.2
+     - 0
+     - 0
+     - 0
+     - 0
+     - 82.6
+   * - ss_hot, 0
+     - 64.7
+     - 92.6
+     - 0
+     - 0
+     - 0
+     - 0
+     - 125.2
+   * - ss_hot, 8
+     - 81.6
+     - 82.6
+     - 0
+     - 0
+     - 0
+     - 0
+     - 126.1
+   * - ss_hot_1v62_passives_low, 0
+     - 43.3
+     - 82.2
+     - 0
+     - 0
+     - 0
+     - 0
+     - 128.6
+   * - ss_hot_1v62_passives_low, 8
+     - 52.1
+     - 77.7
+     - 0
+     - 0
+     - 0
+     - 0
+     - 127.4
+   * - tt, 0
+     - 48.0
+     - 87.4
+     - 0
+     - 0
+     - 0
+     - 0
+     - 96.4
+   * - tt, 8
+     - 58.5
+     - 82.5
+     - 0
+     - 0
+     - 0
+     - 0
+     - 96.0
+
+The stopped tank at ss_cold and code 8 with mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - NOCLK after the swing is under 0.1 V (ns)
+     - Partial CLKDIV pulses
+     - Partial CLK pulses
+   * - ss_cold_code_8.0_sample_1
+     - 113.9
+     - 0
+     - 0
+   * - ss_cold_code_8.0_sample_2
+     - 85.7
+     - 0
+     - 0
+   * - ss_cold_code_8.0_sample_3
+     - 97.3
+     - 0
+     - 0
+   * - ss_cold_code_8.0_sample_4
+     - 84.9
+     - 0
+     - 0
+   * - ss_cold_code_8.0_sample_5
+     - 105.4
+     - 0
+     - 0
+   * - ss_cold_code_8.0_sample_6
+     - 119.6
+     - 0
+     - 0
+   * - ss_cold_code_8.0_sample_7
+     - 97.5
+     - 0
+     - 0
+   * - ss_cold_code_8.0_sample_8
+     - 104.9
+     - 0
+     - 0
+
+The swing detector at each corner, nominal, from its block bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release (V)
+     - Hold (V)
+     - Hold at 10 mV/ns (V)
+     - Supply, running (uA)
+   * - ff_hot
+     - 0.405
+     - 0.333
+     - 0.296
+     - 91.9
+   * - ss_cold
+     - 0.307
+     - 0.212
+     - 0.167
+     - 80.9
+   * - ss_hot
+     - 0.392
+     - 0.312
+     - 0.271
+     - 84.9
+   * - tt
+     - 0.345
+     - 0.269
+     - 0.229
+     - 87.1
+   * - ff_cold_1v62
+     - 0.314
+     - 0.233
+     - 0.192
+     - 82.4
+   * - ff_cold_1v62_passives_high
+     - 0.296
+     - 0.212
+     - 0.170
+     - 82.4
+   * - ff_hot_1v62
+     - 0.403
+     - 0.331
+     - 0.294
+     - 86.6
+   * - ff_hot_1v62_passives_high
+     - 0.378
+     - 0.304
+     - 0.267
+     - 86.6
+   * - ss_hot_1v62_passives_low
+     - 0.418
+     - 0.339
+     - 0.298
+     - 84.9
+
+With mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release (V)
+     - Hold (V)
+     - Hold at 10 mV/ns (V)
+   * - ff_hot (8 samples)
+     - 0.371 to 0.429
+     - 0.296 to 0.358
+     - 0.258 to 0.322
+   * - ss_cold (8 samples)
+     - 0.278 to 0.330
+     - 0.176 to 0.236
+     - 0.126 to 0.193
+   * - ss_hot (8 samples)
+     - 0.362 to 0.415
+     - 0.278 to 0.335
+     - 0.234 to 0.294
+   * - tt (8 samples)
+     - 0.313 to 0.368
+     - 0.233 to 0.293
+     - 0.190 to 0.254
+
+After a lost bias the swing peaks at 0.659 to 0.727 V and NOCLK rises 7.2 to 17.3 ns after the loss at every
+corner and crossing, and no CLK pulse follows NOCLK. With the tank stopped, NOCLK rises 62 to 101 ns
+after the swing falls below 0.1 V, no partial pulse appears on CLK or CLKDIV at any corner, crossing or
+mismatch sample, and NOCLK falls 73 to 129 ns after VREF returns. Before the prescaler's late reset, the
+same runs gave one partial CLKDIV pulse, at ss, 125 C and 1.62 V with the passives low and code 0.
+
+The release stays under its 0.45 V row with mismatch. The hold at 10 mV/ns falls below the 0.15 V of its
+row in 3 of the 8 samples at ss_cold (lowest 0.126 V), which the row, held on the nominal circuit, does
+not cover; the eight tankstop samples at ss_cold gave no partial pulse on CLK or CLKDIV.
 
 Model sweep
 -----------

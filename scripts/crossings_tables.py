@@ -118,7 +118,6 @@ def crossings(root):
         ("amplifier phase margin, deg", "ea_loop", "", "pm_deg", "{:.1f}"),
         ("squarer start-up, ns", "squarer_start", "", "start_ns", "{:.1f}"),
         ("squarer duty at 2.46 GHz, %", "squarer_duty", "", "duty_2g46", "{:.1f}"),
-        ("prescaler ratio at 2.5 GHz", "prescaler", "", "ratio_2g5", "{:.3f}"),
         ("clock monitor trip after the last edge, ns", "clkmon", "", "trip_ns_110", "{:.1f}"),
         ("clock monitor NOCLK after IBIAS is removed, ns", "clkmon", "", "lost_ns", "{:.1f}"),
         ("swing detector release, V", "swing", "", "swing_release_v", "{:.3f}"),
@@ -148,8 +147,8 @@ def crossings(root):
 
 
 def main(root):
-    for title, writer in (("Crossings", crossings), ("Lost bias", biasloss), ("Stopped tank", tankstop), ("Swing detector", swing),
-                          ("Swing detector with mismatch", swing_mismatch),
+    for title, writer in (("Crossings", crossings), ("Lost bias", biasloss), ("Stopped tank", tankstop),
+                          ("Swing detector", swing), ("Swing detector with mismatch", swing_mismatch),
                           ("Stopped tank with mismatch", tankstop_mismatch)):
         print(f"{title}\n")
         print(writer(root))

@@ -133,7 +133,7 @@ noise, so the envelope peaks at 0.712 V about 45 ns after EN, is within 10% of i
 | IBIAS | input | 10 uA sunk | bias current; below 3 to 6 uA the IP stays disabled |
 | CLK | output | CMOS | clock, specified into 50 fF, low while EN is low or the tank swing is below the swing detector's threshold |
 | CLKDIV | output | CMOS | CLK divided by 16, low while CLK is held, for the sequencer's clock (30 fF) |
-| NOCLK | output | CMOS | high about 100 ns after the last CLKDIV edge, while EN is low, and within 15 ns of a lost bias |
+| NOCLK | output | CMOS | high about 100 ns after the last CLKDIV edge, while EN is low, and within 20 ns of a lost bias |
 
 VREF and VBD take one value each at every corner. Their difference, 0.255 V, was chosen once: VREF
 = 1.343 V settles the loop at 0.600 V at tt and code 8, and the further 12 mV centres the eight mismatch
@@ -155,7 +155,7 @@ and every whole-circuit bench simulates their extracted netlists (capacitance on
 | detector | two AC-coupled NMOS followers of two 4/0.15 units each on a 1.6 pF hold capacitor, their supply switched by EN, 40 uA discharge switched at its drain, reset switch, replica follower of two units at 60 uA |
 | erramp | two-stage Miller amplifier, lvt PMOS input pair, tail sources and mirror loads of nine units a side, 1.2 pF Miller capacitor, 68.2 dB, 4.77 MHz and 55 uA at tt (ea_ac bench); while disabled the mirror nodes and the Miller capacitor's plate are held at their operating voltages from copies of the IBIAS diode, until its output switch closes |
 | squarer | 100 fF coupling capacitor, self-biased lvt inverter with a poly feedback resistor, two more stages, clock gate on RUN and a 16/10 driver, matched dummy on LN; the gate's output is the prescaler's tap |
-| prescaler | input buffer on the squarer's tap, four true-single-phase-clock divide-by-two stages held low while RUN is low, CLKDIV driver |
+| prescaler | input buffer on the squarer's tap, four true-single-phase-clock divide-by-two stages held low from 1.8 to 4.2 ns after RUN falls (an edge in flight completes first), CLKDIV driver |
 | clkmon | 240 fF ramp capacitor charged by 2.2 uA from four PBIAS units in series and discharged after each CLKDIV edge, pulled to VDD while the internal enable is low, inverter chain to NOCLK |
 | swing | swing detector: three 2/0.5 NMOS rectifiers a side, AC-coupled to LP and LN through 50 fF with their gates at a replica's VGS, against six PBIAS units and a quarter unit of hysteresis; its output RUN, gated by the internal enable, holds the squarer's clock gate and the prescaler |
 | bias | IBIAS input diode, NMOS reference and NBIAS always on, bias sense (a copy of the input diode against 200 kohm) that holds the internal enable low without bias current, PBIAS from its own 80 uA diode gated by the internal enable, VCTRL preset sink of 22 uA plus 1.5 uA a trim code, VPLATE from a 64/0.5 lvt diode at 80 uA |
