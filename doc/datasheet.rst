@@ -16,9 +16,9 @@ tail to full current.
 
 The tail starts from a preset current that follows the trim code, 0.7 to 0.95 of the current that the code
 settles at, and the amplifier wakes with its Miller capacitor and mirror at their operating voltages, so
-VCTRL holds its preset through enable and the loop raises the rest. The clock runs within 31 ns, once the
-swing has passed the swing detector's release, the swing peaks at most 0.76 V after enable, and the
-amplitude is within 10% of its final value within 72 ns and within 2% within 105 ns at every corner with
+VCTRL holds its preset through enable and the loop raises the rest. The clock runs within 32 ns, once the
+swing has passed the swing detector's release, the swing peaks at most 0.77 V after enable, and the
+amplitude is within 10% of its final value within 71 ns and within 2% within 103 ns at every corner with
 mismatch. A trim code can be changed while the clock runs, and the fine bank is sized so that it can be stepped one unit at a time
 by a spread-spectrum sequencer, which is not part of this release.
 
@@ -168,7 +168,8 @@ Outside the operating conditions
 
 Each case below was run once on the whole circuit at tt and code 8, with the core extracted, by
 ``make conditions`` (the decks ``benches/cond_*.sp`` of ``signoff/conditions/purtone.toml``), on the
-circuit of the electrical characteristics below.
+circuit of commit a6b4634, which differs from this release only in the prescaler's late reset and the
+decks' start of the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -224,8 +225,8 @@ high) and ff_hot (1.98 V, 125 C, resistors and capacitors low), and over the mis
 row says so. Every figure comes from a transistor run of the whole circuit with the drawn core (pair,
 tail and bank) extracted, capacitance only, and the other blocks as schematics, except where the source
 column says otherwise. The runs are those of the ``signoff run`` of ``.ci/run`` on a clean clone of commit
-a6b4634, except the disabled current, which ``make conditions`` ran at the four corners on the same
-circuit.
+11dfed0, except the disabled current, which ``make conditions`` ran at the four corners on the circuit of
+commit a6b4634, before the prescaler's late reset.
 
 .. list-table::
    :header-rows: 1
@@ -268,72 +269,72 @@ circuit.
      - sweep
    * - Tank amplitude, differential peak
      - codes 0, 8 and 15
-     - 0.610
-     - 0.643
+     - 0.608
+     - 0.641
      - 0.653
      - V
      - startup
    * - Tank amplitude with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
-     - 0.576
+     - 0.573
      -
-     - 0.658
+     - 0.656
      - V
      - startup, mismatch
    * - Highest differential peak after EN
      - codes 0, 8 and 15; with mismatch at most 0.742 V
-     - 0.628
-     - 0.704
-     - 0.760
+     - 0.626
+     - 0.706
+     - 0.763
      - V
      - startup
    * - Amplitude settling to within 10% after EN
      - codes 0, 8 and 15
      - 16.3
-     - 21.2
-     - 69.9
+     - 49.6
+     - 69.2
      - ns
      - startup
    * - Amplitude settling with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
      - 14.5
      -
-     - 72.1
+     - 70.2
      - ns
      - startup, mismatch
    * - Amplitude settling to within 2% after EN
      - codes 0, 8 and 15
-     - 68.6
-     - 93.6
-     - 102.3
+     - 71.0
+     - 92.2
+     - 101.0
      - ns
      - startup
    * - Amplitude settling to within 2% with mismatch
      - 8 seeds at each corner, codes 0, 8 and 15
-     - 26.8
+     - 25.7
      -
-     - 104.9
+     - 102.5
      - ns
      - startup, mismatch
    * - Clock start, EN to the first full-swing CLK edge
      - codes 0, 8 and 15
-     - 18.7
-     - 20.1
-     - 30.9
+     - 18.4
+     - 20.2
+     - 31.1
      - ns
      - startup
    * - Overshoot after a 20 mV rise of VREF
      - codes 0 and 15
-     - 0.9
-     - 1.5
-     - 7.3
+     - 0.5
+     - 2.7
+     - 7.4
      - % of the step
      - refstep
    * - Overshoot after a 20 mV fall of VREF
      - codes 0 and 15
-     - 1.6
-     - 5.1
-     - 8.7
+     - 3.1
+     - 3.5
+     - 8.6
      - % of the step
      - refstep
    * - CLK duty cycle into 50 fF
@@ -352,23 +353,23 @@ circuit.
      - startup, mismatch
    * - Supply current, enabled, code 0
      -
-     - 4.46
+     - 4.45
      - 4.83
-     - 5.63
+     - 5.64
      - mA
      - startup
    * - Supply current, enabled, code 8
      -
-     - 6.15
-     - 6.50
-     - 7.57
+     - 6.16
+     - 6.49
+     - 7.58
      - mA
      - startup
    * - Supply current, enabled, code 15
      -
-     - 7.17
-     - 7.49
-     - 9.07
+     - 7.16
+     - 7.50
+     - 9.04
      - mA
      - startup
    * - Supply current, disabled
@@ -473,9 +474,9 @@ low.
      - finetran
    * - Tank amplitude while the fine code steps
      - one unit each 50 ns, 15 to 30 and 30 to 15, coarse code 8, ss_cold and ff_hot
-     - 0.626
+     - 0.625
      -
-     - 0.684
+     - 0.686
      - V
      - finestep
 
@@ -492,8 +493,8 @@ A change of TRIM0 to TRIM3 while the clock runs keeps CLK at one full-swing cycl
 that turns off precharges its plates to the plate bias for 2 to 3 ns; after a step of all four bits off
 at once (code 15 to 0) the plates come back only over hundreds of nanoseconds, as the trim case under the
 operating conditions shows. A change of all four bits at once (code 7 to 8) moves 2 pF: the swing then
-dips for a few ns, to 0.476 V at ss_hot, 0.483 V at ss_cold and 0.528 V at ff_hot, below the 0.5 to 0.7 V
-window at ss_hot and ss_cold, and peaks within 2 ns of the step at up to 0.698 V (codestep bench). Both
+dips for a few ns, to 0.477 V at ss_hot, 0.481 V at ss_cold and 0.513 V at ff_hot, below the 0.5 to 0.7 V
+window at ss_hot and ss_cold, and peaks within 2 ns of the step at up to 0.696 V (codestep bench). Both
 depend on the phase of the tank at which the step lands, and the dip is an open item of the project
 (own row codestep_amp_min). Steps of one bit, and the fine bank's unit
 steps, stay within the window.
@@ -519,7 +520,7 @@ CLKDIV edge, so the sequencer can be reset when the tank stops with EN high.
      - Source
    * - CLKDIV cycles per 16 tank cycles
      - whole circuit, codes 0, 8 and 15, settled
-     - 1.0000
+     - 0.9999
      - 1.0000
      - 1.0000
      -
@@ -573,7 +574,7 @@ prescaler in its EN-low state 1.8 to 4.2 ns later, once an edge already in its s
 CLKDIV rests low; the clock monitor then raises NOCLK about 100 ns after the last CLKDIV edge. The
 threshold is a ratio of bias currents against the rectifiers' transfer, with their gates at a replica's
 VGS, so it does not move with VREF or VBD; it rises with temperature. A quarter bias unit of hysteresis
-puts the release above the hold, and the clock starts once the swing passes the release, 18.7 to 30.9 ns
+puts the release above the hold, and the clock starts once the swing passes the release, 18.4 to 31.1 ns
 after EN.
 
 A sense on a copy of the IBIAS diode holds the internal enable low while less than 3 to 6 uA flows. A
@@ -670,7 +671,7 @@ should therefore be present before EN rises.
 
 The swing detector's figures come from its block bench, on its schematic, with the tank nodes driven
 through 125 ohm; the others from the whole circuit with the core extracted. The tankstop and biasloss
-figures cover the four corners from ``make crossings`` on commit 09060e4, as do the partial pulses at codes
+figures cover the four corners from ``make crossings`` on commit 09060e4, whose circuit is this release's, as do the partial pulses at codes
 0 and 8; the crossings of the supply, temperature and passive ranges stay within these limits too (the
 recorded runs). With
 mismatch, the release reaches 0.429 V at ff_hot and the hold at 10 mV/ns falls to 0.126 V at ss_cold
@@ -685,14 +686,14 @@ Curves
 
    Frequency against trim code at the four corners. The bars mark the specification's 2.1 GHz floor at
    code 0 and 1.9 GHz ceiling at code 15. From the sweep runs of the ``signoff run`` of ``.ci/run`` on a
-   clean clone of commit a6b4634 (extracted core), drawn by ``scripts/plot_frequency.py``; ``make curves``
+   clean clone of commit 11dfed0 (extracted core), drawn by ``scripts/plot_frequency.py``; ``make curves``
    reruns them.
 
 .. figure:: settling_corners.png
 
    Tank envelope after EN rises at 5 ns, code 8, at the four corners. The dashed lines are the 0.5 to 0.7 V
    window, the dotted lines each corner's band of 10% about its final value, and the dots where the
-   envelope enters its band for good (tt 21.2 ns, ss_cold 16.3 ns, ss_hot 44.8 ns, ff_hot 66.5 ns after
+   envelope enters its band for good (tt 49.6 ns, ss_cold 16.4 ns, ss_hot 45.4 ns, ff_hot 68.9 ns after
    EN). From the startup runs of the same CI run (extracted core), drawn by ``scripts/plot_settling.py``;
    ``make curves`` reruns them.
 
@@ -837,7 +838,7 @@ Agreement with the transistors
 
 The ``model`` bench of ``signoff/purtone.toml`` fits the model at the corner, runs it at codes 0, 8 and
 15 and runs the transistor start-up beside it. The figures below come from the model bench of
-the ``signoff run`` of ``.ci/run`` on a clean clone of commit a6b4634, with the extracted core.
+the ``signoff run`` of ``.ci/run`` on a clean clone of commit 11dfed0, with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -854,15 +855,15 @@ the ``signoff run`` of ``.ci/run`` on a clean clone of commit a6b4634, with the 
      - 0.639
      - 0.612
      - 31.2
-     - 58.2
+     - 60.0
      - 2.272
      - 2.277
      - 72.8
    * - tt, 8
      - 0.639
-     - 0.643
+     - 0.641
      - 34.9
-     - 21.2
+     - 49.5
      - 1.907
      - 1.913
      - 75.2
@@ -870,37 +871,37 @@ the ``signoff run`` of ``.ci/run`` on a clean clone of commit a6b4634, with the 
      - 0.639
      - 0.645
      - 38.7
-     - 45.1
+     - 46.5
      - 1.703
      - 1.707
      - 76.2
    * - ss_cold, 0
      - 0.634
-     - 0.610
+     - 0.608
      - 23.4
-     - 16.6
+     - 16.7
      - 2.172
      - 2.182
      - 71.3
    * - ss_cold, 8
      - 0.634
-     - 0.634
+     - 0.633
      - 22.4
-     - 16.3
+     - 16.4
      - 1.814
      - 1.823
      - 73.8
    * - ss_cold, 15
      - 0.634
-     - 0.641
+     - 0.640
      - 27.1
-     - 16.3
+     - 16.2
      - 1.615
      - 1.622
      - 75.2
    * - ss_hot, 0
      - 0.633
-     - 0.617
+     - 0.619
      - 27.6
      - 34.7
      - 2.160
@@ -908,33 +909,33 @@ the ``signoff run`` of ``.ci/run`` on a clean clone of commit a6b4634, with the 
      - 77.4
    * - ss_hot, 8
      - 0.633
-     - 0.628
+     - 0.630
      - 13.7
-     - 44.8
+     - 45.4
      - 1.806
-     - 1.806
+     - 1.807
      - 80.8
    * - ss_hot, 15
      - 0.633
-     - 0.625
+     - 0.622
      - 15.3
-     - 47.0
+     - 48.9
      - 1.609
      - 1.608
      - 82.6
    * - ff_hot, 0
      - 0.644
-     - 0.632
+     - 0.633
      - 37.2
-     - 69.9
+     - 69.2
      - 2.382
      - 2.376
      - 73.1
    * - ff_hot, 8
      - 0.644
-     - 0.653
+     - 0.650
      - 42.1
-     - 66.5
+     - 68.9
      - 2.011
      - 2.008
      - 75.5
@@ -942,25 +943,25 @@ the ``signoff run`` of ``.ci/run`` on a clean clone of commit a6b4634, with the 
      - 0.644
      - 0.653
      - 46.8
-     - 67.8
+     - 69.2
      - 1.802
      - 1.797
      - 76.5
 
 The bench prints amp_error_pct, the worst amplitude error of the three codes, against the specification's
-model_agreement limit of 10%: 4.39% at tt, 3.92% at ss_cold, 2.61% at ss_hot and 1.95% at ff_hot. The own
+model_agreement limit of 10%: 4.36% at tt, 4.21% at ss_cold, 2.38% at ss_hot and 1.80% at ff_hot. The own
 row model_settling holds the ratio of the model's settling to the transistors' at code 0 within 0.67 to
-1.5: 0.536 at tt, 1.404 at ss_cold, 0.796 at ss_hot and 0.533 at ff_hot, so the row is missed at tt and
+1.5: 0.520 at tt, 1.401 at ss_cold, 0.795 at ss_hot and 0.538 at ff_hot, so the row is missed at tt and
 ff_hot and stands on the pending list.
 
-The model's settled amplitude reads 2.0 to 4.4% above the transistors' at code 0, where the transistors
-settle lower, and within 1.4% of theirs at codes 8 and 15. Its frequency is within 0.6%. Its oscillation
+The model's settled amplitude reads 1.8 to 4.4% above the transistors' at code 0, where the transistors
+settle lower, and within 1.8% of theirs at codes 8 and 15. Its frequency is within 0.6%. Its oscillation
 grows from the moment of enable with the tail already at its table current, a few nanoseconds ahead of
 the transistors', so it winds up a higher start-up peak (0.84 V at tt and code 0 against 0.70 V) and
 decays from it sooner; where the transistors settle by the decay of their own peak (tt and ff_hot), the
-model settles in about 0.53 of their time (see the note on the model's settling once the start winds the
-tail up). The loop margin is 71.3 to 82.6 deg at every code and corner, with a crossover of 2.9 to
-8.7 MHz.
+model settles in about 0.52 to 0.54 of their time (see the note on the model's settling once the start
+winds the tail up). The loop margin is 71.3 to 82.6 deg at every code and corner, with a crossover of 2.9
+to 8.7 MHz.
 
 Limits of the model
 ~~~~~~~~~~~~~~~~~~~
@@ -969,7 +970,7 @@ The model has no phase noise, duty cycle, supply current or mismatch, and no dev
 start-up level. It has no voltage-limited regime of the pair, takes the tail current at one tail-node
 voltage, and takes the detector from a sine drive without the tank's common-mode ripple. A trim change
 moves the capacitance at once, so the bank's switching transient and the amplitude dip that the
-codestep bench records (0.476 V at ss_hot) are not in it. CLK is a square wave with no phase relation to
+codestep bench records (0.477 V at ss_hot) are not in it. CLK is a square wave with no phase relation to
 the tank, and it runs while the model's swing is above a fixed 0.2 V, without the swing detector's
 thresholds and hysteresis. The model has no IBIAS, so it has no bias sense either. The model is fitted at one corner at a time. Settling and reference-step records of the model
 beyond the CI corners are in the recorded runs (``make model-sweep``).
@@ -991,13 +992,15 @@ where the bench has it. The model's figures are the model's, as its table says.
    * - startup, startup mismatch, sweep, refstep, codestep, finestep, pnoise, finesweep, fineunit,
        prescaler, clkmon, swing, model against transistors; tankstop at ss_cold and ff_hot, biasloss at
        ss_cold and ss_hot
-     - the ``signoff run`` of ``.ci/run`` on a clean clone of commit a6b4634 (its run folders under
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of commit 11dfed0 (its run folders under
        ``build/signoff/purtone/spec``)
-   * - tankstop and biasloss at the other corners, swing and tankstop with mismatch
-     - ``make crossings`` on the circuit of commit a6b4634
+   * - tankstop and biasloss at the other corners, tankstop with mismatch
+     - ``make crossings`` on the circuit of commit 09060e4, whose circuit is this release's
+   * - swing with mismatch
+     - ``make crossings`` on the circuit of commit a6b4634, whose swing detector is this release's
    * - finetran
      - not run by any row; from ``signoff sim signoff/purtone.toml finetran`` at the four corners on the
-       circuit of commit a6b4634
+       circuit of commit a6b4634, whose fine bank and bias are this release's
    * - cond_disabled and the cases outside the operating conditions
-     - ``make conditions`` on the circuit of commit a6b4634, at tt and code 8 (cond_disabled at the four
-       corners)
+     - ``make conditions`` on the circuit of commit a6b4634, before the prescaler's late reset and the
+       decks' start of the operating point, at tt and code 8 (cond_disabled at the four corners)

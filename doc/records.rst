@@ -4,12 +4,13 @@ Recorded runs
 These runs sit outside the rows of the sign-off configuration, or print figures beside its rows that a
 design question needs. Where a section names a bench at CORNER, the figures were read from that bench's
 run folders (build/signoff/purtone/spec/BENCH/CORNER) in the `signoff run` of `.ci/run` on a clean clone
-of commit a6b4634, the circuit with the swing detector and the bias sense, on 8 cores with the machine to
+of commit 11dfed0, the circuit with the swing detector, the bias sense and the prescaler's late reset, on 8 cores with the machine to
 itself. Whole-circuit benches in that run simulate the extracted core (pair, tail and bank, capacitance
 only) with the other blocks as schematics. The tables of the sections on start-up, mismatch, reference
 step, code step and fine step are typed from those run folders by ``scripts/records_tables.py``. Every
-other section names its own run, and every run was made on this circuit or, where the section says so,
-on commit 09060e4, which adds only the prescaler's late reset.
+other section names its own run: on this circuit (commit 09060e4 has the same one), or on the circuit of
+commit a6b4634, which lacks only the prescaler's late reset and the whole-circuit decks' start of the
+operating point.
 
 Start-up and the VCTRL preset
 -----------------------------
@@ -37,128 +38,128 @@ oscillates. The figures are from the startup bench at CORNER, codes 0, 8 and 15.
      - Supply (mA)
    * - tt, 0
      - 1.195
-     - 1.202
-     - 3.39
+     - 1.201
+     - 3.41
      - 2.94
-     - 58.2
-     - 84.5
+     - 60.0
+     - 86.3
      - 0.612
-     - 0.696
+     - 0.698
      - 4.83
    * - tt, 8
      - 1.128
-     - 1.139
-     - 3.53
-     - 4.52
-     - 21.2
-     - 93.6
-     - 0.643
-     - 0.704
-     - 6.50
+     - 1.138
+     - 4.81
+     - 4.51
+     - 49.6
+     - 92.2
+     - 0.641
+     - 0.706
+     - 6.49
    * - tt, 15
      - 1.089
-     - 1.098
-     - 4.59
+     - 1.099
+     - 4.38
      - 5.42
-     - 45.1
-     - 89.6
+     - 46.5
+     - 89.9
      - 0.645
-     - 0.710
-     - 7.49
+     - 0.711
+     - 7.50
    * - ss_cold, 0
      - 0.815
      - 0.804
-     - 2.98
+     - 1.79
      - 2.85
-     - 16.6
-     - 68.6
-     - 0.610
-     - 0.656
-     - 4.46
+     - 16.7
+     - 71.0
+     - 0.608
+     - 0.661
+     - 4.45
    * - ss_cold, 8
      - 0.758
-     - 0.751
-     - 3.55
+     - 0.752
+     - 4.21
      - 4.42
-     - 16.3
-     - 71.1
-     - 0.634
-     - 0.668
-     - 6.15
+     - 16.4
+     - 73.4
+     - 0.633
+     - 0.666
+     - 6.16
    * - ss_cold, 15
      - 0.730
-     - 0.719
-     - 6.07
+     - 0.721
+     - 5.50
      - 5.33
-     - 16.3
-     - 72.7
-     - 0.641
-     - 0.681
-     - 7.17
+     - 16.2
+     - 75.7
+     - 0.640
+     - 0.676
+     - 7.16
    * - ss_hot, 0
      - 1.064
      - 1.076
-     - 2.82
-     - 3.40
+     - 2.29
+     - 3.41
      - 34.7
-     - 87.7
-     - 0.617
-     - 0.637
-     - 5.14
+     - 97.0
+     - 0.619
+     - 0.641
+     - 5.16
    * - ss_hot, 8
      - 0.986
-     - 0.999
-     - 4.04
-     - 5.61
-     - 44.8
-     - 77.7
-     - 0.628
-     - 0.629
-     - 7.57
+     - 1.000
+     - 3.53
+     - 5.62
+     - 45.4
+     - 78.3
+     - 0.630
+     - 0.630
+     - 7.58
    * - ss_hot, 15
      - 0.942
-     - 0.952
-     - 5.13
-     - 6.95
-     - 47.0
-     - 92.8
-     - 0.625
-     - 0.628
-     - 9.07
+     - 0.954
+     - 4.77
+     - 6.93
+     - 48.9
+     - 96.1
+     - 0.622
+     - 0.626
+     - 9.04
    * - ff_hot, 0
      - 1.608
-     - 1.614
-     - 3.43
-     - 3.28
-     - 69.9
+     - 1.616
+     - 3.60
+     - 3.29
+     - 69.2
      - 94.3
-     - 0.632
-     - 0.756
-     - 5.63
+     - 0.633
+     - 0.746
+     - 5.64
    * - ff_hot, 8
      - 1.527
-     - 1.538
-     - 4.01
-     - 4.94
-     - 66.5
-     - 102.3
-     - 0.653
-     - 0.745
-     - 7.38
+     - 1.535
+     - 4.91
+     - 4.92
+     - 68.9
+     - 101.0
+     - 0.650
+     - 0.754
+     - 7.36
    * - ff_hot, 15
      - 1.473
-     - 1.482
-     - 6.36
+     - 1.481
+     - 6.16
      - 5.95
-     - 67.8
-     - 100.9
+     - 69.2
+     - 100.4
      - 0.653
-     - 0.760
+     - 0.763
      - 8.50
 
-The highest peak after enable is 0.760 V (own row startup_peak, at most 0.8 V), at ff_hot, where the
+The highest peak after enable is 0.763 V (own row startup_peak, at most 0.8 V), at ff_hot, where the
 amplifier winds the tail up most while the oscillation grows from noise. The slowest settling within 2%
-is 102.3 ns, at ff_hot and code 8. The note on settling at the slow hot corner gives the causes of an
+is 101.0 ns, at ff_hot and code 8. The note on settling at the slow hot corner gives the causes of an
 earlier 215 ns at ss_hot and their fixes.
 
 Mismatch
@@ -176,80 +177,80 @@ The startup bench at CORNER with 8 seeds at each corner and code (96 runs).
      - Settling, 2% (ns)
      - Highest peak (V)
    * - tt, 0
-     - 0.583 to 0.617
+     - 0.582 to 0.618
      - 51.5 to 53.2
-     - 53.0 to 60.6
-     - 79.7 to 89.1
-     - 0.648 to 0.693
+     - 52.5 to 58.4
+     - 81.0 to 86.9
+     - 0.649 to 0.694
    * - tt, 8
-     - 0.610 to 0.647
+     - 0.608 to 0.647
      - 50.1 to 51.5
-     - 20.0 to 52.2
-     - 85.8 to 93.5
-     - 0.662 to 0.702
+     - 20.0 to 51.9
+     - 86.9 to 96.9
+     - 0.665 to 0.702
    * - tt, 15
-     - 0.614 to 0.650
+     - 0.615 to 0.650
      - 49.9 to 51.1
-     - 17.1 to 52.9
-     - 83.6 to 92.8
-     - 0.665 to 0.701
+     - 17.1 to 48.7
+     - 83.6 to 91.7
+     - 0.663 to 0.703
    * - ss_cold, 0
-     - 0.576 to 0.611
+     - 0.573 to 0.611
      - 50.8 to 53.5
-     - 15.0 to 42.0
-     - 62.7 to 78.1
-     - 0.625 to 0.712
+     - 15.0 to 43.4
+     - 62.2 to 75.5
+     - 0.623 to 0.711
    * - ss_cold, 8
-     - 0.597 to 0.636
+     - 0.597 to 0.637
      - 49.4 to 51.6
      - 14.5 to 41.6
-     - 26.8 to 78.4
-     - 0.630 to 0.718
+     - 25.7 to 76.8
+     - 0.632 to 0.718
    * - ss_cold, 15
-     - 0.606 to 0.645
+     - 0.605 to 0.643
      - 49.2 to 51.1
-     - 14.7 to 37.8
-     - 27.8 to 80.3
-     - 0.637 to 0.719
+     - 14.7 to 40.8
+     - 29.0 to 80.0
+     - 0.636 to 0.722
    * - ss_hot, 0
-     - 0.586 to 0.622
+     - 0.587 to 0.621
      - 50.5 to 53.8
-     - 25.6 to 41.1
-     - 55.5 to 102.9
-     - 0.608 to 0.652
+     - 26.1 to 41.1
+     - 80.7 to 102.5
+     - 0.608 to 0.651
    * - ss_hot, 8
-     - 0.595 to 0.634
-     - 49.8 to 52.1
-     - 35.8 to 53.7
-     - 60.7 to 93.5
-     - 0.596 to 0.636
+     - 0.589 to 0.634
+     - 49.8 to 52.2
+     - 35.5 to 54.3
+     - 59.0 to 91.9
+     - 0.590 to 0.635
    * - ss_hot, 15
-     - 0.590 to 0.628
-     - 49.8 to 51.8
-     - 39.5 to 58.6
-     - 78.4 to 104.9
-     - 0.593 to 0.632
+     - 0.591 to 0.627
+     - 49.8 to 51.7
+     - 37.9 to 57.1
+     - 73.4 to 99.9
+     - 0.593 to 0.630
    * - ff_hot, 0
-     - 0.603 to 0.638
-     - 50.7 to 51.9
-     - 63.2 to 72.1
-     - 89.3 to 99.2
-     - 0.699 to 0.739
+     - 0.604 to 0.637
+     - 50.7 to 52.0
+     - 64.5 to 70.2
+     - 90.1 to 95.9
+     - 0.695 to 0.736
    * - ff_hot, 8
-     - 0.618 to 0.653
+     - 0.621 to 0.655
      - 49.6 to 50.8
-     - 55.1 to 66.8
-     - 94.0 to 102.3
-     - 0.693 to 0.734
+     - 50.6 to 66.1
+     - 92.4 to 102.3
+     - 0.689 to 0.733
    * - ff_hot, 15
-     - 0.619 to 0.658
+     - 0.620 to 0.656
      - 49.4 to 50.4
-     - 52.0 to 66.0
-     - 95.1 to 101.3
-     - 0.699 to 0.742
+     - 53.1 to 64.9
+     - 94.4 to 101.7
+     - 0.697 to 0.742
 
-The amplitude with mismatch is 0.576 to 0.658 V, and the aim of 0.55 to 0.65 V is missed only by the
-highest samples at ff_hot, up to 0.658 V.
+The amplitude with mismatch is 0.573 to 0.656 V, and the aim of 0.55 to 0.65 V is missed only by the
+highest samples at ff_hot, up to 0.656 V.
 
 Noise source scaling
 --------------------
@@ -302,29 +303,29 @@ still moving by 2.0% before the first step (note on the reference step's lead).
      - 20 mV rise
      - 20 mV fall
    * - tt, 0
-     - 1.47
-     - 5.12
+     - 2.68
+     - 3.51
    * - tt, 15
-     - 0.86
-     - 2.00
+     - 0.49
+     - 3.09
    * - ss_cold, 0
-     - 3.12
-     - 6.04
+     - 2.87
+     - 5.49
    * - ss_cold, 15
-     - 2.10
-     - 2.89
+     - 1.74
+     - 5.15
    * - ss_hot, 0
-     - 5.09
-     - 3.73
+     - 3.08
+     - 4.43
    * - ss_hot, 15
-     - 7.26
-     - 4.76
+     - 7.19
+     - 8.63
    * - ff_hot, 0
-     - 5.93
-     - 8.72
+     - 7.41
+     - 3.48
    * - ff_hot, 15
-     - 1.70
-     - 1.61
+     - 1.54
+     - 3.62
 
 Code step
 ---------
@@ -332,7 +333,7 @@ Code step
 The codestep bench at CORNER steps all four trim bits at once from code 7 to 8 at 130 ns and back at
 230 ns. The lowest amplitude leaves the 0.5 to 0.7 V window for a few nanoseconds after the 7 to 8 step at
 ss_hot and ss_cold (own row codestep_amp_min, on the pending list), and the highest, within 2 ns of it,
-stays under 0.7 V at 0.698 V (own row codestep_amp_max). The cause and the attempts are in the note on the
+stays under 0.7 V at 0.696 V (own row codestep_amp_max). The cause and the attempts are in the note on the
 amplitude dip at a code step.
 
 .. list-table::
@@ -355,25 +356,25 @@ amplitude dip at a code step.
      - 1.840
      - 2.044
    * - fastest tank cycle after 7 to 8 (GHz)
-     - 2.106
-     - 2.122
-     - 2.317
+     - 2.150
+     - 2.105
+     - 2.218
    * - amplitude before (V)
-     - 0.633
-     - 0.624
+     - 0.632
+     - 0.621
      - 0.659
    * - lowest amplitude after 7 to 8 (V)
-     - 0.4832
-     - 0.4756
-     - 0.5280
+     - 0.4809
+     - 0.4765
+     - 0.5131
    * - lowest amplitude after 8 to 7 (V)
-     - 0.5189
-     - 0.5259
-     - 0.5458
+     - 0.5187
+     - 0.4981
+     - 0.5765
    * - highest amplitude after the steps (V)
-     - 0.6918
-     - 0.6981
-     - 0.6975
+     - 0.6888
+     - 0.6964
+     - 0.6802
    * - CLK cycles per tank cycle through the steps
      - 1.000
      - 1.000
@@ -398,18 +399,18 @@ circuit.
      - Highest amplitude (V)
      - CLK cycles per tank cycle
    * - ss_cold, 15 to 30
-     - 1.7770
+     - 1.7769
      - 1.7339
-     - 0.639
-     - 0.6256
-     - 0.6417
+     - 0.636
+     - 0.6249
+     - 0.6397
      - 1.0000
    * - ss_cold, 30 to 15
-     - 1.7338
-     - 1.7770
-     - 0.638
-     - 0.6285
-     - 0.6414
+     - 1.7339
+     - 1.7769
+     - 0.639
+     - 0.6273
+     - 0.6431
      - 1.0000
    * - ss_hot, 15 to 30
      - 1.7604
@@ -428,16 +429,16 @@ circuit.
    * - ff_hot, 15 to 30
      - 1.9625
      - 1.9199
-     - 0.671
-     - 0.6410
-     - 0.6837
+     - 0.672
+     - 0.6379
+     - 0.6860
      - 1.0000
    * - ff_hot, 30 to 15
      - 1.9201
-     - 1.9623
-     - 0.668
-     - 0.6422
-     - 0.6811
+     - 1.9624
+     - 0.669
+     - 0.6388
+     - 0.6840
      - 1.0000
 
 Squarer at the highest frequency and lowest amplitude
@@ -473,9 +474,9 @@ operating point.
      - 4.36
      - 1.823
    * - ss_hot
-     - -121.2
+     - -121.1
      - 5.53
-     - 5.48
+     - 5.47
      - 1.806
    * - ff_hot
      - -120.8
@@ -1491,10 +1492,10 @@ extracted. Every figure below is the model's.
 
 The model settles at 0.633 to 0.645 V over every code and corner, and within 47.2 ns of enable. Its
 loop margin is 66.9 to 80.9 deg, lowest at ff and -40 C, where the loop crosses highest (12.9 MHz at
-code 0). The model's overshoot after a reference step is at most 1.7%, against 0.9 to 8.7% for the
+code 0). The model's overshoot after a reference step is at most 1.7%, against 0.5 to 8.6% for the
 transistors' refstep bench at the CI corners, so the model reads low on overshoot. At the CI corners and
-code 0 its settling after enable is 0.53 to 1.40 times the transistors', and its settled amplitude reads
-2.0 to 4.4% above theirs (the ``model`` bench).
+code 0 its settling after enable is 0.52 to 1.40 times the transistors', and its settled amplitude reads
+1.8 to 4.4% above theirs (the ``model`` bench of CI).
 
 Frequency warp of the sweep
 ---------------------------
@@ -1600,17 +1601,18 @@ too. The gear method was not rerun on this circuit.
 Wall times
 ----------
 
-One ngspice thread a run. The whole of ``.ci/run`` on a clean clone of commit a6b4634 took 28 min 27 s on 8
+One ngspice thread a run. The whole of ``.ci/run`` on a clean clone of commit 11dfed0 took 28 min 8 s on 8
 cores with the machine to itself (load under 1 when it started): the purtone configuration's spec check
-took 1438 s and its faults 201 s, and the three drawn cells, the measurement and model tests and the
+took 1422 s and its faults 190 s, and the three drawn cells, the measurement and model tests and the
 package installs took the rest. The table gives each bench's runs in that spec check as
 ``scripts/ci_budget.py`` reads them from the run folders: each run is one core from its deck or command
 file to the last file it left. The same check on commit 824f2c9, before the swing detector, the bias
 sense and their benches, took 1170 s for 9227 core-seconds and the whole of ``.ci/run`` 23 min 37 s. Of
-the 2167 core-seconds more, biasloss, tankstop and swing take 817; the startup runs, whose decks gained
-only the new blocks, took 4868 core-seconds against 4230, and the refstep runs, now 15 ns longer, 1059
-against 769. Runs on other days have moved by up to a quarter with the same decks, so a CI time is good
-to a few minutes.
+the 2061 core-seconds more, biasloss, tankstop and swing take 857; the startup runs, whose decks gained
+only the new blocks, took 4781 core-seconds against 4230, and the refstep runs, now 15 ns longer, 1068
+against 769. The run of commit a6b4634, before the prescaler's late reset and the decks' start of the
+operating point, took 28 min 27 s. Runs on other days have moved by up to a quarter with the same decks, so a CI time is
+good to a few minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1621,87 +1623,87 @@ to a few minutes.
      - Longest run (s)
    * - startup
      - 108
-     - 4868
-     - 56
+     - 4781
+     - 58
    * - finestep
      - 4
-     - 1289
-     - 338
+     - 1242
+     - 328
    * - refstep
      - 8
-     - 1059
-     - 151
+     - 1068
+     - 150
    * - model
      - 4
-     - 944
-     - 259
+     - 880
+     - 229
    * - sweep
      - 4
-     - 831
-     - 230
+     - 847
+     - 222
    * - biasloss
      - 4
-     - 423
-     - 120
+     - 442
+     - 118
    * - model_loop
      - 4
-     - 343
-     - 89
+     - 342
+     - 90
    * - tankstop
      - 2
-     - 296
-     - 149
-   * - codestep
-     - 3
-     - 268
-     - 99
+     - 326
+     - 174
    * - pnoise
      - 4
-     - 263
-     - 73
+     - 295
+     - 79
+   * - codestep
+     - 3
+     - 254
+     - 88
    * - prescaler
      - 4
-     - 174
-     - 45
+     - 180
+     - 46
    * - clkmon
      - 4
-     - 171
-     - 45
-   * - swing
-     - 4
-     - 98
-     - 26
-   * - ea_offset
-     - 128
-     - 89
-     - 1
+     - 159
+     - 42
    * - squarer_start
      - 4
-     - 86
-     - 22
+     - 105
+     - 27
+   * - swing
+     - 4
+     - 89
+     - 23
+   * - ea_offset
+     - 128
+     - 83
+     - 1
    * - ea_loop
      - 4
-     - 51
-     - 14
+     - 53
+     - 15
    * - squarer_duty
      - 4
-     - 47
+     - 48
      - 12
    * - finesweep
      - 4
      - 43
-     - 20
+     - 19
    * - detector
      - 4
      - 26
      - 7
    * - tailiv
      - 4
-     - 9
+     - 8
      - 3
    * - tank
      - 8
-     - 9
+     - 8
      - 1
    * - ea_ac
      - 4
@@ -1721,5 +1723,5 @@ to a few minutes.
      - 0
    * - all
      - 330
-     - 11394
-     - 338
+     - 11288
+     - 328

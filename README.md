@@ -44,7 +44,7 @@ it is, T0 to T29 are pins.
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` on a clean clone of commit a6b4634, on 8 cores with
+The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 11dfed0, on 8 cores with
 the machine to itself. Every whole-circuit bench runs the extracted core (pair, tail and bank, capacitance
 only) with the other blocks as schematics, the fine bank all off, and estimated wire loads between blocks.
 The block rows are schematic except where the bench holds a drawn cell. The worst value is over the four
@@ -59,17 +59,17 @@ below.
 | frequency at code 0 | at least 2.1 GHz | 2.160 GHz | ss_hot | extracted core |
 | frequency at code 15 | at most 1.9 GHz | 1.797 GHz | ff_hot | extracted core |
 | smallest drop from one code to the next | at least 0 | 23.6 MHz | ss_hot | extracted core |
-| settled amplitude, codes 0, 8, 15 | 0.5 to 0.7 V | 0.610 to 0.653 V | ss_cold code 0, ff_hot code 15 | extracted core |
-| settled amplitude with mismatch | 0.5 to 0.7 V | 0.576 to 0.658 V | ss_cold code 0, ff_hot code 15 | extracted core |
-| settling after enable | at most 200 ns | 69.9 ns | ff_hot code 0 | extracted core |
-| overshoot after a 20 mV rise of VREF | at most 15% | 7.3% | ss_hot code 15 | extracted core |
-| overshoot after a 20 mV fall of VREF | at most 15% | 8.7% | ff_hot code 0 | extracted core |
+| settled amplitude, codes 0, 8, 15 | 0.5 to 0.7 V | 0.608 to 0.653 V | ss_cold code 0, ff_hot code 15 | extracted core |
+| settled amplitude with mismatch | 0.5 to 0.7 V | 0.573 to 0.656 V | ss_cold code 0, ff_hot code 15 | extracted core |
+| settling after enable | at most 200 ns | 69.2 ns | ff_hot code 0 | extracted core |
+| overshoot after a 20 mV rise of VREF | at most 15% | 7.4% | ff_hot code 0 | extracted core |
+| overshoot after a 20 mV fall of VREF | at most 15% | 8.6% | ss_hot code 15 | extracted core |
 | CLK duty cycle into 50 fF | 45 to 55% | 49.8 to 52.2% | ff_hot code 15, tt code 0 | extracted core |
 | CLK duty cycle with mismatch | 45 to 55% | 49.2 to 53.8% | ss_cold code 15, ss_hot code 0 | extracted core |
-| supply current at 1.8 V, 27 C | at most 12 mA | 7.49 mA | tt code 15 | extracted core |
+| supply current at 1.8 V, 27 C | at most 12 mA | 7.50 mA | tt code 15 | extracted core |
 | error amplifier phase margin, unity gain | at least 60 deg | 77.8 deg | ff_hot | schematic |
 | squarer start-up at 2.46 GHz, 0.25 V peak | at most 200 ns | 7.7 ns | ss_hot | schematic |
-| settled amplitude of the model against the transistors, codes 0, 8, 15 | at most 10% | 4.39% | tt | model and extracted core |
+| settled amplitude of the model against the transistors, codes 0, 8, 15 | at most 10% | 4.36% | tt | model and extracted core |
 | phase noise at 1 MHz, .noise estimate (stretch) | at most -110 dBc/Hz | -120.8 dBc/Hz | ff_hot | extracted core |
 
 The sweep's frequencies are read from a transient at a 20 ps step, which runs a tank slow by the
@@ -81,15 +81,15 @@ The project's own rows:
 
 | row | limit | worst | netlist |
 |---|---|---|---|
-| settling within 2% after enable, codes 0, 8, 15 (settle_2pct) | at most 150 ns | 102.3 ns (ff_hot code 8); 104.9 ns with mismatch | extracted core |
-| start-up peak, codes 0, 8, 15 (startup_peak) | at most 0.8 V | 0.760 V (ff_hot code 15) | extracted core |
-| clock at codes 0 and 15 (clock_code_ends) | 0.99 to 1.01 | 0.9999 to 1.0000 | extracted core |
-| CLKDIV cycles per 16 tank cycles (divider) | 0.99 to 1.01 | 1.0000 | extracted core |
-| code step 7 to 8 and back: clock, lowest, highest amplitude | 0.99 to 1.01; at least 0.5 V; at most 0.7 V | 1.000; **0.4756 V (ss_hot), pending**; 0.6981 V (ss_hot) | extracted core |
-| fine steps 15 to 30 and 30 to 15: lowest, highest amplitude, clock | 0.5 to 0.7 V; 0.99 to 1.01 | 0.626 to 0.684 V; 1.000 | extracted core |
-| stopped tank (VREF to VBD), ss_cold and ff_hot: NOCLK after the swing falls below 0.1 V; partial CLKDIV pulses (noclk_after_stop, partial_pulses) | at most 200 ns; none | 96.0 ns (ss_cold); 0 | extracted core |
-| lost bias (IBIAS to 0 with EN high), and IBIAS missing, ss_cold and ss_hot: highest swing; NOCLK after the loss (swing_after_loss, noclk_after_loss, noclk_bias_missing) | at most 0.8 V; at most 400 ns | 0.727 V (ss_cold); 14.7 ns (ss_cold); 0 ns | extracted core |
-| VCTRL preset against its settled value (preset_offset) | at most 250 mV | 65.3 mV | extracted core |
+| settling within 2% after enable, codes 0, 8, 15 (settle_2pct) | at most 150 ns | 101.0 ns (ff_hot code 8); 102.5 ns with mismatch | extracted core |
+| start-up peak, codes 0, 8, 15 (startup_peak) | at most 0.8 V | 0.763 V (ff_hot code 15) | extracted core |
+| clock at codes 0 and 15 (clock_code_ends) | 0.99 to 1.01 | 1.0000 | extracted core |
+| CLKDIV cycles per 16 tank cycles (divider) | 0.99 to 1.01 | 0.9999 to 1.0000 | extracted core |
+| code step 7 to 8 and back: clock, lowest, highest amplitude | 0.99 to 1.01; at least 0.5 V; at most 0.7 V | 1.000; **0.4765 V (ss_hot), pending**; 0.6964 V (ss_hot) | extracted core |
+| fine steps 15 to 30 and 30 to 15: lowest, highest amplitude, clock | 0.5 to 0.7 V; 0.99 to 1.01 | 0.625 to 0.686 V; 1.000 | extracted core |
+| stopped tank (VREF to VBD), ss_cold and ff_hot: NOCLK after the swing falls below 0.1 V; partial CLKDIV pulses (noclk_after_stop, partial_pulses) | at most 200 ns; none | 95.2 ns (ss_cold); 0 | extracted core |
+| lost bias (IBIAS to 0 with EN high), and IBIAS missing, ss_cold and ss_hot: highest swing; NOCLK after the loss (swing_after_loss, noclk_after_loss, noclk_bias_missing) | at most 0.8 V; at most 400 ns | 0.727 V (ss_cold); 17.3 ns (ss_cold); 0 ns | extracted core |
+| VCTRL preset against its settled value (preset_offset) | at most 250 mV | 64.3 mV | extracted core |
 | coil Q from 1.6 to 2.5 GHz at 27 C | 9.9 to 10.1 | 9.906 to 10.094 | schematic |
 | tank resistance at codes 0 and 15 (tank_rp) | at least 150 ohm | **142.2 ohm (ss_hot code 15), pending** | extracted bank |
 | bank unit Q, share an off unit keeps | at least 20; at most 8% | **14.7 (ss_hot), pending**; 7.59% | extracted bank |
@@ -103,7 +103,7 @@ The project's own rows:
 | clock monitor: NOCLK while running; trip after the last edge; NOCLK after IBIAS is removed (clkmon_lost) | at most 0.162 V; 50 to 200 ns; at most 400 ns | 0.3 mV; 91.4 to 117.9 ns; 10.7 ns | schematic |
 | swing detector: swing at which it releases the clock, at which it holds it while the swing falls at 10 mV/ns (swing_release, swing_hold) | at most 0.45 V; at least 0.15 V | 0.405 V (ff_hot); 0.167 V (ss_cold) | schematic |
 | model loop margin at codes 0 and 15 | at least 50 deg | 71.3 deg | model |
-| model settling against the transistors at code 0 | 0.67 to 1.5 | **0.533 (ff_hot), pending** | model and extracted core |
+| model settling against the transistors at code 0 | 0.67 to 1.5 | **0.520 (tt), pending** | model and extracted core |
 
 The runs kept outside these rows, the crossings among them, are in `doc/records.rst`. The code step and
 the bank unit's Q at ss_hot are traded against the capacitance that an off unit keeps, and the model's
@@ -114,11 +114,12 @@ design failures behind them.
 
 The figure shows the differential tank voltage and its envelope after EN rises at 5 ns, at tt and code 8,
 with the core extracted (the startup run of the same CI run at tt and code 8; `make sim` reruns it). The
-dashed lines are the 0.5 to 0.7 V amplitude window. VCTRL starts from its preset, 1.128 V against 1.126 V
+dashed lines are the 0.5 to 0.7 V amplitude window. VCTRL starts from its preset, 1.128 V against 1.127 V
 settled, and holds it through enable, because the amplifier's Miller capacitor and mirror are preset at
 their operating voltages. The amplifier winds the tail up a little while the oscillation grows from
-noise, so the envelope peaks at 0.712 V about 45 ns after EN, is within 10% of its final 0.645 V after
-48.1 ns and within 2% after 87.8 ns.
+noise, so the envelope peaks at 0.706 V about 45 ns after EN, is within 10% of its final 0.641 V after
+49.6 ns and within 2% after 92.2 ns. CLK starts 20.2 ns after EN, once the swing passes the swing
+detector's release.
 
 ## Pins
 
@@ -274,21 +275,21 @@ CI corner ss_hot), ff at -40 C and 1.62 V, and ff at 125 C and 1.62 V, each with
 corner and with the opposite one. Their results are in
 `doc/records.rst`.
 
-`.ci/run` on a clean clone of commit a6b4634 took 28 min 27 s on 8 cores with the machine to itself: the
-purtone configuration's spec check 1438 s and its faults 201 s. Its heaviest benches, in core-seconds of
+`.ci/run` on a clean clone of commit 11dfed0 took 28 min 8 s on 8 cores with the machine to itself: the
+purtone configuration's spec check 1422 s and its faults 190 s. Its heaviest benches, in core-seconds of
 one ngspice thread a run (`scripts/ci_budget.py build/signoff/purtone`; every bench is in
 `doc/records.rst`):
 
 | bench | runs | core-seconds | longest run (s) |
 |---|---|---|---|
-| startup | 108 | 4868 | 56 |
-| finestep | 4 | 1289 | 338 |
-| refstep | 8 | 1059 | 151 |
-| model | 4 | 944 | 259 |
-| sweep | 4 | 831 | 230 |
-| biasloss | 4 | 423 | 120 |
-| model_loop | 4 | 343 | 89 |
-| tankstop | 2 | 296 | 149 |
-| codestep | 3 | 268 | 99 |
-| pnoise | 4 | 263 | 73 |
-| all | 330 | 11394 | 338 |
+| startup | 108 | 4781 | 58 |
+| finestep | 4 | 1242 | 328 |
+| refstep | 8 | 1068 | 150 |
+| model | 4 | 880 | 229 |
+| sweep | 4 | 847 | 222 |
+| biasloss | 4 | 442 | 118 |
+| model_loop | 4 | 342 | 90 |
+| tankstop | 2 | 326 | 174 |
+| pnoise | 4 | 295 | 79 |
+| codestep | 3 | 254 | 88 |
+| all | 330 | 11288 | 328 |
