@@ -517,11 +517,12 @@ def envelope_below(times, peaks, level, start, stop):
 
 
 def level_settles_high(time, value, level, start):
-    """Time after start from which value stays above level; fails if it ends below."""
+    """Time after start from which value stays above level. A value that ends at or below level gives the end
+    of the run, a lower bound, so a deck that runs longer than a row's limit fails that row."""
     after = time >= start
     time, value = time[after], value[after]
     if value[-1] <= level:
-        raise MeasureError(f"the signal ends below {level:.3g} V")
+        return float(time[-1])
     below = np.nonzero(value <= level)[0]
     if below.size == 0:
         return float(start)
@@ -538,19 +539,15 @@ def tankstop(args, vdd):
     times, peaks = half_cycle_peaks(time, vd)
     low, high = 0.1 * vdd, 0.9 * vdd
 
-    def noclk_rise():
-        rises = crossings(time, table["noclk"], vdd / 2, +1)
-        rises = rises[(rises > stop) & (rises < restart)]
-        if rises.size == 0:
-            raise MeasureError("NOCLK does not rise while the tank is stopped")
-        return float(rises[0])
+    def noclk_edge(direction, start, end, failure):
+        edges = crossings(time, table["noclk"], vdd / 2, direction)
+        edges = edges[(edges > start) & (edges < end)]
+        if edges.size == 0:
+            raise MeasureError(failure)
+        return float(edges[0])
 
-    def noclk_fall():
-        falls = crossings(time, table["noclk"], vdd / 2, -1)
-        falls = falls[falls > restart]
-        if falls.size == 0:
-            raise MeasureError("NOCLK does not fall after VREF returns")
-        return float(falls[0])
+    noclk_rise = lambda: noclk_edge(+1, stop, restart, "NOCLK does not rise while the tank is stopped")
+    noclk_fall = lambda: noclk_edge(-1, restart, np.inf, "NOCLK does not fall after VREF returns")
 
     below_threshold = lambda: envelope_below(times, peaks, args.threshold_v, stop, restart)
     below_floor = lambda: envelope_below(times, peaks, args.floor_v, stop, restart)
@@ -576,14 +573,7 @@ def biasloss(args, vdd):
     after = time >= loss
     if np.count_nonzero(after) < 10:
         raise MeasureError("the run ends at the loss")
-
-    def noclk():
-        """When NOCLK rises for good; if it is low at the end, the end of the run, so that the figure is a lower
-        bound, which the deck makes longer than the row's limit."""
-        if table["noclk"][-1] <= vdd / 2:
-            return float(time[-1])
-        return level_settles_high(time, table["noclk"], vdd / 2, loss)
-
+    noclk = lambda: level_settles_high(time, table["noclk"], vdd / 2, loss)
     figures = {
         "swing_after_loss_v": lambda: float(np.max(np.abs(vd[after]))),
         "noclk_after_loss_ns": lambda: 1e9 * (noclk() - loss),

@@ -6,18 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
-from records_tables import figures, need, table  # noqa: E402
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-import model  # noqa: E402
-
-
-def deck_figures(folder):
-    """Figures of a deck with no post script, from its run.log alone."""
-    path = os.path.join(folder, "run.log")
-    if not os.path.isfile(path):
-        raise SystemExit(f"{path}: no such file")
-    with open(path) as handle:
-        return model.parse_figures(handle.read())
+from records_tables import figures, need, print_tables, table  # noqa: E402
 
 
 def corners(folder, suffix):
@@ -65,7 +54,7 @@ def swing(root):
     for spec in (os.path.join(root, "swing_mismatch", "spec", "swing"), os.path.join(root, "blocks", "spec", "swing")):
         for corner in sorted(name for name in os.listdir(spec) if "_sample_" not in name):
             folder = os.path.join(spec, corner)
-            values = deck_figures(folder)
+            values = figures(folder, post=False)
             rows.append([corner] + [form.format(need(values, name, folder)) for name, form in (
                 ("swing_release_v", "{:.3f}"), ("swing_hold_v", "{:.3f}"), ("swing_hold_fast_v", "{:.3f}"),
                 ("idd_running_ua", "{:.1f}"))])
@@ -79,7 +68,7 @@ def swing_mismatch(root):
         samples = [name for name in os.listdir(spec) if name.startswith(f"{corner}_sample_")]
         if not samples:
             raise SystemExit(f"{spec}: no mismatch samples at {corner}")
-        runs = [deck_figures(os.path.join(spec, name)) for name in samples]
+        runs = [figures(os.path.join(spec, name), post=False) for name in samples]
         cells = [f"{corner} ({len(samples)} samples)"]
         for name in ("swing_release_v", "swing_hold_v", "swing_hold_fast_v"):
             values = [need(run, name, corner) for run in runs]
@@ -106,7 +95,7 @@ def tankstop_mismatch(root):
 def crossings(root):
     blocks = os.path.join(root, "blocks", "spec")
     startup = os.path.join(root, "startup", "spec", "startup")
-    corners = sorted(os.listdir(os.path.join(blocks, "bankunit")))
+    names = sorted(os.listdir(os.path.join(blocks, "bankunit")))
     entries = [
         ("bank unit Q, switch on (own row at least 20)", "bankunit", "", "qon", "{:.1f}"),
         ("off unit capacitance, % (own row at most 8)", "bankunit", "", "off_pct", "{:.1f}"),
@@ -126,32 +115,29 @@ def crossings(root):
     rows = []
     for label, bench, suffix, name, form in entries:
         cells = [label]
-        for corner in corners:
+        for corner in names:
             folder = os.path.join(blocks, bench, corner + suffix)
-            reader = figures if os.path.isfile(os.path.join(folder, "post.log")) else deck_figures
-            cells.append(form.format(need(reader(folder), name, folder)))
+            cells.append(form.format(need(figures(folder, post=False), name, folder)))
         rows.append(cells)
     for label, name, form in (("amplitude at code 0 / 15, V", "amp_v", "{:.3f}"),
                               ("settling at code 0 / 15, ns", "settle_ns", "{:.1f}"),
                               ("duty at code 0 / 15, %", "duty_pct", "{:.1f}"),
                               ("frequency at code 0 / 15, GHz", "f_ghz", "{:.3f}")):
         cells = [label]
-        for corner in corners:
+        for corner in names:
             pair = []
             for code in ("0.0", "15.0"):
                 folder = os.path.join(startup, f"{corner}_code_{code}")
                 pair.append(form.format(need(figures(folder), name, folder)))
             cells.append(" / ".join(pair))
         rows.append(cells)
-    return table(["Figure"] + corners, rows)
+    return table(["Figure"] + names, rows)
 
 
 def main(root):
-    for title, writer in (("Crossings", crossings), ("Lost bias", biasloss), ("Stopped tank", tankstop),
-                          ("Swing detector", swing), ("Swing detector with mismatch", swing_mismatch),
-                          ("Stopped tank with mismatch", tankstop_mismatch)):
-        print(f"{title}\n")
-        print(writer(root))
+    print_tables((("Crossings", crossings), ("Lost bias", biasloss), ("Stopped tank", tankstop),
+                  ("Swing detector", swing), ("Swing detector with mismatch", swing_mismatch),
+                  ("Stopped tank with mismatch", tankstop_mismatch)), root)
 
 
 if __name__ == "__main__":

@@ -12,9 +12,10 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CODES = [0, 8, 15]
 
 
-def figures(folder):
+def figures(folder, post=True):
+    """Figures that a run printed, from run.log and, for a deck with a post script, post.log."""
     values = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log") if post else ("run.log",):
         path = os.path.join(folder, name)
         if not os.path.isfile(path):
             raise SystemExit(f"{path}: no such file")
@@ -120,12 +121,15 @@ def finestep(spec):
                  rows)
 
 
-def main(folder):
-    spec = os.path.join(folder, "spec")
-    for title, writer in (("Start-up", startup), ("Mismatch", mismatch), ("Reference step", refstep),
-                          ("Code step", codestep), ("Fine step", finestep)):
+def print_tables(writers, folder):
+    for title, writer in writers:
         print(f"{title}\n")
-        print(writer(spec))
+        print(writer(folder))
+
+
+def main(folder):
+    print_tables((("Start-up", startup), ("Mismatch", mismatch), ("Reference step", refstep),
+                  ("Code step", codestep), ("Fine step", finestep)), os.path.join(folder, "spec"))
 
 
 if __name__ == "__main__":
