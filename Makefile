@@ -13,7 +13,7 @@ CURVE_CORNERS := tt,ss_cold,ss_hot,ff_hot
 CURVE_RUNS := $(subst $(comma), ,$(CURVE_CORNERS))
 MODEL_CORNERS := tt_m40,tt_27,tt_125,ss_m40,ss_27,ss_125,ff_m40,ff_27,ff_125
 
-.PHONY: all sim test unit layout plots curves conditions signoff pending crossings model-sweep model-params sweep-warp clean
+.PHONY: all sim test unit logic verilator flow layout plots curves conditions signoff pending crossings model-sweep model-params sweep-warp clean
 
 all: test
 
@@ -26,6 +26,20 @@ unit:
 	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_fine.py
 	$(PYTHON) tests/test_decks.py
+	$(PYTHON) scripts/verilator_check.py
+
+# the model and the sequencer's testbench in Verilator, against Icarus
+verilator:
+	$(PYTHON) scripts/verilator_check.py
+
+# the sequencer's testbench in Icarus, as the logic bench runs it
+logic:
+	$(PYTHON) benches/logic.py --work build/logic
+
+# the sequencer through OpenROAD-flow-scripts with its checks, then its layout picture
+flow:
+	$(PYTHON) benches/flow.py --work build/flow
+	klayout -zz -r scripts/layout_png.py -rd gds=build/flow/orfs/results/sky130hd/trimseq/base/6_final.gds -rd png=doc/layout_trimseq.png
 
 # each script runs in build/layout and writes CELL.gds there
 layout: $(LAYOUTS:%=build/layout/%.gds)

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 ROOT = os.getcwd()
-MODEL_SOURCES = ["model/purtone.sv", "model/purtone_bench.sv"]
+MODEL_SOURCES = ["rtl/trimseq.sv", "model/purtone.sv", "model/purtone_bench.sv"]
 CHECK_CODES = (0, 8, 15)
 PAIR_CURRENTS_MA = (1.0, 2.0, 3.32, 5.0, 7.0, 9.0)
 
@@ -148,6 +148,15 @@ def block_runs(folder, tanks):
     # tail node and pair capacitance at the current nearest the settled one
     settled = min(pair, key=lambda row: abs(row[0] - 3.32))
     lines.append(f"pair_cap {settled[3]:.5g}")
+
+    # the deck drives the unit at +0.5 and -0.5 V about VDD and reads one side's current, so its capacitances
+    # are differential, as the tank's are
+    figures = simulate(os.path.join(folder, "fineunit"), "benches/fineunit.sp")
+    (net,) = need(figures, ["net_ff"], "fineunit")
+    if net <= 0:
+        raise BenchError(f"fineunit: a unit that is on adds {net:.4g} fF")
+    lines.append(f"fine_cap {net:.5g}")
+
     vtail = settled[2]
     simulate(os.path.join(folder, "tailiv"), "benches/tailiv.sp", {"vtail": f"{vtail:.4f}"})
     tail = read_table(os.path.join(folder, "tailiv", "tailiv.dat"), ["v-sweep", "itail_ma"])
@@ -189,6 +198,11 @@ def block_runs(folder, tanks):
     figures = simulate(os.path.join(folder, "preset"), "benches/preset.sp")
     presets = need(figures, [f"preset_c{code}" for code in range(16)], "preset")
     lines += [f"preset {code} {value:.5g}" for code, value in enumerate(presets)]
+
+    # NOCLK's trip after CLKDIV stops low (110 MHz run) and high (155 MHz run)
+    figures = simulate(os.path.join(folder, "clkmon"), "benches/clkmon.sp")
+    low, high = need(figures, ["trip_ns_110", "trip_ns_155"], "clkmon")
+    lines.append(f"clkmon {low:.4g} {high:.4g}")
     return lines
 
 

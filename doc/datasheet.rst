@@ -20,7 +20,8 @@ VCTRL holds its preset through enable and the loop raises the rest. The clock ru
 swing has passed the swing detector's release, the swing peaks at most 0.77 V after enable, and the
 amplitude is within 10% of its final value within 71 ns and within 2% within 103 ns at every corner with
 mismatch. A trim code can be changed while the clock runs, and the fine bank is sized so that it can be stepped one unit at a time
-by a spread-spectrum sequencer, which is not part of this release.
+by the spread-spectrum sequencer, a synthesised block clocked by CLKDIV. The sequencer's logic and its
+layout are signed off in this release; its run against the transistor circuit is not characterised yet.
 
 Block diagram
 -------------
@@ -679,6 +680,94 @@ mismatch, the release reaches 0.429 V at ff_hot and the hold at 10 mV/ns falls t
 0.16 V; eight mismatch samples of the tankstop bench at ss_cold gave no partial pulse on CLK or CLKDIV.
 With IBIAS missing from the start, the IP stays disabled, the swing stays under 1 mV and NOCLK stays high.
 
+Spread-spectrum sequencer
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sequencer (``rtl/trimseq.sv``) drives T0 to T29 from CLKDIV. Its fine code is FTRIM plus a triangle
+from 0 to the depth that SSC selects and back, and its output is a registered thermometer code, so unit i
+is on while the code exceeds i. It is synthesised on sky130_fd_sc_hd and placed and routed with
+OpenROAD (``flow/``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLKDIV
+     - input
+     - clock, the tank clock divided by 16
+   * - EN, NOCLK
+     - input
+     - reset, asserted asynchronously while EN is low or NOCLK is high
+   * - FTRIM[3:0]
+     - input
+     - static fine trim, 0 to 15 units, asynchronous to CLKDIV
+   * - SSC[1:0]
+     - input
+     - spread depth: 0, 4, 8 or 15 units for SSC = 0 to 3, asynchronous to CLKDIV
+   * - T[29:0]
+     - output
+     - fine units, high is on
+   * - READY
+     - output
+     - high once the sequencer has run READY_COUNT clocks out of reset
+
+In reset every T output and READY are low. The reset is released through two flops on CLKDIV, so READY
+rises on the 34th CLKDIV edge after EN rises or NOCLK falls (about 270 ns at 2 GHz). FTRIM and SSC each
+pass two flops, and a word is taken only when two successive samples agree, so a word that is present for
+one CLKDIV edge only, or a change of several bits caught half-way, never reaches the code; a change reaches
+the code four to five clocks after it settles on the pins. Each triangle level dwells equally long, the
+two ends included, for 126, 224 and 403 clocks at depths 15, 8 and 4, so the triangle's period is 4032
+clocks (4030 at depth 4), 31.0 kHz at 2 GHz, at every depth. A slew limiter moves the code at most one
+unit a clock toward its target in every mode, so at most one T output changes on a CLKDIV edge, and a
+change of FTRIM or SSC while running becomes a ramp of single-unit steps. The parameters ``DWELL``
+(126, the dwell at depth 15) and ``READY_COUNT`` (32) keep those product values in the flow's netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Parameter
+     - Conditions
+     - Value
+     - Source
+   * - Standard cells, excluding fill, tap and decap
+     - sky130_fd_sc_hd
+     - 413
+     - flow
+   * - Cell area
+     -
+     - 4523 um2
+     - flow
+   * - Core area
+     - 40% utilisation
+     - 9284 um2
+     - flow
+   * - Setup slack, CLKDIV at 6.0 ns (167 MHz)
+     - ss, -40 C, 1.60 V Liberty, routed parasitics, 5% derate
+     - 0.294 ns
+     - flow
+   * - Hold slack
+     - ff, -40 C, 1.95 V Liberty, routed parasitics, 5% derate
+     - 0.067 ns
+     - flow
+   * - DRC markers, antenna violations, LVS mismatches
+     - kit's KLayout deck; OpenROAD check_antennas; Magic extraction against the netlist in Netgen
+     - 0, 0, 0
+     - flow
+   * - Testbench failures, RTL and routed netlist
+     - 339903 checks (RTL, two parameter sets), 319764 checks (netlist, kit's cell models)
+     - 0, 0
+     - logic, flow
+
+The testbench (``rtl/trimseq_bench.sv``) drives only the ports, so the same cases run on the RTL in
+Icarus and Verilator and on the routed netlist. It checks each reset source with the clock stopped, no
+unknown output in reset, READY's edge count after each release, every static FTRIM, the triangle's bounds,
+equal dwell and period at every depth at FTRIM 0 and 15, a carry of FTRIM from 7 to 8 and changes of SSC
+written bit by bit mid-triangle, words held for one sample only, NOCLK pulses while running, and on every
+clock a thermometer code with at most one bit changed.
+
 Curves
 ------
 
@@ -715,17 +804,25 @@ Curves
 
    Trim bank with each bit's precharge devices and drivers, 20655 um2.
 
+.. figure:: layout_trimseq.png
+
+   Spread-spectrum sequencer, routed on sky130_fd_sc_hd, 100 x 100 um die (``make flow``).
+
 Real-number model
 -----------------
 
-``model/purtone.sv`` is a SystemVerilog real-number model of the amplitude loop for simulation only. Its
-ports are the IP's pins, so a microcontroller testbench can run it in place of the transistors. It needs
-Icarus Verilog 12 or later with ``-g2012``:
+``model/purtone.sv`` is a SystemVerilog real-number model of the amplitude loop and the fine trim for
+simulation only, built around the RTL of the spread-spectrum sequencer. Its ports are the IP's pins, so a
+microcontroller testbench can run it in place of the transistors. It runs in Icarus Verilog 12 or later
+with ``-g2012``, and in Verilator 5 with ``--binary --timing``:
 
 ::
 
-    iverilog -g2012 -o soc.vvp model/purtone.sv soc_tb.sv
+    iverilog -g2012 -o soc.vvp rtl/trimseq.sv model/purtone.sv soc_tb.sv
     vvp -n soc.vvp +purtone_params=model/params/tt.par
+
+    verilator --binary --timing --timescale 1ns/1ps -Wno-ZERODLY -Wno-WIDTHEXPAND --top-module soc_tb \
+        rtl/trimseq.sv model/purtone.sv soc_tb.sv
 
 .. list-table::
    :header-rows: 1
@@ -739,18 +836,25 @@ Icarus Verilog 12 or later with ``-g2012``:
    * - ``trim[3:0]``
      - logic
      - TRIM3 to TRIM0
+   * - ``ftrim[3:0]``, ``ssc[1:0]``
+     - logic
+     - FTRIM3 to FTRIM0 and SSC1, SSC0, into the sequencer
    * - ``vref``, ``vbd``
      - real, V
      - VREF and VBD
    * - ``clk``
      - logic
      - CLK, a square wave at the tank frequency once the amplitude exceeds 0.2 V
+   * - ``t[29:0]``, ``ready``
+     - logic
+     - the sequencer's fine-unit outputs and READY
    * - ``amp``
      - real, V
      - differential peak tank amplitude
 
 The module parameters are ``PARAM_FILE`` (the parameter file, default ``purtone.par``, which the
-plusarg ``+purtone_params`` overrides) and ``STEP_NS`` (the fixed time step, 5 ps). A missing parameter
+plusarg ``+purtone_params`` overrides), ``STEP_NS`` (the fixed time step, 5 ps), and the sequencer's
+``DWELL`` (126) and ``READY_COUNT`` (32). Every instance must connect ``ftrim`` and ``ssc``. A missing parameter
 file, an unknown key, a line with too few or too many fields, a field that is not a number, a missing
 key, or a saturation run that gives k_sat outside 0.5 to 2 stops the simulation with ``$fatal``.
 
@@ -778,6 +882,12 @@ The model steps the amplitude envelope A of the tank (differential peak) by forw
   between the codes that the parameter file gives. When EN rises, VCTRL steps by the amplifier's kick, the
   move that its loads give VCTRL before its driver is awake, and the amplifier integrates from there.
 - Tail: I is the tail table's current at VCTRL, and zero with EN low.
+- Fine trim: each of the sequencer's T outputs that is high adds the fine unit's net differential
+  capacitance to C, so the frequency follows every fine code.
+- Prescaler and clock monitor: CLKDIV is the model's clock divided by 16, held low while EN is low. NOCLK
+  is high while EN is low, until the first CLKDIV edge, and from the clock monitor's trip time after the
+  last edge, for the level at which CLKDIV stopped. The sequencer is the RTL itself, clocked by that CLKDIV
+  and reset by EN and NOCLK.
 - A never falls below sqrt(2 k T / C), the thermal level from which the start-up grows.
 
 The model bench (``model/purtone_bench.sv``) raises EN at 5 ns and prints the settled amplitude (the
@@ -789,6 +899,10 @@ settled point is solved from the tables, not read from the run, so that a loop t
 gets a margin: the amplitude at which the detector meets the replica, the tail current that holds that
 amplitude, and the VCTRL that gives that current. Where no such point exists, or the loop gain there is
 below 1, the bench prints a line ``loop:`` with the reason and no margin, and the model bench fails.
+With ``+ftrim`` and ``+ssc`` the bench drives the sequencer's inputs, and it prints the fine code and
+READY at the end of the run and, with the spread on, the triangle's period in ns and in tank cycles. The
+model's tests check one fine code's frequency against 1/(2 pi sqrt(L C)) by hand, and the spread's
+period against 32 DWELL times 16 tank cycles, on the cases in ``tests/cases``.
 
 Parameters
 ~~~~~~~~~~
@@ -826,6 +940,10 @@ The parameter file holds one key a line, with ``#`` starting a comment.
      - ea_loop bench, enable copy: VCTRL 5 ns after EN against its preset (first_move_mv)
    * - ``tail VCTRL_V ITAIL_MA``, VCTRL rising
      - tailiv bench from 0.2 to 2.0 V, with the tail node where the pair holds it at 3.32 mA
+   * - ``fine_cap CDIFF_FF``
+     - fineunit bench: one fine unit's differential capacitance on less off (net_ff)
+   * - ``clkmon TRIP_LOW_NS TRIP_HIGH_NS``
+     - clkmon bench: NOCLK's trip after CLKDIV stops low (110 MHz run) and high (155 MHz run)
 
 ``benches/model.py`` runs those block decks through the sign-off's header and netlist of the corner
 and writes the file. ``make model-params`` writes ``model/params/tt.par``, ``ss_cold.par``,

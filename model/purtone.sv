@@ -1,17 +1,24 @@
 `timescale 1ns / 1fs
 
-// Real-number model of the amplitude loop, for simulation only. Its parameters come from a file that
-// the model bench writes from block runs at one corner (+purtone_params=FILE, else PARAM_FILE).
+// Real-number model of the amplitude loop and the fine trim, for simulation only, around the RTL of the
+// spread-spectrum sequencer. Its parameters come from a file that the model bench writes from block runs at one
+// corner (+purtone_params=FILE, else PARAM_FILE).
 module purtone #(
   parameter string PARAM_FILE = "purtone.par",
-  parameter real   STEP_NS = 0.005
+  parameter real   STEP_NS = 0.005,
+  parameter int    DWELL = 126,
+  parameter int    READY_COUNT = 32
 ) (
-  input  logic       en,
-  input  logic [3:0] trim,
-  input  real        vref,
-  input  real        vbd,
-  output logic       clk,
-  output real        amp
+  input  logic        en,
+  input  logic [3:0]  trim,
+  input  logic [3:0]  ftrim,
+  input  logic [1:0]  ssc,
+  input  real         vref,
+  input  real         vbd,
+  output logic        clk,
+  output logic [29:0] t,
+  output logic        ready,
+  output real         amp
 );
 
   localparam int  CODES = 16;
@@ -39,6 +46,8 @@ module purtone #(
   int    tail_count;
   real   tail_v[POINTS], tail_i[POINTS];
   real   coil_l;
+  real   fine_c;
+  real   trip_low, trip_high;
 
   // state
   real vdet, vrep, vctrl, stage1, itail, i1;
@@ -55,7 +64,7 @@ module purtone #(
     string line, key, extra;
     logic [8 * 512 - 1:0] buffer;
     real a, b, c;
-    bit have_vdd, have_temp, have_rep, have_hold, have_amp, have_kick, have_pair_c;
+    bit have_vdd, have_temp, have_rep, have_hold, have_amp, have_kick, have_pair_c, have_fine_c, have_clkmon;
 
     fd = $fopen(path, "r");
     if (fd == 0) fail($sformatf("cannot open parameter file %s", path));
@@ -69,31 +78,34 @@ module purtone #(
       det_count[k] = 0;
     end
     lines = 0;
-    while ($fgets(buffer, fd)) begin
+    while ($fgets(buffer, fd) != 0) begin
       line = buffer;
       lines++;
       key = "";
       n = $sscanf(line, "%s", key);
+      // $sscanf in Verilator gives -1 where the line ends before the format does, so every line gets an end mark
+      // that the format's last %s must read
+      line = {line, " ;"};
       if (n < 1 || key.len() == 0 || key.substr(0, 0) == "#") begin
         // blank line or comment
       end else if (key == "corner") begin
         n = $sscanf(line, "%s %s %s", key, corner, extra);
-        if (n != 2) fail($sformatf("%s line %0d: corner NAME", path, lines));
+        if (n != 3 || extra != ";") fail($sformatf("%s line %0d: corner NAME", path, lines));
       end else if (key == "vdd" || key == "temp" || key == "kick") begin
         n = $sscanf(line, "%s %f %s", key, a, extra);
-        if (n != 2) fail($sformatf("%s line %0d: %s VALUE", path, lines, key));
+        if (n != 3 || extra != ";") fail($sformatf("%s line %0d: %s VALUE", path, lines, key));
         if (key == "vdd") begin vdd = a; have_vdd = 1; end
         else if (key == "temp") begin temp_c = a; have_temp = 1; end
         else begin ea_kick = a; have_kick = 1; end
       end else if (key == "preset") begin
         n = $sscanf(line, "%s %d %f %s", key, code, a, extra);
-        if (n != 3 || code < 0 || code >= CODES || a <= 0)
+        if (n != 4 || extra != ";" || code < 0 || code >= CODES || a <= 0)
           fail($sformatf("%s line %0d: preset CODE VCTRL_V", path, lines));
         preset_given[code] = 1;
         preset_v[code] = a;
       end else if (key == "tank") begin
         n = $sscanf(line, "%s %d %f %f %f %s", key, code, a, b, c, extra);
-        if (n != 5 || code < 0 || code >= CODES || a <= 0 || b <= 0 || c <= 0)
+        if (n != 6 || extra != ";" || code < 0 || code >= CODES || a <= 0 || b <= 0 || c <= 0)
           fail($sformatf("%s line %0d: tank CODE F_GHZ CDIFF_PF RP_OHM", path, lines));
         tank_given[code] = 1;
         tank_f[code] = a * 1e9;
@@ -101,46 +113,59 @@ module purtone #(
         tank_rp[code] = c;
       end else if (key == "saturation") begin
         n = $sscanf(line, "%s %d %f %f %s", key, code, a, b, extra);
-        if (n != 4 || code < 0 || code >= CODES || a <= 0 || b <= 0)
+        if (n != 5 || extra != ";" || code < 0 || code >= CODES || a <= 0 || b <= 0)
           fail($sformatf("%s line %0d: saturation CODE AMP_V ITAIL_MA", path, lines));
         sat_given[code] = 1;
         sat_amp[code] = a;
         sat_i[code] = b * 1e-3;
       end else if (key == "pair") begin
         n = $sscanf(line, "%s %f %f %s", key, a, b, extra);
-        if (n != 3 || a <= 0 || b <= 0 || pair_count == POINTS)
+        if (n != 4 || extra != ";" || a <= 0 || b <= 0 || pair_count == POINTS)
           fail($sformatf("%s line %0d: pair ITAIL_MA GM_MS", path, lines));
         pair_i[pair_count] = a * 1e-3;
         pair_gm[pair_count] = b * 1e-3;
         pair_count++;
       end else if (key == "detector") begin
         n = $sscanf(line, "%s %d %f %f %s", key, code, a, b, extra);
-        if (n != 4 || code < 0 || code >= CODES || a < 0 || det_count[code] == 8)
+        if (n != 5 || extra != ";" || code < 0 || code >= CODES || a < 0 || det_count[code] == 8)
           fail($sformatf("%s line %0d: detector CODE AMP_V VDET_V", path, lines));
         det_amp[8 * code + det_count[code]] = a;
         det_v[8 * code + det_count[code]] = b;
         det_count[code]++;
       end else if (key == "pair_cap") begin
         n = $sscanf(line, "%s %f %s", key, a, extra);
-        if (n != 2 || a < 0) fail($sformatf("%s line %0d: pair_cap CDIFF_FF", path, lines));
+        if (n != 3 || extra != ";" || a < 0) fail($sformatf("%s line %0d: pair_cap CDIFF_FF", path, lines));
         pair_c = a * 1e-15;
         have_pair_c = 1;
+      end else if (key == "fine_cap") begin
+        n = $sscanf(line, "%s %f %s", key, a, extra);
+        if (n != 3 || extra != ";" || a < 0) fail($sformatf("%s line %0d: fine_cap CDIFF_FF", path, lines));
+        fine_c = a * 1e-15;
+        have_fine_c = 1;
+      end else if (key == "clkmon") begin
+        n = $sscanf(line, "%s %f %f %s", key, a, b, extra);
+        if (n != 4 || extra != ";" || a <= 0 || b <= 0)
+          fail($sformatf("%s line %0d: clkmon TRIP_LOW_NS TRIP_HIGH_NS", path, lines));
+        trip_low = a * 1e-9;
+        trip_high = b * 1e-9;
+        have_clkmon = 1;
       end else if (key == "replica") begin
         n = $sscanf(line, "%s %f %f %f %s", key, a, b, c, extra);
-        if (n != 4) fail($sformatf("%s line %0d: replica VREF_V VREP_V VBD_V", path, lines));
+        if (n != 5 || extra != ";") fail($sformatf("%s line %0d: replica VREF_V VREP_V VBD_V", path, lines));
         rep_vref = a;
         rep_vrep = b;
         det_vbd = c;
         have_rep = 1;
       end else if (key == "hold") begin
         n = $sscanf(line, "%s %f %f %s", key, a, b, extra);
-        if (n != 3 || a <= 0 || b <= 0) fail($sformatf("%s line %0d: hold ATTACK_NS HOLD_NS", path, lines));
+        if (n != 4 || extra != ";" || a <= 0 || b <= 0)
+          fail($sformatf("%s line %0d: hold ATTACK_NS HOLD_NS", path, lines));
         attack = a * 1e-9;
         hold = b * 1e-9;
         have_hold = 1;
       end else if (key == "amplifier") begin
         n = $sscanf(line, "%s %f %f %f %f %s", key, a, b, c, ea_slew, extra);
-        if (n != 5 || b <= 0 || c <= 0 || ea_slew <= 0)
+        if (n != 6 || extra != ";" || b <= 0 || c <= 0 || ea_slew <= 0)
           fail($sformatf("%s line %0d: amplifier GAIN_DB P1_HZ P2_HZ SLEW_V_PER_US", path, lines));
         ea_gain = 10.0 ** (a / 20.0);
         ea_p1 = b;
@@ -149,7 +174,7 @@ module purtone #(
         have_amp = 1;
       end else if (key == "tail") begin
         n = $sscanf(line, "%s %f %f %s", key, a, b, extra);
-        if (n != 3 || tail_count == POINTS || (tail_count > 0 && a <= tail_v[tail_count - 1]))
+        if (n != 4 || extra != ";" || tail_count == POINTS || (tail_count > 0 && a <= tail_v[tail_count - 1]))
           fail($sformatf("%s line %0d: tail VCTRL_V ITAIL_MA, VCTRL rising", path, lines));
         tail_v[tail_count] = a;
         tail_i[tail_count] = b * 1e-3;
@@ -158,8 +183,10 @@ module purtone #(
     end
     $fclose(fd);
 
-    if (!have_vdd || !have_temp || !have_rep || !have_hold || !have_amp || !have_kick || !have_pair_c)
-      fail($sformatf("%s: vdd, temp, pair_cap, replica, hold, amplifier and kick are all needed", path));
+    if (!have_vdd || !have_temp || !have_rep || !have_hold || !have_amp || !have_kick || !have_pair_c || !have_fine_c
+        || !have_clkmon)
+      fail($sformatf("%s: vdd, temp, pair_cap, fine_cap, clkmon, replica, hold, amplifier and kick are all needed",
+                     path));
     if (!preset_given[0] || !preset_given[CODES - 1]) fail($sformatf("%s: preset needs codes 0 and 15", path));
     if (!tank_given[0] || !tank_given[CODES - 1]) fail($sformatf("%s: tank needs codes 0 and 15", path));
     if (!sat_given[0] || !sat_given[CODES - 1]) fail($sformatf("%s: saturation needs codes 0 and 15", path));
@@ -235,8 +262,9 @@ module purtone #(
     return gm * a / PI * ($asin(x) + x * $sqrt(1 - x * x));
   endfunction
 
-  // capacitance, loss and the VCTRL preset are linear in code between the runs; the pair adds its own capacitance
-  task automatic set_tank(int code);
+  // capacitance, loss and the VCTRL preset are linear in code between the runs; the pair adds its own capacitance,
+  // and each fine unit that is on adds its net capacitance to the tank run's, which had all of them off
+  task automatic set_tank(int code, int fine);
     int low, high;
     real w;
     low = code;
@@ -244,7 +272,7 @@ module purtone #(
     while (!tank_given[low]) low--;
     while (!tank_given[high]) high++;
     w = (high == low) ? 0 : real'(code - low) / real'(high - low);
-    c_tank = (1 - w) * tank_c[low] + w * tank_c[high] + pair_c;
+    c_tank = (1 - w) * tank_c[low] + w * tank_c[high] + pair_c + fine * fine_c;
     rp_tank = 1.0 / ((1 - w) / tank_rp[low] + w / tank_rp[high]);
     low = code;
     high = code;
@@ -288,7 +316,7 @@ module purtone #(
   task automatic settled_point(output real a_set, output real i_set, output real v_set, output string why);
     real low, high, target_v;
     why = "";
-    set_tank(trim);
+    set_tank(trim, $countones(t));
     target_v = vref - (rep_vref - rep_vrep);
     low = 0;
     high = vdd;
@@ -350,6 +378,34 @@ module purtone #(
     foreach (poles[k]) margin_deg -= $atan(f / poles[k]) * 180 / PI;
   endtask
 
+  // prescaler, the clock divided by 16 and held at zero while EN is low
+  logic [3:0] prescale;
+  logic       clkdiv;
+
+  always @(posedge clk or negedge en)
+    if (!en) prescale <= '0;
+    else prescale <= prescale + 1'b1;
+
+  assign clkdiv = prescale[3];
+
+  // clock monitor: NOCLK is high while EN is low, until the first CLKDIV edge, and from the block's trip time
+  // after the last edge, which depends on the level CLKDIV stops at
+  logic    noclk;
+  bit      edge_seen;
+  realtime last_edge;
+
+  always @(posedge clkdiv or negedge clkdiv or negedge en)
+    if (!en) edge_seen = 0;
+    else begin
+      edge_seen = 1;
+      last_edge = $realtime;
+    end
+
+  // spread-spectrum sequencer
+  trimseq #(.DWELL(DWELL), .READY_COUNT(READY_COUNT)) sequencer (
+    .CLKDIV(clkdiv), .EN(en), .NOCLK(noclk), .FTRIM(ftrim), .SSC(ssc), .T(t), .READY(ready)
+  );
+
   // loop, stepped at a fixed time step
   real dt, target, tau, error_v, out_low, out_high, rate;
   string path;
@@ -359,7 +415,7 @@ module purtone #(
     void'($value$plusargs("purtone_params=%s", path));
     read_parameters(path);
     dt = STEP_NS * 1e-9;
-    set_tank(trim);
+    set_tank(trim, $countones(t));
     amp = a_noise;
     vdet = 0;
     vctrl = preset;
@@ -367,10 +423,11 @@ module purtone #(
     itail = 0;
     awake = 0;
     clk = 0;
+    noclk = 1;
   end
 
   always #(STEP_NS) begin
-    set_tank(trim);
+    set_tank(trim, $countones(t));
     vrep = vref - (rep_vref - rep_vrep);
     if (!en) begin
       itail = 0;
@@ -405,6 +462,9 @@ module purtone #(
       vctrl = (vctrl < 0) ? 0 : (vctrl > vdd) ? vdd : vctrl;
     end
     if (amp < a_noise) amp = a_noise;
+
+    // NOCLK follows the monitor at the loop's step, so it clears a step after the first edge
+    noclk = !en || !edge_seen || ($realtime - last_edge) * 1e-9 >= (clkdiv ? trip_high : trip_low);
   end
 
   // clock at the tank frequency once the swing drives the squarer

@@ -1,22 +1,29 @@
 `timescale 1ns / 1fs
 
 // Runs the model from enable at one trim code and prints its figures as "name = value".
-// Plusargs: +code=N +vref=V +vbd=V +end_ns=T +window_ns=T +trace=FILE, and +up_ns=T +down_ns=T for a
-// 20 mV step of VREF up and back down.
-module purtone_bench;
+// Plusargs: +code=N +ftrim=N +ssc=N +vref=V +vbd=V +end_ns=T +window_ns=T +trace=FILE, and +up_ns=T +down_ns=T
+// for a 20 mV step of VREF up and back down. DWELL is the sequencer's, shortened to see the spread's period.
+module purtone_bench #(
+  parameter int DWELL = 126
+);
 
   localparam real ENABLE_NS = 5;
   localparam real SAMPLE_NS = 0.05;
   localparam int  SAMPLES = 200000;
 
-  logic       en;
-  logic [3:0] trim;
-  real        vref, vbd, amp;
-  logic       clk;
+  logic        en;
+  logic [3:0]  trim, ftrim;
+  logic [1:0]  ssc;
+  real         vref, vbd, amp;
+  logic        clk, ready;
+  logic [29:0] t;
 
-  purtone dut (.en(en), .trim(trim), .vref(vref), .vbd(vbd), .clk(clk), .amp(amp));
+  purtone #(.DWELL(DWELL)) dut (
+    .en(en), .trim(trim), .ftrim(ftrim), .ssc(ssc), .vref(vref), .vbd(vbd), .clk(clk), .t(t), .ready(ready),
+    .amp(amp)
+  );
 
-  int    code, count, fd, edges;
+  int    code, fine, spread, count, fd, edges;
   real   end_ns, window_ns, up_ns, down_ns, vref_pin;
   real   trace[SAMPLES];
   string trace_file;
@@ -58,26 +65,53 @@ module purtone_bench;
 
   always @(posedge clk) edges++;
 
+  // the first two returns of the fine code from FTRIM + 1 to FTRIM, a triangle apart
+  int      fine_code, returns, return_edges[2];
+  realtime return_ns[2];
+
+  initial begin
+    fine_code = 0;
+    returns = 0;
+  end
+
+  always @(t) begin
+    if ($countones(t) == fine && fine_code == fine + 1 && returns < 2) begin
+      return_ns[returns] = $realtime;
+      return_edges[returns] = edges;
+      returns++;
+    end
+    fine_code = $countones(t);
+  end
+
   initial begin
     real final_v, crossover_hz, margin_deg;
     string why;
 
     code = 8;
+    fine = 0;
+    spread = 0;
     vref_pin = 1.355;
     vbd = 1.1;
     end_ns = 250;
     window_ns = 30;
     void'($value$plusargs("code=%d", code));
+    void'($value$plusargs("ftrim=%d", fine));
+    void'($value$plusargs("ssc=%d", spread));
     void'($value$plusargs("vref=%f", vref_pin));
     void'($value$plusargs("vbd=%f", vbd));
     void'($value$plusargs("end_ns=%f", end_ns));
     void'($value$plusargs("window_ns=%f", window_ns));
     stepped = $value$plusargs("up_ns=%f", up_ns);
     if (stepped && !$value$plusargs("down_ns=%f", down_ns)) $fatal(1, "+up_ns needs +down_ns");
+    if (stepped && (up_ns <= 0 || down_ns <= up_ns)) $fatal(1, "+up_ns and +down_ns must rise from 0");
     if (end_ns / SAMPLE_NS >= SAMPLES) $fatal(1, "+end_ns is longer than the trace");
     if (code < 0 || code > 15) $fatal(1, "+code must be 0 to 15");
+    if (fine < 0 || fine > 15) $fatal(1, "+ftrim must be 0 to 15");
+    if (spread < 0 || spread > 3) $fatal(1, "+ssc must be 0 to 3");
 
-    trim = code;
+    trim = code[3:0];
+    ftrim = fine[3:0];
+    ssc = spread[1:0];
     vref = vref_pin;
     en = 0;
     edges = 0;
@@ -110,8 +144,14 @@ module purtone_bench;
     $display("settle_ns = %.2f", settle_time(ENABLE_NS, stepped ? up_ns : end_ns, final_v));
     $display("itail_ma = %.4f", 1e3 * dut.itail);
     $display("vctrl_v = %.4f", dut.vctrl);
-    $display("f_ghz = %.4f", 1e-9 * dut.f_tank);
+    $display("f_ghz = %.6f", 1e-9 * dut.f_tank);
+    $display("fine_code = %0d", fine_code);
+    $display("ready = %0d", ready);
     $display("clock_edges = %0d", edges);
+    if (returns == 2) begin
+      $display("spread_period_ns = %.4f", return_ns[1] - return_ns[0]);
+      $display("spread_period_cycles = %0d", return_edges[1] - return_edges[0]);
+    end
     if (why == "") begin
       $display("crossover_mhz = %.3f", 1e-6 * crossover_hz);
       $display("pm_deg = %.2f", margin_deg);

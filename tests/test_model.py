@@ -10,25 +10,42 @@ import model  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CASES = os.path.join(ROOT, "tests", "cases")
-SOURCES = [os.path.join(ROOT, "model", "purtone.sv"), os.path.join(ROOT, "model", "purtone_bench.sv")]
+SOURCES = [os.path.join(ROOT, source) for source in model.MODEL_SOURCES]
 
-# tank of the cases: 2 pF and 300 ohm differential
+# tank of the cases: 2 pF and 300 ohm differential at 2 GHz, and a fine unit of 20 fF
 CAPACITANCE = 2e-12
 RESISTANCE = 300.0
+FREQUENCY = 2e9
+FINE_UNIT = 20e-15
+INDUCTANCE = 1 / ((2 * math.pi * FREQUENCY) ** 2 * CAPACITANCE)
+
+# the sequencer's dwell in the spread's testbench, short enough for two triangles in 1.4 us
+SHORT_DWELL = 2
 
 
-def setUpModule():
-    global WORK, BINARY
-    WORK = tempfile.mkdtemp(prefix="purtone_model_")
-    BINARY = os.path.join(WORK, "purtone.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-o", BINARY] + SOURCES, capture_output=True, text=True)
+def compile_model(binary, *options):
+    result = subprocess.run(["iverilog", "-g2012", "-o", binary] + list(options) + SOURCES, capture_output=True,
+                            text=True)
     if result.returncode != 0:
         raise RuntimeError(f"iverilog: {result.stderr}")
 
 
-def run_model(parameters, *plusargs):
-    return subprocess.run(["vvp", "-n", BINARY, f"+purtone_params={parameters}"] + list(plusargs),
+def setUpModule():
+    global WORK, BINARY, SHORT_BINARY
+    WORK = tempfile.mkdtemp(prefix="purtone_model_")
+    BINARY = os.path.join(WORK, "purtone.vvp")
+    SHORT_BINARY = os.path.join(WORK, "purtone_short.vvp")
+    compile_model(BINARY)
+    compile_model(SHORT_BINARY, f"-Ppurtone_bench.DWELL={SHORT_DWELL}")
+
+
+def run_model(parameters, *plusargs, binary=None):
+    return subprocess.run(["vvp", "-n", binary or BINARY, f"+purtone_params={parameters}"] + list(plusargs),
                           capture_output=True, text=True)
+
+
+def tank_frequency(fine_code):
+    return 1 / (2 * math.pi * math.sqrt(INDUCTANCE * (CAPACITANCE + fine_code * FINE_UNIT)))
 
 
 def figures_of(result):
@@ -150,6 +167,28 @@ class Loop(unittest.TestCase):
         self.assertGreaterEqual(figures["overshoot_down_pct"], 0.0)
 
 
+class FineTrim(unittest.TestCase):
+    def test_fine_code_adds_its_units_to_the_tank(self):
+        figures = figures_of(run_model(os.path.join(CASES, "model_loop.par"), "+code=8", "+ftrim=9", "+end_ns=400"))
+        self.assertEqual(figures["fine_code"], 9)
+        self.assertEqual(figures["ready"], 1)
+        self.assertAlmostEqual(figures["f_ghz"], tank_frequency(9) / 1e9, delta=2e-6)
+
+    def test_no_spread_gives_no_period(self):
+        figures = figures_of(run_model(os.path.join(CASES, "model_loop.par"), "+code=8", "+ftrim=3", "+end_ns=400"))
+        self.assertEqual(figures["fine_code"], 3)
+        self.assertNotIn("spread_period_ns", figures)
+
+    def test_spread_period_at_depth_15(self):
+        # every code from FTRIM to FTRIM + 15 dwells 2 DWELL clocks of 16 tank cycles between two returns
+        ftrim = 1
+        figures = figures_of(run_model(os.path.join(CASES, "model_loop.par"), "+code=8", f"+ftrim={ftrim}", "+ssc=3",
+                                       "+end_ns=1400", binary=SHORT_BINARY))
+        self.assertEqual(figures["spread_period_cycles"], 32 * SHORT_DWELL * 16)
+        expected = sum(2 * SHORT_DWELL * 16 / tank_frequency(ftrim + level) for level in range(16))
+        self.assertAlmostEqual(figures["spread_period_ns"] / (1e9 * expected), 1.0, delta=1e-4)
+
+
 class ParameterFile(unittest.TestCase):
     def assertFails(self, parameters):
         result = run_model(parameters)
@@ -182,6 +221,16 @@ class ParameterFile(unittest.TestCase):
         self.assertFails(variant("model_loop.par", "saturation 15 0.190985 1\n", ""))
         self.assertFails(variant("model_loop.par", "preset 15 1.0\n", ""))
         self.assertFails(variant("model_loop.par", "kick 0\n", ""))
+
+    def test_missing_fine_unit_or_clock_monitor(self):
+        self.assertFails(variant("model_loop.par", "fine_cap 20\n", ""))
+        self.assertFails(variant("model_loop.par", "clkmon 100 100\n", ""))
+
+    def test_garbled_fine_unit_or_clock_monitor(self):
+        self.assertFails(variant("model_loop.par", "fine_cap 20", "fine_cap -20"))
+        self.assertFails(variant("model_loop.par", "fine_cap 20", "fine_cap 20 20"))
+        self.assertFails(variant("model_loop.par", "clkmon 100 100", "clkmon 100"))
+        self.assertFails(variant("model_loop.par", "clkmon 100 100", "clkmon 100 0"))
 
     def test_saturation_far_from_a_current_tail(self):
         self.assertFails(variant("model_loop.par", "saturation 0 0.190985 1", "saturation 0 0.190985 0.001"))

@@ -39,8 +39,17 @@ of the transistors.
    +--> [prescaler, reset while RUN is low] --> CLKDIV --> [clkmon] --> NOCLK
 ```
 
-The spread-spectrum sequencer that will drive T0 to T29 from CLKDIV and NOCLK is not built yet. Until
-it is, T0 to T29 are pins.
+The spread-spectrum sequencer (`rtl/trimseq.sv`) drives T0 to T29 from CLKDIV, reset by EN and NOCLK:
+FTRIM plus a triangle of 0, 4, 8 or 15 units (SSC) at 31.0 kHz, one unit a clock at most, and READY. It
+is synthesised, placed and routed on sky130_fd_sc_hd by OpenROAD-flow-scripts (`flow/`). Its run against
+the transistor circuit is not built yet, so the whole-circuit benches drive T0 to T29 as pins.
+
+```
+  FTRIM0..3, SSC0..1 --> [trimseq] --T0..T29--> [fine]
+                          ^   ^   |
+             CLKDIV ------+   |   +--> READY
+             NOCLK, EN -------+
+```
 
 ## Results
 
@@ -104,6 +113,9 @@ The project's own rows:
 | swing detector: swing at which it releases the clock, at which it holds it while the swing falls at 10 mV/ns (swing_release, swing_hold) | at most 0.45 V; at least 0.15 V | 0.405 V (ff_hot); 0.167 V (ss_cold) | schematic |
 | model loop margin at codes 0 and 15 | at least 50 deg | 71.3 deg | model |
 | model settling against the transistors at code 0 | 0.67 to 1.5 | **0.520 (tt), pending** | model and extracted core |
+| sequencer testbench failures, RTL in Icarus (logic_failures) | 0 | 0 of 339903 checks | RTL |
+| sequencer routed: setup slack at ss -40 C, hold slack at ff -40 C, CLKDIV 6.0 ns, 5% derate | at least 0; at least 0 | 0.294 ns; 0.067 ns | routed netlist and parasitics |
+| sequencer routed: DRC markers, antenna violations, LVS mismatches, testbench failures on the netlist | 0 | 0, 0, 0, 0 of 319764 checks | routed layout and netlist |
 
 The runs kept outside these rows, the crossings among them, are in `doc/records.rst`. The code step and
 the bank unit's Q at ss_hot are traded against the capacitance that an off unit keeps, and the model's
@@ -183,6 +195,13 @@ metal4 to metal3 overlap on top of the devices themselves. It is listed as a too
 ![Tail](doc/layout_tail.png)
 ![Bank](doc/layout_bank.png)
 
+The sequencer is placed and routed by `make flow` (`flow/config.mk`, `flow/trimseq.sdc`) on a 100 x 100 um
+die: 413 cells, 4523 um2 of cells at 40% utilisation. The flow bench checks the final GDS with the kit's
+KLayout deck, the antennas with OpenROAD, and the layout against the netlist by Magic's extraction in
+Netgen, and runs the testbench on the routed netlist with the kit's cell models.
+
+![Sequencer](doc/layout_trimseq.png)
+
 ## Using the project
 
 The sign-off command `signoff` is a tool that the project needs. It is installed on the project's
@@ -192,8 +211,11 @@ A run that ends `SIGNOFF OPEN` has every failure on the pending list in `signoff
 | command | what it does |
 |---|---|
 | `make sim` | start-up of the whole circuit at the typical corner and code 8, prints its figures and writes `doc/startup_tt.png` |
-| `make test` | the measurement code's tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | the measurement code's and the model's tests, the Verilator check, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | the GDS of pair, tail and bank from their Magic scripts, into `build/layout/` |
+| `make logic` | the sequencer's testbench on the RTL in Icarus |
+| `make verilator` | the model and the sequencer's testbench in Verilator, against Icarus |
+| `make flow` | the sequencer through OpenROAD-flow-scripts into `build/flow/`, its checks, and `doc/layout_trimseq.png` |
 | `make crossings` | every block bench, then the start-up at codes 0 and 15, at the five crossings; the lost bias and the stopped tank at the four CI corners and the crossings, and the swing detector and the stopped tank with mismatch (outside CI) |
 | `make sweep-warp` | the sweep at tt with a 5 ps step beside the CI's 20 ps, and each code's difference (outside CI) |
 | `make plots` | the layout pictures in `doc/` (outside CI, needs KLayout) |
