@@ -1112,6 +1112,8 @@ where the bench has it. The model's figures are the model's, as its table says.
        ss_cold and ss_hot
      - the ``signoff run`` of ``.ci/run`` on a clean clone of commit 11dfed0 (its run folders under
        ``build/signoff/purtone/spec``)
+   * - logic, flow (the sequencer)
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of commit bb435d8
    * - tankstop and biasloss at the other corners, tankstop with mismatch
      - ``make crossings`` on the circuit of commit 09060e4, whose circuit is this release's
    * - swing with mismatch

@@ -1601,18 +1601,17 @@ too. The gear method was not rerun on this circuit.
 Wall times
 ----------
 
-One ngspice thread a run. The whole of ``.ci/run`` on a clean clone of commit 11dfed0 took 28 min 8 s on 8
-cores with the machine to itself (load under 1 when it started): the purtone configuration's spec check
-took 1422 s and its faults 190 s, and the three drawn cells, the measurement and model tests and the
-package installs took the rest. The table gives each bench's runs in that spec check as
-``scripts/ci_budget.py`` reads them from the run folders: each run is one core from its deck or command
-file to the last file it left. The same check on commit 824f2c9, before the swing detector, the bias
-sense and their benches, took 1170 s for 9227 core-seconds and the whole of ``.ci/run`` 23 min 37 s. Of
-the 2061 core-seconds more, biasloss, tankstop and swing take 857; the startup runs, whose decks gained
-only the new blocks, took 4781 core-seconds against 4230, and the refstep runs, now 15 ns longer, 1068
-against 769. The run of commit a6b4634, before the prescaler's late reset and the decks' start of the
-operating point, took 28 min 27 s. Runs on other days have moved by up to a quarter with the same decks, so a CI time is
-good to a few minutes.
+One ngspice thread a run. The whole of ``.ci/run`` on a clean clone of commit bb435d8 took 24 min 25 s on 8
+cores with no other simulation on the machine (load under 1 when it started; two short Python test runs at
+the lowest priority shared it for about two minutes): the purtone configuration's spec check took 1070 s
+and its faults 309 s, and the three drawn cells, the measurement, model and Verilator tests and the package
+installs took the rest. The table gives each bench's runs in that spec check as ``scripts/ci_budget.py``
+reads them from the run folders: each run is one core from its deck or command file to the last file it
+left. The sequencer's benches add little: the flow bench is one run of 92 s (the flow 88 s of it) and the
+logic bench 4 s. The same decks took 11288 core-seconds and 28 min 8 s in the run of commit 11dfed0, and
+9227 core-seconds and 23 min 37 s on commit 824f2c9 before the swing detector, the bias sense and their
+benches; runs on other days have moved by up to a third with the same decks, so a CI time is good to a
+few minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1623,105 +1622,113 @@ good to a few minutes.
      - Longest run (s)
    * - startup
      - 108
-     - 4781
-     - 58
+     - 3466
+     - 45
    * - finestep
      - 4
-     - 1242
-     - 328
+     - 762
+     - 203
    * - refstep
      - 8
-     - 1068
-     - 150
+     - 709
+     - 98
    * - model
      - 4
-     - 880
-     - 229
+     - 663
+     - 175
    * - sweep
      - 4
-     - 847
-     - 222
-   * - biasloss
-     - 4
-     - 442
-     - 118
+     - 590
+     - 162
    * - model_loop
      - 4
-     - 342
-     - 90
-   * - tankstop
-     - 2
-     - 326
-     - 174
-   * - pnoise
+     - 316
+     - 80
+   * - biasloss
      - 4
-     - 295
-     - 79
+     - 256
+     - 68
    * - codestep
      - 3
-     - 254
-     - 88
+     - 183
+     - 63
+   * - tankstop
+     - 2
+     - 182
+     - 92
+   * - pnoise
+     - 4
+     - 161
+     - 44
    * - prescaler
      - 4
-     - 180
-     - 46
+     - 124
+     - 32
    * - clkmon
      - 4
-     - 159
-     - 42
+     - 108
+     - 29
+   * - flow
+     - 1
+     - 92
+     - 92
    * - squarer_start
      - 4
-     - 105
-     - 27
+     - 62
+     - 16
    * - swing
      - 4
-     - 89
-     - 23
+     - 58
+     - 16
    * - ea_offset
      - 128
-     - 83
-     - 1
-   * - ea_loop
-     - 4
      - 53
-     - 15
+     - 1
    * - squarer_duty
      - 4
-     - 48
-     - 12
+     - 32
+     - 8
+   * - ea_loop
+     - 4
+     - 30
+     - 8
    * - finesweep
      - 4
-     - 43
-     - 19
+     - 21
+     - 10
    * - detector
      - 4
-     - 26
-     - 7
+     - 17
+     - 4
    * - tailiv
      - 4
-     - 8
-     - 3
+     - 5
+     - 2
+   * - logic
+     - 1
+     - 4
+     - 4
    * - tank
      - 8
-     - 8
+     - 4
      - 1
    * - ea_ac
      - 4
-     - 4
+     - 2
      - 1
    * - fineunit
      - 4
-     - 3
+     - 2
      - 1
    * - bankunit
      - 4
-     - 1
+     - 0
      - 0
    * - coilq
      - 1
      - 0
      - 0
    * - all
-     - 330
-     - 11288
-     - 328
+     - 332
+     - 7906
+     - 203

@@ -297,21 +297,25 @@ CI corner ss_hot), ff at -40 C and 1.62 V, and ff at 125 C and 1.62 V, each with
 corner and with the opposite one. Their results are in
 `doc/records.rst`.
 
-`.ci/run` on a clean clone of commit 11dfed0 took 28 min 8 s on 8 cores with the machine to itself: the
-purtone configuration's spec check 1422 s and its faults 190 s. Its heaviest benches, in core-seconds of
-one ngspice thread a run (`scripts/ci_budget.py build/signoff/purtone`; every bench is in
-`doc/records.rst`):
+`.ci/run` on a clean clone of commit bb435d8 took 24 min 25 s on 8 cores with no other simulation on the
+machine (two short Python test runs at the lowest priority shared it for about two minutes): the purtone
+configuration's spec check 1070 s and its faults 309 s. The same benches took 11288 core-seconds in the
+run of commit 11dfed0 (28 min 8 s), so a time is good to a few minutes between days. Its heaviest benches,
+in core-seconds of one ngspice thread a run (`scripts/ci_budget.py build/signoff/purtone`; every bench is
+in `doc/records.rst`):
 
 | bench | runs | core-seconds | longest run (s) |
 |---|---|---|---|
-| startup | 108 | 4781 | 58 |
-| finestep | 4 | 1242 | 328 |
-| refstep | 8 | 1068 | 150 |
-| model | 4 | 880 | 229 |
-| sweep | 4 | 847 | 222 |
-| biasloss | 4 | 442 | 118 |
-| model_loop | 4 | 342 | 90 |
-| tankstop | 2 | 326 | 174 |
-| pnoise | 4 | 295 | 79 |
-| codestep | 3 | 254 | 88 |
-| all | 330 | 11288 | 328 |
+| startup | 108 | 3466 | 45 |
+| finestep | 4 | 762 | 203 |
+| refstep | 8 | 709 | 98 |
+| model | 4 | 663 | 175 |
+| sweep | 4 | 590 | 162 |
+| model_loop | 4 | 316 | 80 |
+| biasloss | 4 | 256 | 68 |
+| codestep | 3 | 183 | 63 |
+| tankstop | 2 | 182 | 92 |
+| pnoise | 4 | 161 | 44 |
+| flow | 1 | 92 | 92 |
+| logic | 1 | 4 | 4 |
+| all | 332 | 7906 | 203 |
