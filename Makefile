@@ -13,7 +13,7 @@ CURVE_CORNERS := tt,ss_cold,ss_hot,ff_hot
 CURVE_RUNS := $(subst $(comma), ,$(CURVE_CORNERS))
 MODEL_CORNERS := tt_m40,tt_27,tt_125,ss_m40,ss_27,ss_125,ff_m40,ff_27,ff_125
 
-.PHONY: all sim test unit logic verilator flow layout plots curves conditions signoff pending crossings model-sweep model-params sweep-warp clean
+.PHONY: all sim test unit logic verilator flow cosim layout plots curves conditions signoff pending crossings model-sweep model-params sweep-warp clean
 
 all: test
 
@@ -25,6 +25,7 @@ unit:
 	$(PYTHON) tests/test_measure.py
 	$(PYTHON) tests/test_model.py
 	$(PYTHON) tests/test_fine.py
+	$(PYTHON) tests/test_spectrum.py
 	$(PYTHON) tests/test_decks.py
 	$(PYTHON) scripts/verilator_check.py
 
@@ -40,6 +41,15 @@ logic:
 flow:
 	$(PYTHON) benches/flow.py --work build/flow
 	klayout -zz -r scripts/layout_png.py -rd gds=build/flow/orfs/results/sky130hd/trimseq/base/6_final.gds -rd png=doc/layout_trimseq.png
+
+# the sequencer as the whole-circuit benches run it through d_cosim; its wrapper comes first, so that its time
+# scale holds for trimseq too
+COSIM := build/cosim/trimseq_cosim.vvp
+cosim: $(COSIM)
+
+$(COSIM): benches/trimseq_cosim.sv rtl/trimseq.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
 
 # each script runs in build/layout and writes CELL.gds there
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -61,8 +71,10 @@ curves: layout
 	signoff sim signoff/purtone.toml startup --corner $(CURVE_CORNERS) --samples 0 --at code=8 -j 2 --out build/curves/startup
 	$(PYTHON) scripts/plot_frequency.py doc/frequency_code.png $(CURVE_RUNS:%=build/curves/sweep/spec/sweep/%/sweep.dat) --lead-ns 80 --dwell-ns 30 --window-ns 15
 	$(PYTHON) scripts/plot_settling.py doc/settling_corners.png $(CURVE_RUNS:%=build/curves/startup/spec/startup/%_code_8.0/startup.dat)
+	signoff sim signoff/purtone.toml spectrum --corner tt --samples 0 --out build/curves/spectrum
+	$(PYTHON) scripts/plot_spectrum.py build/curves/spectrum/spec/spectrum/tt doc/spectrum_tt.png doc/spread_time.png --corner "(tt)"
 
-signoff: layout
+signoff: layout cosim
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -71,7 +83,7 @@ signoff: layout
 # outside CI: block benches, then start-up at the trim ends, at every crossing; the lost bias and the stopped
 # tank at the sign-off corners too
 SAFE_CORNERS := $(CURVE_CORNERS),$(CROSSINGS)
-crossings: layout
+crossings: layout cosim
 	@status=0; \
 	signoff sim signoff/crossings/purtone.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks || status=1; \
 	signoff sim signoff/crossings/purtone.toml startup --corner $(CROSSINGS) --samples 0 --at code=0,15 --out build/crossings/startup || status=1; \

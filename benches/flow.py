@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Flow bench: the sequencer through OpenROAD-flow-scripts on sky130hd, and the routed design's own checks."""
 
-import argparse
 import json
 import os
 import re
@@ -21,6 +20,9 @@ PLATFORM = "sky130hd"
 CONFIG = "flow/config.mk"
 SDC = "flow/trimseq.sdc"
 TESTBENCH = "rtl/trimseq_bench.sv"
+
+POWER_PERIOD_NS = 8.0
+POWER_VDD = 1.8
 
 DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
@@ -160,6 +162,30 @@ report_worst_slack -{check} -digits 4
     # the kit's KLayout deck sky130A_mr.drc with its front-end, back-end, off-grid and floating-metal groups,
     # the deck that signoff runs on a block. It reads drawn metal only, and the flow writes its pins on the pin
     # purpose alone, so a copy of the GDS with the pins merged into the metal is checked.
+    # supply current at tt, 1.8 V, with CLKDIV at 2 GHz / 16 and FTRIM, SSC, EN and NOCLK static; the
+    # registers' and the clock tree's internal power dominate, so OpenSTA's default activity inside is kept
+    def current(self):
+        folder = self.folder_for("power")
+        script = os.path.join(folder, "power.tcl")
+        library = os.path.join(self.pdk_root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
+                               "sky130_fd_sc_hd__tt_025C_1v80.lib")
+        write(script, f"""read_liberty {library}
+read_verilog {self.result("6_final.v")}
+link_design {DESIGN}
+create_clock -name clkdiv -period {POWER_PERIOD_NS} [get_ports CLKDIV]
+set_propagated_clock [all_clocks]
+read_spef {self.result("6_final.spef")}
+set_power_activity -input -activity 0.0
+report_power -digits 6
+""")
+        text = run(["sta", "-no_init", "-no_splash", "-exit", script], os.path.join(folder, "sta.log"), cwd=folder)
+        if re.search(r"^(Warning|Error)", text, re.MULTILINE):
+            raise BenchError(f"sta's power run warned, see {folder}/sta.log")
+        total = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE)
+        if not total:
+            raise BenchError(f"sta printed no total power, see {folder}/sta.log")
+        return 1e6 * float(total.group(1)) / POWER_VDD
+
     def drc(self):
         folder = self.folder_for("drc")
         merged = os.path.join(folder, f"{DESIGN}_drc.gds")
@@ -352,15 +378,9 @@ def lvs_mismatches(output, summary):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--work", help="run folder (default: $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    folder = args.work or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("flow: no run folder (--work or SIGNOFF_DIR)", file=sys.stderr)
+    folder = logic.run_folder(argv, "flow")
+    if folder is None:
         return 2
-    folder = os.path.abspath(folder)
-    os.makedirs(folder, exist_ok=True)
 
     figures = {}
     errors = []
@@ -388,6 +408,7 @@ def main(argv=None):
     if database:
         figures.update(database)
         figures["lvs_mismatches"] = step("lvs", flow.lvs)
+    figures["current_ua"] = step("current", flow.current)
     gate = step("gate", flow.gate_level)
     if gate:
         figures["gate_checks"], figures["gate_failures"] = gate

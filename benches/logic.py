@@ -53,16 +53,24 @@ def run_bench(folder, name, parameters, sources=None, defines=()):
     return counts["checks"], counts["failures"], messages
 
 
-def main(argv=None):
+def run_folder(argv, bench):
+    """The run folder from --work or $SIGNOFF_DIR, made absolute and created; None if neither is given."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--work", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     folder = args.work or os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("logic: no run folder (--work or SIGNOFF_DIR)", file=sys.stderr)
-        return 2
+        print(f"{bench}: no run folder (--work or SIGNOFF_DIR)", file=sys.stderr)
+        return None
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
+    return folder
+
+
+def main(argv=None):
+    folder = run_folder(argv, "logic")
+    if folder is None:
+        return 2
 
     total_checks = total_failures = 0
     try:

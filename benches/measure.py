@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-"""Figures from the waveforms that the startup, sweep, refstep, codestep, finestep, prescaler, finetran, tankstop
-and biasloss decks write with wrdata."""
+"""Figures from the waveforms that the startup, sweep, refstep, codestep, finestep, prescaler, finetran, tankstop,
+sscstep and biasloss decks write with wrdata."""
 
 import argparse
 import os
 import sys
 
 import numpy as np
+
+
+FINE_UNITS = 30
+FINE_COLUMNS = [f"v(t{unit})" for unit in range(FINE_UNITS)]
 
 
 class MeasureError(Exception):
@@ -531,7 +535,7 @@ def level_settles_high(time, value, level, start):
 
 
 def tankstop(args, vdd):
-    table = read_table(args.data, ["vd", "clk", "clkdiv", "noclk"])
+    table = read_table(args.data, ["vd", "clk", "clkdiv", "noclk", "v(ready)"] + FINE_COLUMNS)
     time, vd = table["time"], table["vd"]
     stop, restart = args.stop_ns * 1e-9, args.return_ns * 1e-9
     if time[-1] < restart:
@@ -551,6 +555,25 @@ def tankstop(args, vdd):
 
     below_threshold = lambda: envelope_below(times, peaks, args.threshold_v, stop, restart)
     below_floor = lambda: envelope_below(times, peaks, args.floor_v, stop, restart)
+
+    def ready_fall():
+        if np.interp(stop, time, table["v(ready)"]) < vdd / 2:
+            raise MeasureError("READY is low when the tank is stopped")
+        falls = crossings(time, table["v(ready)"], vdd / 2, -1)
+        falls = falls[(falls > stop) & (falls < restart)]
+        if falls.size == 0:
+            raise MeasureError("READY does not fall while the tank is stopped")
+        return float(falls[0])
+
+    def reset_code():
+        """Time after the stop from which every T output stays low until VREF returns."""
+        inside = (time > stop) & (time < restart)
+        high = np.any(np.array([table[column][inside] > vdd / 2 for column in FINE_COLUMNS]), axis=0)
+        if not np.any(high):
+            raise MeasureError("T is already at its reset code when the tank is stopped")
+        if high[-1]:
+            raise MeasureError("T does not return to its reset code while the tank is stopped")
+        return float(time[inside][np.nonzero(high)[0][-1] + 1])
     figures = {
         "stop_ns": lambda: 1e9 * (below_floor() - stop),
         "noclk_after_stop_ns": lambda: 1e9 * (noclk_rise() - below_floor()),
@@ -559,6 +582,62 @@ def tankstop(args, vdd):
         "clkdiv_pulses_stopped": lambda: pulses_after(time, table["clkdiv"], low, high, below_floor(), restart),
         "clk_pulses_stopped": lambda: pulses_after(time, table["clk"], low, high, below_floor(), restart),
         "noclk_fall_ns": lambda: 1e9 * (noclk_fall() - restart),
+        "ready_after_stop_ns": lambda: 1e9 * (ready_fall() - below_floor()),
+        "t_reset_after_stop_ns": lambda: 1e9 * (reset_code() - below_floor()),
+    }
+    failed = print_figures(figures)
+    if failed:
+        raise MeasureError("; ".join(failed))
+
+
+
+def fine_words(table, at, vdd):
+    """The fine units' logic levels at the given times, one row a time; a word that is not a thermometer
+    code (unit k on with unit k - 1 off) raises."""
+    words = np.array([np.interp(at, table["time"], table[column]) > vdd / 2 for column in FINE_COLUMNS]).T
+    broken = np.nonzero(np.any(words[:, 1:] & ~words[:, :-1], axis=1))[0]
+    if broken.size:
+        raise MeasureError(f"T is not a thermometer code at {at[broken[0]]:.4g} s")
+    return words
+
+
+def turns(codes):
+    """Reversals of a code sequence, repeats left out."""
+    moves = np.diff(codes)
+    moves = np.sign(moves[moves != 0])
+    return int(np.count_nonzero(moves[1:] != moves[:-1]))
+
+
+def sscstep(args, vdd):
+    table = read_table(args.data, ["vd", "v(clk)", "v(clkdiv)", "v(ready)"] + FINE_COLUMNS)
+    time, vd = table["time"], table["vd"]
+    rises = crossings(time, table["v(ready)"], vdd / 2, +1)
+    if rises.size == 0:
+        raise MeasureError("READY never rises")
+    ready = float(rises[0])
+    if np.any(crossings(time, table["v(ready)"], vdd / 2, -1) > ready):
+        raise MeasureError("READY falls after it has risen")
+
+    # the code midway between CLKDIV rising edges from READY on
+    edges = crossings(time, table["v(clkdiv)"], vdd / 2, +1)
+    edges = edges[edges >= ready]
+    if edges.size < 3:
+        raise MeasureError("too few CLKDIV edges after READY")
+    words = fine_words(table, (edges[:-1] + edges[1:]) / 2, vdd)
+    codes = words.sum(axis=1)
+    times, peaks = half_cycle_peaks(time, vd)
+    after = times > ready
+    if np.count_nonzero(after) < 8:
+        raise MeasureError("too few tank peaks after READY")
+    figures = {
+        "ready_ns": lambda: 1e9 * ready,
+        "amp_min_v": lambda: float(np.min(peaks[after])),
+        "amp_max_v": lambda: float(np.max(peaks[after])),
+        "clk_per_tank": lambda: clock_per_tank(time, vd, table["v(clk)"], 0.1 * vdd, 0.9 * vdd, ready, time[-1]),
+        "bits_per_edge": lambda: int(np.max(np.count_nonzero(words[1:] != words[:-1], axis=1))),
+        "code_min": lambda: int(codes.min()),
+        "code_max": lambda: int(codes.max()),
+        "turns": lambda: turns(codes),
     }
     failed = print_figures(figures)
     if failed:
@@ -633,6 +712,8 @@ def main(argv=None):
     stopped.add_argument("--return-ns", type=float, required=True)
     stopped.add_argument("--threshold-v", type=float, required=True)
     stopped.add_argument("--floor-v", type=float, default=0.1)
+    spread = sub.add_parser("sscstep")
+    spread.add_argument("--data", default="sscstep.dat")
     lost = sub.add_parser("biasloss")
     lost.add_argument("--data", default="biasloss.dat")
     lost.add_argument("--loss-ns", type=float, required=True)
@@ -648,7 +729,8 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         benches = {"startup": startup, "sweep": sweep, "refstep": refstep, "codestep": codestep, "finestep": finestep,
-                   "prescaler": prescaler, "finetran": unit_step, "tankstop": tankstop, "biasloss": biasloss}
+                   "prescaler": prescaler, "finetran": unit_step, "tankstop": tankstop, "sscstep": sscstep,
+                   "biasloss": biasloss}
         benches[args.bench](args, vdd)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

@@ -20,8 +20,8 @@ VCTRL holds its preset through enable and the loop raises the rest. The clock ru
 swing has passed the swing detector's release, the swing peaks at most 0.77 V after enable, and the
 amplitude is within 10% of its final value within 71 ns and within 2% within 103 ns at every corner with
 mismatch. A trim code can be changed while the clock runs, and the fine bank is sized so that it can be stepped one unit at a time
-by the spread-spectrum sequencer, a synthesised block clocked by CLKDIV. The sequencer's logic and its
-layout are signed off in this release; its run against the transistor circuit is not characterised yet.
+by the spread-spectrum sequencer, a synthesised block clocked by CLKDIV, which spreads the clock's energy
+over a triangle of up to 15 fine steps at about 31 kHz and lowers its peak in a 1 MHz bandwidth by 12.3 dB.
 
 Block diagram
 -------------
@@ -47,6 +47,9 @@ Block diagram
     [squarer, gated by RUN] --> CLK
        |  (dummy input stage on LN)
        +--> [prescaler, reset while RUN is low] --> CLKDIV --> [clkmon] --> NOCLK
+                                                      |                    |
+       FTRIM0..3, SSC0..1 --> [trimseq, reset by EN and NOCLK] <-----------+
+                                   |  T0..T29 to [fine], READY
 
 Pins
 ----
@@ -87,10 +90,18 @@ Pins
      - CMOS
      - clock, specified into 50 fF, low while EN is low and while the tank swing is below the swing
        detector's threshold
-   * - T0 to T29
+   * - FTRIM0 to FTRIM3
      - input
      - CMOS
-     - fine trim units, high is on; each loads its driver with at most 12 fF
+     - static fine trim, 0 to 15 fine units, FTRIM3 is the MSB, 0 is the highest frequency; asynchronous
+   * - SSC0, SSC1
+     - input
+     - CMOS
+     - spread depth: none, 4, 8 or 15 fine units for SSC = 0 to 3; asynchronous
+   * - READY
+     - output
+     - CMOS
+     - high while the sequencer runs, 32 CLKDIV clocks after its reset is released
    * - CLKDIV
      - output
      - CMOS
@@ -99,6 +110,10 @@ Pins
      - output
      - CMOS
      - high from about 100 ns after the last CLKDIV edge, while EN is low, and within 20 ns of a lost bias
+
+The analog core's netlist (``spice/purtone.spice``) brings T0 to T29, the fine units (high is on, at most
+12 fF each), out to the sequencer, and CLKDIV and NOCLK to its clock and reset; in the IP they are
+internal nets.
 
 Operating conditions
 --------------------
@@ -487,6 +502,12 @@ Through the fine steps CLK keeps one full-swing cycle per tank cycle. A unit tha
 plates back to the plate bias through its hold resistors; the finetran bench reads its capacitance over
 each tank cycle after T falls, and from the second cycle on it is within 4% of a step of its final value.
 
+With the sequencer, FTRIM0 to FTRIM3 turn on fine units 0 to 15 below the spread (a static fine code equal
+to FTRIM), and TRIM0 to TRIM3 with FTRIM0 to FTRIM3 make an 8-bit static trim. Sixteen fine steps span 1.29
+to 1.38 coarse steps, so the fine codes of one coarse code overlap the next coarse code and the 8-bit trim
+has no gap. One fine step is 0.215 to 0.277% of the frequency at coarse code 0 and 0.124 to 0.147% at
+coarse code 15 over the four corners (finesweep bench, extracted bank).
+
 Trim steps while running
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -679,6 +700,132 @@ mismatch, the release reaches 0.429 V at ff_hot and the hold at 10 mV/ns falls t
 (8 samples at each of the four corners), where the squarer stops giving full-swing edges at about 0.12 to
 0.16 V; eight mismatch samples of the tankstop bench at ss_cold gave no partial pulse on CLK or CLKDIV.
 With IBIAS missing from the start, the IP stays disabled, the swing stays under 1 mV and NOCLK stays high.
+
+Spread-spectrum mode
+~~~~~~~~~~~~~~~~~~~~
+
+A clock with all its energy in one line fails radiated-emission limits that a spread clock passes. With SSC
+set, the sequencer sweeps the tank frequency down from the line that TRIM and FTRIM set, in a triangle of
+4, 8 or 15 fine steps (SSC = 1, 2 or 3), so a receiver with a 1 MHz bandwidth sees one line's energy spread
+over the sweep. Every level of the triangle dwells equally long, the two ends included, and the period is
+4032 CLKDIV clocks (64512 tank cycles) at every depth: 27.8 to 31.3 kHz over the corners at coarse code 8.
+The spread is down only, so the highest frequency is the static one and the average falls by half the
+depth. READY rises 32 CLKDIV clocks after the reset is released (EN high, the clock running), once the
+code has reached FTRIM; it falls at once with EN or NOCLK, and every T output with it. FTRIM and SSC may
+change while the clock runs: the new word is taken after two agreeing samples and the code ramps to its new
+target one fine step a CLKDIV clock, so the tank sees single-unit steps, as in the spread itself. A depth
+lowered mid-triangle brings the code down to the new top in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 10 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Fall of the peak power in 1 MHz against the unmodulated line
+     - SSC 3, FTRIM 15, coarse code 8
+     - 12.33
+     - 12.37
+     - 12.39
+     - dB
+     - spectrum
+   * - Fall of the peak power in 1 MHz
+     - SSC 2
+     - 9.71
+     - 9.72
+     - 9.73
+     - dB
+     - spectrum
+   * - Fall of the peak power in 1 MHz
+     - SSC 1
+     - 7.09
+     - 7.09
+     - 7.10
+     - dB
+     - spectrum
+   * - Triangle frequency
+     - SSC 3, coarse code 8
+     - 27.8
+     - 29.5
+     - 31.3
+     - kHz
+     - spectrum
+   * - Fine step at coarse code 8
+     - fine codes 0 to 30
+     - 3.00
+     -
+     - 3.55
+     - MHz
+     - spectrum
+   * - Tank amplitude while the sequencer runs
+     - from READY, one step each 50 ns, SSC 3, FTRIM 15, ss_hot and ff_hot
+     - 0.620
+     -
+     - 0.648
+     - V
+     - sscstep
+   * - CLK cycles per tank cycle while the sequencer runs
+     - same
+     - 1.000
+     -
+     - 1.000
+     -
+     - sscstep
+   * - T outputs changed on one CLKDIV edge
+     - same
+     -
+     -
+     - 1
+     -
+     - sscstep
+   * - READY and T reset after the tank swing falls below 0.1 V
+     - VREF stepped to VBD with EN high, ss_cold and ff_hot
+     - 71.0
+     -
+     - 103.2
+     - ns
+     - tankstop
+   * - Sequencer supply current
+     - tt, 1.8 V, CLKDIV 125 MHz
+     -
+     - 473
+     -
+     - uA
+     - flow
+
+The spectrum bench takes the tank frequency at every fine code at coarse code 8 from small-signal runs of
+the coil, the extracted bank and the fine bank at the corner, runs the sequencer's RTL at its product
+parameters for three triangles from READY, integrates the tank's phase over each CLKDIV clock (16 tank
+cycles at that clock's code) and reads the largest share of the power in any 1 MHz band through a Hann
+window. Sixteen levels 3.0 to 3.5 MHz apart at equal dwell give 10 log10(16) = 12.04 dB if each line stays
+within 1 MHz; a level dwells about 1 us at a time, so its line is about 1 MHz wide and the figure reads a
+little more. The absolute frequencies leave out the pair and the other blocks on the tank, which lower the
+oscillating tank's frequency by about 3.5% and its steps in proportion; the reduction depends on the
+levels' number, spacing and dwell only. The project's goal beyond the row, 15 dB, is not reached: with
+equal dwell on 16 levels it needs each level's line spread over about 2 MHz, which means a dwell of about
+0.5 us and a triangle near 60 kHz, or a dither between adjacent levels, which the equal-dwell triangle
+excludes. The supply current is OpenSTA's estimate on the routed netlist with the tt Liberty and its
+parasitics, with the inputs static; the registers and the clock tree take nearly all of it. It comes on
+top of the supply current above, with the prescaler's and clock monitor's (under 0.1 mA) already in it.
+
+.. figure:: spectrum_tt.png
+
+   Power in a 1 MHz band against offset from the line at FTRIM 15, coarse code 8, tt, without the spread
+   and at SSC 1 and 3 (spectrum bench, ``scripts/plot_spectrum.py``).
+
+.. figure:: spread_time.png
+
+   Tank frequency against time from READY at SSC 3, FTRIM 15, coarse code 8, tt: the RTL's code at each
+   CLKDIV clock and each code's small-signal frequency.
+
+The sscstep bench runs the sequencer's RTL on the whole circuit through ngspice's d_cosim, at one step each
+6 CLKDIV clocks (about 50 ns) and a READY count of 8, from EN until a whole triangle after READY; the
+tankstop bench runs the same set-up while it stops the tank.
 
 Spread-spectrum sequencer
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1114,6 +1261,8 @@ where the bench has it. The model's figures are the model's, as its table says.
        ``build/signoff/purtone/spec``)
    * - logic, flow (the sequencer)
      - the ``signoff run`` of ``.ci/run`` on a clean clone of commit bb435d8
+   * - spectrum, sscstep, tankstop with the sequencer, sequencer supply current
+     - ``signoff sim`` of each bench at its CI corners on the circuit of this release, before the CI run
    * - tankstop and biasloss at the other corners, tankstop with mismatch
      - ``make crossings`` on the circuit of commit 09060e4, whose circuit is this release's
    * - swing with mismatch

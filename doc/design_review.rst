@@ -152,8 +152,9 @@ yet and stands in ``signoff/pending``.
        trim of 11.
      - Serious
      - The fine bank has 30 units. The fine trim turns on units 0 to 15 and the spread adds up to 15 more.
-     - The fine bank and ``finestep`` (fine code 15 to 30 and 30 to 15 while running). The spectrum row that
-       covers the reduction itself belongs to the sequencer and is open.
+     - The fine bank and ``finestep`` (fine code 15 to 30 and 30 to 15 while running). Own row
+       ``spectrum_reduction`` (``spectrum`` bench, SSC 3 at FTRIM 15, coarse code 8): 12.33 to 12.39 dB at the
+       four corners against 12 dB, in the CI run of this release. The 15 dB goal is printed and missed.
    * - F3
      - The bank and the squarer change without being named. A 7 to 8 step dips to 0.454 V, the fine bank's
        off capacitance lowers code 0, and the prescaler's tap loads the squarer.
@@ -168,9 +169,12 @@ yet and stands in ``signoff/pending``.
      - An asynchronous change of the fine trim or the spread depth can turn several units on one edge, and a
        bit-wise synchronised word can read a wrong code for one clock.
      - Minor
-     - The sequencer will take a word only when two synchronised samples agree and move the code one unit a
-       clock through one slew limiter.
-     - Open until the sequencer is built.
+     - The sequencer takes a word only when two synchronised samples agree and moves the code one unit a
+       clock through one slew limiter, in every mode.
+     - The ``logic`` bench (own row ``logic_failures``): a carry of FTRIM from 7 to 8 and SSC changes written
+       bit by bit mid-triangle, words held for one sample, at most one T bit changed on any clock; the same
+       cases on the routed netlist (``flow_gate_failures``); fault ``trimseq_one_sample``. On the whole
+       circuit, ``sscstep_bits`` at ss_hot and ff_hot.
    * - F5
      - A READY clocked by the divided clock cannot see the clock stop, and a supply ramp with EN high leaves
        the sequencer unreset.
@@ -178,7 +182,9 @@ yet and stands in ``signoff/pending``.
      - The clock monitor's NOCLK rises about 100 ns after the last CLKDIV edge and stays high while EN is
        low, for the sequencer's asynchronous reset.
      - Own rows ``clkmon_trip_110``, ``clkmon_trip_155``, ``clkmon_running_110`` and ``clkmon_running_155``
-       at every corner. The system case that stops the tank with EN high is open until the sequencer.
+       at every corner. The ``tankstop`` bench runs the sequencer's RTL through d_cosim and stops the tank
+       with EN high: own rows ``ready_after_stop`` and ``t_reset_after_stop`` at ss_cold and ff_hot. The
+       ``logic`` bench asserts each reset source with the clock stopped and pulses NOCLK while running.
    * - D1
      - At ff_hot and code 0 the start-up peak reached 1.36 V (each tank node near VDD + 0.7 V) and stayed
        above 0.7 V for 100 ns, and that decay set the 113 ns settling.
@@ -299,6 +305,9 @@ yet and stands in ``signoff/pending``.
    * - P5
      - The system bench cannot run the flow's netlist at a 50 ns step, and its length needs a measured run time.
      - Serious
-     - Open until the sequencer is built.
-     - Open (``trimseq``).
+     - The RTL runs on the whole circuit through d_cosim with its dwell and READY count as parameters (6 and
+       8). The flow's netlist, at the product values, runs the logic bench's cases in Icarus with the kit's
+       cell models. One sscstep run at ss_hot was timed before the bench joined CI: 446 s of one core for 1800 ns; the run was then lengthened to 1950 ns, so that a whole triangle after READY fits at ss_hot, and took 499 s there and 799 s at ff_hot.
+     - ``sscstep`` at ss_hot and ff_hot (own rows ``sscstep_amp_min``, ``sscstep_amp_max``,
+       ``sscstep_clock``, ``sscstep_bits``, ``sscstep_turns``); ``flow_gate_failures``.
 

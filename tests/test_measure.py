@@ -505,7 +505,13 @@ class SafeStates(unittest.TestCase):
             clkdiv[(time > threshold + (25 + 4 * index) * 1e-9) & (time < threshold + (26 + 4 * index) * 1e-9)] = 0.9
         clock = np.where(time < floor, square(time, 2e9, 0.5, 0.0, 1.8), 0.0)
         noclk = np.where((time > floor + 80e-9) & (time < 470e-9), 1.8, 0.0)
-        return {"time": time, "vd": tank(time, 2e9, envelope), "clk": clock, "clkdiv": clkdiv, "noclk": noclk}
+        columns = {"time": time, "vd": tank(time, 2e9, envelope), "clk": clock, "clkdiv": clkdiv, "noclk": noclk}
+        # READY from 100 ns, and fine code 20, until NOCLK resets the sequencer
+        running = (time > 100e-9) & (time < floor + 80e-9)
+        columns["v(ready)"] = np.where(running, 1.8, 0.0)
+        for unit in range(30):
+            columns[f"v(t{unit})"] = np.where(running & (unit < 20), 1.8, 0.0)
+        return columns
 
     def test_tankstop_on_a_known_signal(self):
         arguments = ("--stop-ns", "150", "--return-ns", "450", "--threshold-v", "0.35")
@@ -517,6 +523,21 @@ class SafeStates(unittest.TestCase):
             self.assertEqual(figures["clk_partial_pulses"], 0)
             self.assertEqual(figures["clk_pulses_stopped"], 0)
             self.assertAlmostEqual(figures["noclk_fall_ns"], 20, delta=0.1)
+            self.assertAlmostEqual(figures["ready_after_stop_ns"], 80, delta=0.5)
+            self.assertAlmostEqual(figures["t_reset_after_stop_ns"], 80, delta=0.5)
+
+    def test_tankstop_fails_with_ready_or_t_held(self):
+        arguments = ("--stop-ns", "150", "--return-ns", "450", "--threshold-v", "0.35")
+        columns = self.stopped_tank(0, 0)
+        columns["v(ready)"] = np.where(columns["time"] > 100e-9, 1.8, 0.0)
+        result = run_measure("tankstop", table_text(columns), *arguments)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("READY does not fall", result.stderr)
+        columns = self.stopped_tank(0, 0)
+        columns["v(t0)"] = np.where(columns["time"] > 100e-9, 1.8, 0.0)
+        result = run_measure("tankstop", table_text(columns), *arguments)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("does not return to its reset code", result.stderr)
 
     def test_tankstop_fails_without_noclk(self):
         columns = self.stopped_tank(0, 0)
@@ -525,6 +546,47 @@ class SafeStates(unittest.TestCase):
                              "--threshold-v", "0.35")
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("NOCLK does not rise", result.stderr)
+
+    def spread(self, skip=False, dip=0.0):
+        """A 0.6 V tank at 2 GHz with CLK and CLKDIV, READY at 100 ns, and the fine code rising one unit a
+        CLKDIV cycle from 15 to 30 and back, twice; with skip, one step moves two units."""
+        time = np.arange(0, 1000e-9, 10e-12)
+        envelope = np.where((time > 400e-9) & (time < 410e-9), 0.6 - dip, 0.6)
+        columns = {"time": time, "vd": tank(time, 2e9, envelope), "v(clk)": square(time, 2e9, 0.5, 0.0, 1.8),
+                   "v(clkdiv)": square(time, 2e9 / 16, 0.5, 0.0, 1.8, delay=1e-9)}
+        columns["v(ready)"] = np.where(time > 100e-9, 1.8, 0.0)
+        triangle = list(range(15, 31)) + list(range(29, 14, -1))
+        if skip:
+            triangle[5] = triangle[6]
+        cycle = np.floor((time - 1e-9 - 0.1e-9) * 2e9 / 16).astype(int)
+        codes = np.array(triangle * 5)[np.clip(cycle, 0, None)]
+        for unit in range(30):
+            columns[f"v(t{unit})"] = np.where(codes > unit, 1.8, 0.0)
+        return columns
+
+    def test_sscstep_on_a_known_signal(self):
+        figures = self.figures("sscstep", self.spread(dip=0.15))
+        self.assertAlmostEqual(figures["ready_ns"], 100, delta=0.1)
+        self.assertAlmostEqual(figures["amp_min_v"], 0.45, delta=0.005)
+        self.assertAlmostEqual(figures["amp_max_v"], 0.6, delta=0.005)
+        self.assertAlmostEqual(figures["clk_per_tank"], 1.0, delta=1e-3)
+        self.assertEqual(figures["bits_per_edge"], 1)
+        self.assertEqual(figures["code_min"], 15)
+        self.assertEqual(figures["code_max"], 30)
+        self.assertGreaterEqual(figures["turns"], 2)
+        self.assertEqual(self.figures("sscstep", self.spread(skip=True))["bits_per_edge"], 2)
+
+    def test_sscstep_fails_without_ready_or_thermometer(self):
+        columns = self.spread()
+        columns["v(ready)"] = np.zeros(columns["time"].size)
+        result = run_measure("sscstep", table_text(columns))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("READY never rises", result.stderr)
+        columns = self.spread()
+        columns["v(t29)"] = np.full(columns["time"].size, 1.8)
+        result = run_measure("sscstep", table_text(columns))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("not a thermometer code", result.stderr)
 
     def lost_bias(self, noclk_ns, peak):
         time = np.arange(0, 300e-9, 10e-12)

@@ -37,19 +37,16 @@ of the transistors.
 [squarer, gated by RUN] --> CLK
    |  (dummy input stage on LN)
    +--> [prescaler, reset while RUN is low] --> CLKDIV --> [clkmon] --> NOCLK
+                                                  |                    |
+   FTRIM0..3, SSC0..1 --> [trimseq, reset by EN and NOCLK] <-----------+
+                               |  T0..T29 to [fine], READY
 ```
 
 The spread-spectrum sequencer (`rtl/trimseq.sv`) drives T0 to T29 from CLKDIV, reset by EN and NOCLK:
-FTRIM plus a triangle of 0, 4, 8 or 15 units (SSC) at 31.0 kHz, one unit a clock at most, and READY. It
-is synthesised, placed and routed on sky130_fd_sc_hd by OpenROAD-flow-scripts (`flow/`). Its run against
-the transistor circuit is not built yet, so the whole-circuit benches drive T0 to T29 as pins.
-
-```
-  FTRIM0..3, SSC0..1 --> [trimseq] --T0..T29--> [fine]
-                          ^   ^   |
-             CLKDIV ------+   |   +--> READY
-             NOCLK, EN -------+
-```
+FTRIM plus a triangle of 0, 4, 8 or 15 fine units (SSC) with equal dwell on every level, 31.0 kHz at 2 GHz,
+one unit a clock at most, and READY. It is synthesised, placed and routed on sky130_fd_sc_hd by
+OpenROAD-flow-scripts (`flow/`). At SSC 3 the spread lowers the peak power in a 1 MHz bandwidth by 12.3 dB
+against the unmodulated line at every corner.
 
 ## Results
 
@@ -113,6 +110,9 @@ The project's own rows:
 | swing detector: swing at which it releases the clock, at which it holds it while the swing falls at 10 mV/ns (swing_release, swing_hold) | at most 0.45 V; at least 0.15 V | 0.405 V (ff_hot); 0.167 V (ss_cold) | schematic |
 | model loop margin at codes 0 and 15 | at least 50 deg | 71.3 deg | model |
 | model settling against the transistors at code 0 | 0.67 to 1.5 | **0.520 (tt), pending** | model and extracted core |
+| spread: fall of the peak power in 1 MHz at SSC 3, FTRIM 15, code 8, every corner (spectrum_reduction); goal | at least 12 dB; 15 dB | 12.33 dB (ss_hot); **goal missed, pending** | RTL codes and small-signal frequencies, extracted bank |
+| sequencer's RTL on the whole circuit, one step each 50 ns, ss_hot and ff_hot: amplitude from READY, CLK per tank cycle, T bits changed on one CLKDIV edge, triangle turns (sscstep_*) | 0.5 to 0.7 V; 0.99 to 1.01; at most 1; at least 2 | 0.620 to 0.648 V; 1.000; 1; 2 | RTL through d_cosim and extracted core |
+| stopped tank with the sequencer running, ss_cold and ff_hot: READY's fall, T at its reset code, after the swing falls below 0.1 V (ready_after_stop, t_reset_after_stop) | at most 200 ns | 103.2 ns; 103.2 ns (ss_cold) | RTL through d_cosim and extracted core |
 | sequencer testbench failures, RTL in Icarus (logic_failures) | 0 | 0 of 339903 checks | RTL |
 | sequencer routed: setup slack at ss -40 C, hold slack at ff -40 C, CLKDIV 6.0 ns, 5% derate | at least 0; at least 0 | 0.294 ns; 0.067 ns | routed netlist and parasitics |
 | sequencer routed: DRC markers, antenna violations, LVS mismatches, testbench failures on the netlist | 0 | 0, 0, 0, 0 of 319764 checks | routed layout and netlist |
@@ -140,13 +140,18 @@ detector's release.
 | VDD, VSS | supply | 1.62 to 1.98 V | centre tap and all blocks |
 | EN | input | CMOS | enable, active high |
 | TRIM0 to TRIM3 | input | CMOS | binary trim code, TRIM3 is the MSB, code 0 is the highest frequency |
-| T0 to T29 | input | CMOS | fine trim units, high is on, each about 1/12 of a TRIM LSB; from standard-cell flip-flops, at most 12 fF each |
+| FTRIM0 to FTRIM3 | input | CMOS | static fine trim, 0 to 15 fine units (each about 1/12 of a TRIM LSB), 0 is the highest frequency; asynchronous |
+| SSC0, SSC1 | input | CMOS | spread depth: none, 4, 8 or 15 fine units; asynchronous |
 | VREF | input | 1.355 V | amplitude reference, drives the replica gate only |
 | VBD | input | 1.1 V | detector gate bias, through the detector's bias resistors |
 | IBIAS | input | 10 uA sunk | bias current; below 3 to 6 uA the IP stays disabled |
 | CLK | output | CMOS | clock, specified into 50 fF, low while EN is low or the tank swing is below the swing detector's threshold |
 | CLKDIV | output | CMOS | CLK divided by 16, low while CLK is held, for the sequencer's clock (30 fF) |
 | NOCLK | output | CMOS | high about 100 ns after the last CLKDIV edge, while EN is low, and within 20 ns of a lost bias |
+| READY | output | CMOS | high while the sequencer runs, 32 CLKDIV clocks after EN rises with the clock running; low at once with EN or NOCLK |
+
+The analog core's subcircuit `purtone` (`spice/purtone.spice`) brings the fine units T0 to T29 out as
+pins for the sequencer, which drives them from standard-cell flip-flops (at most 12 fF each).
 
 VREF and VBD take one value each at every corner. Their difference, 0.255 V, was chosen once: VREF
 = 1.343 V settles the loop at 0.600 V at tt and code 8, and the further 12 mV centres the eight mismatch
@@ -219,14 +224,17 @@ A run that ends `SIGNOFF OPEN` has every failure on the pending list in `signoff
 | `make crossings` | every block bench, then the start-up at codes 0 and 15, at the five crossings; the lost bias and the stopped tank at the four CI corners and the crossings, and the swing detector and the stopped tank with mismatch (outside CI) |
 | `make sweep-warp` | the sweep at tt with a 5 ps step beside the CI's 20 ps, and each code's difference (outside CI) |
 | `make plots` | the layout pictures in `doc/` (outside CI, needs KLayout) |
-| `make curves` | the datasheet's frequency and settling curves in `doc/` (outside CI) |
+| `make curves` | the datasheet's frequency, settling and spectrum curves in `doc/` (outside CI) |
 | `make model-params` | the model's parameter files `model/params/CORNER.par` at the four CI corners (outside CI) |
 | `make model-sweep` | the model at every code and at -40, 27 and 125 C at each process corner, with its reference steps (outside CI) |
+| `make cosim` | the sequencer's RTL at one step each 50 ns for the whole-circuit benches' d_cosim, into `build/cosim/` (before `signoff sim` of sscstep or tankstop) |
 | `signoff sim signoff/purtone.toml BENCH --corner tt` | one bench at one corner while designing |
 
 `.ci/run` installs what the tests use and runs `make test`. Python 3 with NumPy is needed for the
-measurement script, Matplotlib for the plots, Icarus Verilog 12 or later for the model, and Magic with
-the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`) for the layout.
+measurement script, Matplotlib for the plots, Icarus Verilog 12 or later for the model, the sequencer and
+ngspice's d_cosim, Verilator 5 for the second simulator's check, Magic with the sky130A PDK under
+`PDK_ROOT` (default `/opt/pdk`) for the layout, and OpenROAD-flow-scripts under `FLOW_HOME` with Yosys,
+OpenROAD, KLayout and Netgen for the sequencer's flow.
 
 ## Verification
 
