@@ -242,7 +242,8 @@ row says so. Every figure comes from a transistor run of the whole circuit with 
 tail and bank) extracted, capacitance only, and the other blocks as schematics, except where the source
 column says otherwise. The runs are those of the ``signoff run`` of ``.ci/run`` on a clean clone of commit
 11dfed0, except the disabled current, which ``make conditions`` ran at the four corners on the circuit of
-commit a6b4634, before the prescaler's late reset.
+commit a6b4634, before the prescaler's late reset, and the spread-spectrum mode and the stopped tank with
+the sequencer running, from commit 3bd7032 as their notes say.
 
 .. list-table::
    :header-rows: 1
@@ -643,9 +644,9 @@ should therefore be present before EN rises.
      - swing
    * - NOCLK rise after the swing falls below 0.1 V
      - VREF stepped to VBD, code 8
-     - 68.1
-     - 82.5
-     - 95.2
+     - 69.9
+     - 86.8
+     - 102.1
      - ns
      - tankstop
    * - Partial-swing CLK or CLKDIV pulses once the swing is below 0.45 V
@@ -657,9 +658,9 @@ should therefore be present before EN rises.
      - tankstop
    * - NOCLK fall after VREF returns
      - code 8
-     - 82.6
-     - 96.0
-     - 126.1
+     - 79.4
+     - 98.2
+     - 127.5
      - ns
      - tankstop
    * - Highest differential swing after IBIAS is lost
@@ -692,10 +693,12 @@ should therefore be present before EN rises.
      - swing
 
 The swing detector's figures come from its block bench, on its schematic, with the tank nodes driven
-through 125 ohm; the others from the whole circuit with the core extracted. The tankstop and biasloss
-figures cover the four corners from ``make crossings`` on commit 09060e4, whose circuit is this release's, as do the partial pulses at codes
-0 and 8; the crossings of the supply, temperature and passive ranges stay within these limits too (the
-recorded runs). With
+through 125 ohm; the others from the whole circuit with the core extracted. The tankstop bench runs the
+sequencer's RTL (SSC 3, FTRIM 15) while it stops the tank: its NOCLK figures come from the CI run of
+commit 3bd7032 at ss_cold and ff_hot and from ``signoff sim`` of the same commit at tt and ss_hot. The
+biasloss figures, and the partial pulses at codes 0 and 8, cover the four corners from ``make crossings``
+on commit 09060e4, whose circuit is this release's, with the fine bank off; the crossings of the supply,
+temperature and passive ranges stay within these limits too (the recorded runs). With
 mismatch, the release reaches 0.429 V at ff_hot and the hold at 10 mV/ns falls to 0.126 V at ss_cold
 (8 samples at each of the four corners), where the squarer stops giving full-swing edges at about 0.12 to
 0.16 V; eight mismatch samples of the tankstop bench at ss_cold gave no partial pulse on CLK or CLKDIV.
@@ -784,9 +787,9 @@ lowered mid-triangle brings the code down to the new top in the same way.
      -
      - sscstep
    * - READY and T reset after the tank swing falls below 0.1 V
-     - VREF stepped to VBD with EN high, ss_cold and ff_hot
+     - VREF stepped to VBD with EN high, code 8
      - 71.0
-     -
+     - 87.9
      - 103.2
      - ns
      - tankstop
@@ -816,12 +819,13 @@ top of the supply current above, with the prescaler's and clock monitor's (under
 .. figure:: spectrum_tt.png
 
    Power in a 1 MHz band against offset from the line at FTRIM 15, coarse code 8, tt, without the spread
-   and at SSC 1 and 3 (spectrum bench, ``scripts/plot_spectrum.py``).
+   and at SSC 1 and 3. From the spectrum bench's run folder at tt in the CI run of commit 3bd7032, drawn
+   by ``scripts/plot_spectrum.py``; ``make curves`` reruns it.
 
 .. figure:: spread_time.png
 
    Tank frequency against time from READY at SSC 3, FTRIM 15, coarse code 8, tt: the RTL's code at each
-   CLKDIV clock and each code's small-signal frequency.
+   CLKDIV clock and each code's small-signal frequency, from the same run.
 
 The sscstep bench runs the sequencer's RTL on the whole circuit through ngspice's d_cosim, at one step each
 6 CLKDIV clocks (about 50 ns) and a READY count of 8, from EN until a whole triangle after READY; the
@@ -1262,7 +1266,7 @@ where the bench has it. The model's figures are the model's, as its table says.
    * - logic, flow (the sequencer)
      - the ``signoff run`` of ``.ci/run`` on a clean clone of commit bb435d8
    * - spectrum, sscstep, tankstop with the sequencer, sequencer supply current
-     - ``signoff sim`` of each bench at its CI corners on the circuit of this release, before the CI run
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of commit 3bd7032
    * - tankstop and biasloss at the other corners, tankstop with mismatch
      - ``make crossings`` on the circuit of commit 09060e4, whose circuit is this release's
    * - swing with mismatch

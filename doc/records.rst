@@ -1601,17 +1601,18 @@ too. The gear method was not rerun on this circuit.
 Wall times
 ----------
 
-One ngspice thread a run. The whole of ``.ci/run`` on a clean clone of commit bb435d8 took 24 min 25 s on 8
-cores with no other simulation on the machine (load under 1 when it started; two short Python test runs at
-the lowest priority shared it for about two minutes): the purtone configuration's spec check took 1070 s
-and its faults 309 s, and the three drawn cells, the measurement, model and Verilator tests and the package
-installs took the rest. The table gives each bench's runs in that spec check as ``scripts/ci_budget.py``
-reads them from the run folders: each run is one core from its deck or command file to the last file it
-left. The sequencer's benches add little: the flow bench is one run of 92 s (the flow 88 s of it) and the
-logic bench 4 s. The same decks took 11288 core-seconds and 28 min 8 s in the run of commit 11dfed0, and
-9227 core-seconds and 23 min 37 s on commit 824f2c9 before the swing detector, the bias sense and their
-benches; runs on other days have moved by up to a third with the same decks, so a CI time is good to a
-few minutes.
+One ngspice thread a run. The whole of ``.ci/run`` on a clean clone of commit 3bd7032 took 29 min 31 s on 8
+cores with the machine to itself (load under 1 when it started): the purtone configuration's spec check
+took 1335 s and its faults 347 s, and the three drawn cells, the measurement, model, spectrum and
+Verilator tests and the package installs took the rest. The table gives each bench's runs in that spec
+check as ``scripts/ci_budget.py`` reads them from the run folders: each run is one core from its deck or
+command file to the last file it left. The sscstep bench, the sequencer's RTL on the whole circuit for
+1950 ns, is the longest run (818 s at ff_hot, 504 s at ss_hot); it starts after the locked rows' runs and
+ends the spec check. Before it joined CI, one sscstep run at ss_hot took 446 s for 1800 ns with one other
+run beside it. The tankstop runs, now with the sequencer and 40 ns longer, took 285 core-seconds against
+182 in the run of commit bb435d8, and the spectrum bench 24. Commit bb435d8 took 24 min 25 s (spec check
+1070 s, 7906 core-seconds); the same decks took 11288 core-seconds and 28 min 8 s in the run of commit
+11dfed0 on another day, so a CI time is good to a few minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1622,104 +1623,112 @@ few minutes.
      - Longest run (s)
    * - startup
      - 108
-     - 3466
-     - 45
+     - 2676
+     - 41
+   * - sscstep
+     - 2
+     - 1322
+     - 818
    * - finestep
      - 4
-     - 762
-     - 203
-   * - refstep
-     - 8
-     - 709
-     - 98
+     - 717
+     - 201
    * - model
      - 4
-     - 663
-     - 175
+     - 572
+     - 150
    * - sweep
      - 4
-     - 590
-     - 162
+     - 556
+     - 146
+   * - refstep
+     - 8
+     - 507
+     - 70
    * - model_loop
      - 4
-     - 316
-     - 80
+     - 297
+     - 76
+   * - tankstop
+     - 2
+     - 285
+     - 146
    * - biasloss
      - 4
-     - 256
+     - 250
      - 68
    * - codestep
      - 3
-     - 183
-     - 63
-   * - tankstop
-     - 2
-     - 182
-     - 92
+     - 152
+     - 53
    * - pnoise
      - 4
-     - 161
-     - 44
+     - 136
+     - 37
    * - prescaler
      - 4
-     - 124
-     - 32
+     - 113
+     - 29
    * - clkmon
      - 4
-     - 108
-     - 29
+     - 100
+     - 26
    * - flow
      - 1
-     - 92
-     - 92
-   * - squarer_start
-     - 4
-     - 62
-     - 16
+     - 97
+     - 97
    * - swing
      - 4
-     - 58
-     - 16
+     - 55
+     - 14
+   * - squarer_start
+     - 4
+     - 53
+     - 14
    * - ea_offset
      - 128
-     - 53
+     - 45
      - 1
    * - squarer_duty
      - 4
-     - 32
-     - 8
+     - 29
+     - 7
    * - ea_loop
      - 4
-     - 30
-     - 8
+     - 25
+     - 7
+   * - spectrum
+     - 4
+     - 24
+     - 9
    * - finesweep
      - 4
-     - 21
+     - 20
      - 10
    * - detector
      - 4
-     - 17
+     - 16
      - 4
    * - tailiv
      - 4
      - 5
      - 2
-   * - logic
-     - 1
-     - 4
-     - 4
    * - tank
      - 8
      - 4
      - 1
+   * - logic
+     - 1
+     - 4
+     - 4
    * - ea_ac
      - 4
      - 2
      - 1
    * - fineunit
      - 4
-     - 2
      - 1
+     - 0
    * - bankunit
      - 4
      - 0
@@ -1729,6 +1738,6 @@ few minutes.
      - 0
      - 0
    * - all
-     - 332
-     - 7906
-     - 203
+     - 338
+     - 8064
+     - 818

@@ -50,9 +50,11 @@ against the unmodulated line at every corner.
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 11dfed0, on 8 cores with
-the machine to itself. Every whole-circuit bench runs the extracted core (pair, tail and bank, capacitance
-only) with the other blocks as schematics, the fine bank all off, and estimated wire loads between blocks.
+The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 3bd7032, on 8 cores with
+the machine to itself; the rows that it shares with the run of commit 11dfed0 gave the same figures. Every
+whole-circuit bench runs the extracted core (pair, tail and bank, capacitance only) with the other blocks
+as schematics and estimated wire loads between blocks, with the fine bank all off except in the sscstep,
+tankstop and fine-step benches.
 The block rows are schematic except where the bench holds a drawn cell. The worst value is over the four
 CI corners, tt, ss_cold, ss_hot and ff_hot, and the mismatch rows over 8 seeds at every corner and codes
 0, 8 and 15 (96 runs). `signoff run` ends SIGNOFF OPEN on the purtone and bank configurations: every row of
@@ -93,7 +95,7 @@ The project's own rows:
 | CLKDIV cycles per 16 tank cycles (divider) | 0.99 to 1.01 | 0.9999 to 1.0000 | extracted core |
 | code step 7 to 8 and back: clock, lowest, highest amplitude | 0.99 to 1.01; at least 0.5 V; at most 0.7 V | 1.000; **0.4765 V (ss_hot), pending**; 0.6964 V (ss_hot) | extracted core |
 | fine steps 15 to 30 and 30 to 15: lowest, highest amplitude, clock | 0.5 to 0.7 V; 0.99 to 1.01 | 0.625 to 0.686 V; 1.000 | extracted core |
-| stopped tank (VREF to VBD), ss_cold and ff_hot: NOCLK after the swing falls below 0.1 V; partial CLKDIV pulses (noclk_after_stop, partial_pulses) | at most 200 ns; none | 95.2 ns (ss_cold); 0 | extracted core |
+| stopped tank (VREF to VBD), ss_cold and ff_hot: NOCLK after the swing falls below 0.1 V; partial CLKDIV pulses (noclk_after_stop, partial_pulses) | at most 200 ns; none | 102.1 ns (ss_cold); 0 | extracted core |
 | lost bias (IBIAS to 0 with EN high), and IBIAS missing, ss_cold and ss_hot: highest swing; NOCLK after the loss (swing_after_loss, noclk_after_loss, noclk_bias_missing) | at most 0.8 V; at most 400 ns | 0.727 V (ss_cold); 17.3 ns (ss_cold); 0 ns | extracted core |
 | VCTRL preset against its settled value (preset_offset) | at most 250 mV | 64.3 mV | extracted core |
 | coil Q from 1.6 to 2.5 GHz at 27 C | 9.9 to 10.1 | 9.906 to 10.094 | schematic |
@@ -305,25 +307,28 @@ CI corner ss_hot), ff at -40 C and 1.62 V, and ff at 125 C and 1.62 V, each with
 corner and with the opposite one. Their results are in
 `doc/records.rst`.
 
-`.ci/run` on a clean clone of commit bb435d8 took 24 min 25 s on 8 cores with no other simulation on the
-machine (two short Python test runs at the lowest priority shared it for about two minutes): the purtone
-configuration's spec check 1070 s and its faults 309 s. The same benches took 11288 core-seconds in the
-run of commit 11dfed0 (28 min 8 s), so a time is good to a few minutes between days. Its heaviest benches,
-in core-seconds of one ngspice thread a run (`scripts/ci_budget.py build/signoff/purtone`; every bench is
-in `doc/records.rst`):
+`.ci/run` on a clean clone of commit 3bd7032 took 29 min 31 s on 8 cores with the machine to itself (load
+under 1 when it started): the purtone configuration's spec check 1335 s and its faults 347 s. The sscstep
+run at ff_hot, 818 s of one core, is the longest; it starts after the locked rows' runs, several minutes
+into the spec check, and ends it. A time is good to a few minutes between days: the run of
+commit bb435d8 took 24 min 25 s, and the same decks took 11288 core-seconds in the run of commit 11dfed0
+against 7906 in that of bb435d8. The heaviest benches, in core-seconds of one ngspice thread a run
+(`scripts/ci_budget.py build/signoff/purtone`; every bench is in `doc/records.rst`):
 
 | bench | runs | core-seconds | longest run (s) |
 |---|---|---|---|
-| startup | 108 | 3466 | 45 |
-| finestep | 4 | 762 | 203 |
-| refstep | 8 | 709 | 98 |
-| model | 4 | 663 | 175 |
-| sweep | 4 | 590 | 162 |
-| model_loop | 4 | 316 | 80 |
-| biasloss | 4 | 256 | 68 |
-| codestep | 3 | 183 | 63 |
-| tankstop | 2 | 182 | 92 |
-| pnoise | 4 | 161 | 44 |
-| flow | 1 | 92 | 92 |
+| startup | 108 | 2676 | 41 |
+| sscstep | 2 | 1322 | 818 |
+| finestep | 4 | 717 | 201 |
+| model | 4 | 572 | 150 |
+| sweep | 4 | 556 | 146 |
+| refstep | 8 | 507 | 70 |
+| model_loop | 4 | 297 | 76 |
+| tankstop | 2 | 285 | 146 |
+| biasloss | 4 | 250 | 68 |
+| codestep | 3 | 152 | 53 |
+| pnoise | 4 | 136 | 37 |
+| flow | 1 | 97 | 97 |
+| spectrum | 4 | 24 | 9 |
 | logic | 1 | 4 | 4 |
-| all | 332 | 7906 | 203 |
+| all | 338 | 8064 | 818 |
