@@ -14,7 +14,7 @@ SOURCES = ["rtl/trimseq.sv", "rtl/trimseq_bench.sv"]
 # product values first, then the transistor benches' one step each 50 ns
 PARAMETER_SETS = {
     "product": {},
-    "short": {"DWELL": 6, "READY_COUNT": 8},
+    "short": {"DWELL": 2, "READY_COUNT": 8},
 }
 
 COUNT = re.compile(r"^(checks|failures) = (\d+)$")

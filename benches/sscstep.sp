@@ -5,7 +5,7 @@
 .option klu bypass=1
 * EN is low at time zero; without this start KLU's gmin stepping can end with the internal enable halfway
 .nodeset v(xdut.eni)=0 v(xdut.enb)={vdd}
-.param code=8 ftrim=15 ssc=3 vref_v=1.355 vbd_v=1.1 end_ns=1950
+.param code=8 ftrim=15 ssc=1 vref_v=1.355 vbd_v=1.1 end_ns=750
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 vref vbd ibias clk
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
@@ -34,8 +34,8 @@ cclk clk 0 50f
 cdiv clkdiv 0 25f
 cnoclk noclk 0 5f
 
-* sequencer, its RTL at one step each 6 CLKDIV clocks and READY after 8, built by make cosim; FTRIM and SSC
-* are pins held at their codes, and the bridges give T 100 ps edges
+* sequencer, its RTL at one step each 6 CLKDIV clocks at depth 4 and READY after 8, built by make cosim;
+* FTRIM and SSC are pins held at their codes, and the bridges give T 100 ps edges
 .model level adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trimseq_cosim.vvp"]

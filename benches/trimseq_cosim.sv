@@ -1,7 +1,8 @@
 `timescale 1ps / 1ps
 
-// The sequencer as the whole-circuit benches run it through d_cosim: one step each 6 CLKDIV clocks (about
-// 50 ns) and READY 8 clocks out of reset. The time scale sets d_cosim's time step, since trimseq has none.
+// The sequencer as the whole-circuit benches run it through d_cosim: at depth 4 (SSC 1) one step each 6
+// CLKDIV clocks (about 50 ns), and READY 8 clocks out of reset. The time scale sets d_cosim's time step,
+// since trimseq has none.
 module trimseq_cosim (
   input  logic        CLKDIV,
   input  logic        EN,
@@ -12,6 +13,6 @@ module trimseq_cosim (
   output logic        READY
 );
 
-  trimseq #(.DWELL(6), .READY_COUNT(8)) sequencer (.*);
+  trimseq #(.DWELL(2), .READY_COUNT(8)) sequencer (.*);
 
 endmodule

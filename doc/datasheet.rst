@@ -694,7 +694,7 @@ should therefore be present before EN rises.
 
 The swing detector's figures come from its block bench, on its schematic, with the tank nodes driven
 through 125 ohm; the others from the whole circuit with the core extracted. The tankstop bench runs the
-sequencer's RTL (SSC 3, FTRIM 15) while it stops the tank: its NOCLK figures come from the CI run of
+sequencer's RTL (SSC 1, FTRIM 15) while it stops the tank: its NOCLK figures come from the CI run of
 commit 3bd7032 at ss_cold and ff_hot and from ``signoff sim`` of the same commit at tt and ss_hot. The
 biasloss figures, and the partial pulses at codes 0 and 8, cover the four corners from ``make crossings``
 on commit 09060e4, whose circuit is this release's, with the fine bank off; the crossings of the supply,
@@ -766,10 +766,10 @@ lowered mid-triangle brings the code down to the new top in the same way.
      - MHz
      - spectrum
    * - Tank amplitude while the sequencer runs
-     - from READY, one step each 50 ns, SSC 3, FTRIM 15, ss_hot and ff_hot
+     - from READY, one step each 50 ns, SSC 1, FTRIM 15, ss_hot and ff_hot
      - 0.620
      -
-     - 0.648
+     - 0.649
      - V
      - sscstep
    * - CLK cycles per tank cycle while the sequencer runs
@@ -827,9 +827,10 @@ top of the supply current above, with the prescaler's and clock monitor's (under
    Tank frequency against time from READY at SSC 3, FTRIM 15, coarse code 8, tt: the RTL's code at each
    CLKDIV clock and each code's small-signal frequency, from the same run.
 
-The sscstep bench runs the sequencer's RTL on the whole circuit through ngspice's d_cosim, at one step each
-6 CLKDIV clocks (about 50 ns) and a READY count of 8, from EN until a whole triangle after READY; the
-tankstop bench runs the same set-up while it stops the tank.
+The sscstep bench runs the sequencer's RTL on the whole circuit through ngspice's d_cosim at SSC 1 and
+FTRIM 15, with DWELL 2, so that each level of the depth-4 triangle lasts 6 CLKDIV clocks (about 50 ns),
+and a READY count of 8, from EN until a whole triangle after READY; the tankstop bench runs the same
+set-up while it stops the tank.
 
 Spread-spectrum sequencer
 ~~~~~~~~~~~~~~~~~~~~~~~~~

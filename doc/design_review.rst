@@ -306,9 +306,11 @@ yet and stands in ``signoff/pending``.
    * - P5
      - The system bench cannot run the flow's netlist at a 50 ns step, and its length needs a measured run time.
      - Serious
-     - The RTL runs on the whole circuit through d_cosim with its dwell and READY count as parameters (6 and
+     - The RTL runs on the whole circuit through d_cosim with its dwell and READY count as parameters (DWELL
+       2, so that the depth-4 triangle of SSC 1 steps each 6 CLKDIV clocks, about 50 ns, and READY after
        8). The flow's netlist, at the product values, runs the logic bench's cases in Icarus with the kit's
-       cell models. One sscstep run at ss_hot was timed before the bench joined CI: 446 s of one core for 1800 ns; the run was then lengthened to 1950 ns, so that a whole triangle after READY fits at ss_hot, and took 499 s there and 799 s at ff_hot.
+       cell models. One sscstep run at ss_hot was timed before the bench joined CI: 201 s of one core for 750 ns, with five
+       other runs on the machine (314 s at ff_hot beside it).
      - ``sscstep`` at ss_hot and ff_hot (own rows ``sscstep_amp_min``, ``sscstep_amp_max``,
        ``sscstep_clock``, ``sscstep_bits``, ``sscstep_turns``); ``flow_gate_failures``.
 

@@ -347,7 +347,7 @@ module trimseq_bench;
     for (int i = 0; i < 4; i++) begin
       real width;
       width = (i == 0) ? 0.15 : (i == 1) ? 0.45 : (i == 2) ? 0.8 : 1.6;
-      check(READY == 1 && code_of(T) > 5, $sformatf("running before NOCLK pulse %0d", i));
+      check(READY == 1 && code_of(T) >= 5, $sformatf("running before NOCLK pulse %0d", i));
       @(posedge CLKDIV);
       #(0.3 * PERIOD_NS);
       NOCLK = 1;

@@ -113,7 +113,7 @@ The project's own rows:
 | model loop margin at codes 0 and 15 | at least 50 deg | 71.3 deg | model |
 | model settling against the transistors at code 0 | 0.67 to 1.5 | **0.520 (tt), pending** | model and extracted core |
 | spread: fall of the peak power in 1 MHz at SSC 3, FTRIM 15, code 8, every corner (spectrum_reduction); goal | at least 12 dB; 15 dB | 12.33 dB (ss_hot); **goal missed, pending** | RTL codes and small-signal frequencies, extracted bank |
-| sequencer's RTL on the whole circuit, one step each 50 ns, ss_hot and ff_hot: amplitude from READY, CLK per tank cycle, T bits changed on one CLKDIV edge, triangle turns (sscstep_*) | 0.5 to 0.7 V; 0.99 to 1.01; at most 1; at least 2 | 0.620 to 0.648 V; 1.000; 1; 2 | RTL through d_cosim and extracted core |
+| sequencer's RTL on the whole circuit, SSC 1, FTRIM 15, one step each 50 ns, ss_hot and ff_hot: amplitude from READY, CLK per tank cycle, T bits changed on one CLKDIV edge, triangle turns (sscstep_*) | 0.5 to 0.7 V; 0.99 to 1.01; at most 1; at least 2 | 0.620 to 0.649 V; 1.000; 1; 2 | RTL through d_cosim and extracted core |
 | stopped tank with the sequencer running, ss_cold and ff_hot: READY's fall, T at its reset code, after the swing falls below 0.1 V (ready_after_stop, t_reset_after_stop) | at most 200 ns | 103.2 ns; 103.2 ns (ss_cold) | RTL through d_cosim and extracted core |
 | sequencer testbench failures, RTL in Icarus (logic_failures) | 0 | 0 of 339903 checks | RTL |
 | sequencer routed: setup slack at ss -40 C, hold slack at ff -40 C, CLKDIV 6.0 ns, 5% derate | at least 0; at least 0 | 0.294 ns; 0.067 ns | routed netlist and parasitics |
@@ -229,7 +229,7 @@ A run that ends `SIGNOFF OPEN` has every failure on the pending list in `signoff
 | `make curves` | the datasheet's frequency, settling and spectrum curves in `doc/` (outside CI) |
 | `make model-params` | the model's parameter files `model/params/CORNER.par` at the four CI corners (outside CI) |
 | `make model-sweep` | the model at every code and at -40, 27 and 125 C at each process corner, with its reference steps (outside CI) |
-| `make cosim` | the sequencer's RTL at one step each 50 ns for the whole-circuit benches' d_cosim, into `build/cosim/` (before `signoff sim` of sscstep or tankstop) |
+| `make cosim` | the sequencer's RTL at one step each 50 ns at SSC 1 (DWELL 2, READY after 8) for the whole-circuit benches' d_cosim, into `build/cosim/` (before `signoff sim` of sscstep or tankstop) |
 | `signoff sim signoff/purtone.toml BENCH --corner tt` | one bench at one corner while designing |
 
 `.ci/run` installs what the tests use and runs `make test`. Python 3 with NumPy is needed for the
