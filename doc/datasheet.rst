@@ -243,7 +243,7 @@ tail and bank) extracted, capacitance only, and the other blocks as schematics, 
 column says otherwise. The runs are those of the ``signoff run`` of ``.ci/run`` on a clean clone of commit
 11dfed0, except the disabled current, which ``make conditions`` ran at the four corners on the circuit of
 commit a6b4634, before the prescaler's late reset, and the spread-spectrum mode and the stopped tank with
-the sequencer running, from commit 3bd7032 as their notes say.
+the sequencer running, from commit 4fcf8b1 as their notes say.
 
 .. list-table::
    :header-rows: 1
@@ -695,7 +695,8 @@ should therefore be present before EN rises.
 The swing detector's figures come from its block bench, on its schematic, with the tank nodes driven
 through 125 ohm; the others from the whole circuit with the core extracted. The tankstop bench runs the
 sequencer's RTL (SSC 1, FTRIM 15) while it stops the tank: its NOCLK figures come from the CI run of
-commit 3bd7032 at ss_cold and ff_hot and from ``signoff sim`` of the same commit at tt and ss_hot. The
+commit 4fcf8b1 at ss_cold and ff_hot and from ``signoff sim`` of the same circuit and deck at tt and
+ss_hot. The
 biasloss figures, and the partial pulses at codes 0 and 8, cover the four corners from ``make crossings``
 on commit 09060e4, whose circuit is this release's, with the fine bank off; the crossings of the supply,
 temperature and passive ranges stay within these limits too (the recorded runs). With
@@ -819,7 +820,7 @@ top of the supply current above, with the prescaler's and clock monitor's (under
 .. figure:: spectrum_tt.png
 
    Power in a 1 MHz band against offset from the line at FTRIM 15, coarse code 8, tt, without the spread
-   and at SSC 1 and 3. From the spectrum bench's run folder at tt in the CI run of commit 3bd7032, drawn
+   and at SSC 1 and 3. From the spectrum bench's run folder at tt in the CI run of commit 4fcf8b1, drawn
    by ``scripts/plot_spectrum.py``; ``make curves`` reruns it.
 
 .. figure:: spread_time.png
@@ -1267,7 +1268,7 @@ where the bench has it. The model's figures are the model's, as its table says.
    * - logic, flow (the sequencer)
      - the ``signoff run`` of ``.ci/run`` on a clean clone of commit bb435d8
    * - spectrum, sscstep, tankstop with the sequencer, sequencer supply current
-     - the ``signoff run`` of ``.ci/run`` on a clean clone of commit 3bd7032
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of commit 4fcf8b1
    * - tankstop and biasloss at the other corners, tankstop with mismatch
      - ``make crossings`` on the circuit of commit 09060e4, whose circuit is this release's
    * - swing with mismatch

@@ -154,7 +154,7 @@ yet and stands in ``signoff/pending``.
      - The fine bank has 30 units. The fine trim turns on units 0 to 15 and the spread adds up to 15 more.
      - The fine bank and ``finestep`` (fine code 15 to 30 and 30 to 15 while running). Own row
        ``spectrum_reduction`` (``spectrum`` bench, SSC 3 at FTRIM 15, coarse code 8): 12.33 to 12.39 dB at the
-       four corners against 12 dB, in the CI run of commit 3bd7032. The 15 dB goal is printed and missed, and
+       four corners against 12 dB, in the CI run of commit 4fcf8b1. The 15 dB goal is printed and missed, and
        stands in ``signoff/pending``.
    * - F3
      - The bank and the squarer change without being named. A 7 to 8 step dips to 0.454 V, the fine bank's

@@ -1601,18 +1601,19 @@ too. The gear method was not rerun on this circuit.
 Wall times
 ----------
 
-One ngspice thread a run. The whole of ``.ci/run`` on a clean clone of commit 3bd7032 took 29 min 31 s on 8
+One ngspice thread a run. The whole of ``.ci/run`` on a clean clone of commit 4fcf8b1 took 23 min 48 s on 8
 cores with the machine to itself (load under 1 when it started): the purtone configuration's spec check
-took 1335 s and its faults 347 s, and the three drawn cells, the measurement, model, spectrum and
+took 1036 s and its faults 301 s, and the three drawn cells, the measurement, model, spectrum and
 Verilator tests and the package installs took the rest. The table gives each bench's runs in that spec
 check as ``scripts/ci_budget.py`` reads them from the run folders: each run is one core from its deck or
 command file to the last file it left. The sscstep bench, the sequencer's RTL on the whole circuit for
-1950 ns, is the longest run (818 s at ff_hot, 504 s at ss_hot); it starts after the locked rows' runs and
-ends the spec check. Before it joined CI, one sscstep run at ss_hot took 446 s for 1800 ns with one other
-run beside it. The tankstop runs, now with the sequencer and 40 ns longer, took 285 core-seconds against
-182 in the run of commit bb435d8, and the spectrum bench 24. Commit bb435d8 took 24 min 25 s (spec check
-1070 s, 7906 core-seconds); the same decks took 11288 core-seconds and 28 min 8 s in the run of commit
-11dfed0 on another day, so a CI time is good to a few minutes.
+750 ns at SSC 1, is the longest run (304 s at ff_hot). Before it joined CI, one sscstep run at ss_hot took
+201 s of one core with five other runs on the machine. The tankstop runs, now with the sequencer and 40 ns
+longer, took 277 core-seconds against 182 in the run of commit bb435d8, and the spectrum bench about 25.
+The run of commit 3bd7032, whose system bench ran SSC 3 for 1950 ns (818 s of one core at ff_hot, ending
+the spec check), took 29 min 31 s; commit bb435d8 took 24 min 25 s (spec check 1070 s, 7906
+core-seconds), and the same decks took 11288 core-seconds and 28 min 8 s in the run of commit 11dfed0 on
+another day, so a CI time is good to a few minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1623,87 +1624,87 @@ run beside it. The tankstop runs, now with the sequencer and 40 ns longer, took 
      - Longest run (s)
    * - startup
      - 108
-     - 2676
-     - 41
-   * - sscstep
-     - 2
-     - 1322
-     - 818
+     - 2898
+     - 44
    * - finestep
      - 4
-     - 717
-     - 201
-   * - model
-     - 4
-     - 572
-     - 150
+     - 695
+     - 191
    * - sweep
      - 4
-     - 556
-     - 146
+     - 627
+     - 162
    * - refstep
      - 8
-     - 507
-     - 70
+     - 585
+     - 84
+   * - model
+     - 4
+     - 582
+     - 152
+   * - sscstep
+     - 2
+     - 491
+     - 304
    * - model_loop
      - 4
-     - 297
-     - 76
+     - 309
+     - 79
    * - tankstop
      - 2
-     - 285
-     - 146
+     - 277
+     - 140
    * - biasloss
      - 4
-     - 250
-     - 68
+     - 238
+     - 62
    * - codestep
      - 3
-     - 152
-     - 53
+     - 170
+     - 59
    * - pnoise
      - 4
-     - 136
-     - 37
+     - 141
+     - 38
    * - prescaler
      - 4
-     - 113
-     - 29
+     - 119
+     - 31
    * - clkmon
      - 4
-     - 100
-     - 26
+     - 105
+     - 27
    * - flow
      - 1
-     - 97
-     - 97
+     - 92
+     - 92
    * - swing
      - 4
-     - 55
-     - 14
+     - 57
+     - 15
    * - squarer_start
      - 4
-     - 53
+     - 54
      - 14
    * - ea_offset
      - 128
-     - 45
+     - 47
      - 1
    * - squarer_duty
      - 4
-     - 29
-     - 7
+     - 32
+     - 8
    * - ea_loop
      - 4
-     - 25
-     - 7
+     - 27
+     - 8
    * - spectrum
      - 4
-     - 24
+     - 25
      - 9
    * - finesweep
      - 4
-     - 20
+     - 21
      - 10
    * - detector
      - 4
@@ -1711,7 +1712,7 @@ run beside it. The tankstop runs, now with the sequencer and 40 ns longer, took 
      - 4
    * - tailiv
      - 4
-     - 5
+     - 6
      - 2
    * - tank
      - 8
@@ -1727,8 +1728,8 @@ run beside it. The tankstop runs, now with the sequencer and 40 ns longer, took 
      - 1
    * - fineunit
      - 4
+     - 2
      - 1
-     - 0
    * - bankunit
      - 4
      - 0
@@ -1739,5 +1740,5 @@ run beside it. The tankstop runs, now with the sequencer and 40 ns longer, took 
      - 0
    * - all
      - 338
-     - 8064
-     - 818
+     - 7627
+     - 304

@@ -50,7 +50,7 @@ against the unmodulated line at every corner.
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 3bd7032, on 8 cores with
+The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 4fcf8b1, on 8 cores with
 the machine to itself; the rows that it shares with the run of commit 11dfed0 gave the same figures. Every
 whole-circuit bench runs the extracted core (pair, tail and bank, capacitance only) with the other blocks
 as schematics and estimated wire loads between blocks, with the fine bank all off except in the sscstep,
@@ -307,28 +307,27 @@ CI corner ss_hot), ff at -40 C and 1.62 V, and ff at 125 C and 1.62 V, each with
 corner and with the opposite one. Their results are in
 `doc/records.rst`.
 
-`.ci/run` on a clean clone of commit 3bd7032 took 29 min 31 s on 8 cores with the machine to itself (load
-under 1 when it started): the purtone configuration's spec check 1335 s and its faults 347 s. The sscstep
-run at ff_hot, 818 s of one core, is the longest; it starts after the locked rows' runs, several minutes
-into the spec check, and ends it. A time is good to a few minutes between days: the run of
-commit bb435d8 took 24 min 25 s, and the same decks took 11288 core-seconds in the run of commit 11dfed0
-against 7906 in that of bb435d8. The heaviest benches, in core-seconds of one ngspice thread a run
-(`scripts/ci_budget.py build/signoff/purtone`; every bench is in `doc/records.rst`):
+`.ci/run` on a clean clone of commit 4fcf8b1 took 23 min 48 s on 8 cores with the machine to itself (load
+under 1 when it started): the purtone configuration's spec check 1036 s and its faults 301 s. A time is
+good to a few minutes between days: the run of commit 3bd7032, whose system bench ran SSC 3 for 1950 ns
+(818 s of one core at ff_hot), took 29 min 31 s, and the same decks took 11288 core-seconds in the run of
+commit 11dfed0 against 7906 in that of bb435d8. The heaviest benches, in core-seconds of one ngspice thread
+a run (`scripts/ci_budget.py build/signoff/purtone`; every bench is in `doc/records.rst`):
 
 | bench | runs | core-seconds | longest run (s) |
 |---|---|---|---|
-| startup | 108 | 2676 | 41 |
-| sscstep | 2 | 1322 | 818 |
-| finestep | 4 | 717 | 201 |
-| model | 4 | 572 | 150 |
-| sweep | 4 | 556 | 146 |
-| refstep | 8 | 507 | 70 |
-| model_loop | 4 | 297 | 76 |
-| tankstop | 2 | 285 | 146 |
-| biasloss | 4 | 250 | 68 |
-| codestep | 3 | 152 | 53 |
-| pnoise | 4 | 136 | 37 |
-| flow | 1 | 97 | 97 |
-| spectrum | 4 | 24 | 9 |
+| startup | 108 | 2898 | 44 |
+| finestep | 4 | 695 | 191 |
+| sweep | 4 | 627 | 162 |
+| refstep | 8 | 585 | 84 |
+| model | 4 | 582 | 152 |
+| sscstep | 2 | 491 | 304 |
+| model_loop | 4 | 309 | 79 |
+| tankstop | 2 | 277 | 140 |
+| biasloss | 4 | 238 | 62 |
+| codestep | 3 | 170 | 59 |
+| pnoise | 4 | 141 | 38 |
+| flow | 1 | 92 | 92 |
+| spectrum | 4 | 25 | 9 |
 | logic | 1 | 4 | 4 |
-| all | 338 | 8064 | 818 |
+| all | 338 | 7627 | 304 |
