@@ -40,17 +40,24 @@ def run_bench(folder, name, parameters, sources=None, defines=()):
         log.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"vvp ({name}) exited with {result.returncode}")
-    counts = {}
-    for line in result.stdout.splitlines():
+    checks, failures = testbench_counts(result.stdout, name)
+    messages = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
+    return checks, failures, messages
+
+
+def testbench_counts(text, name):
+    """The testbench's checks and failures, from exactly one line of each; no checks at all is an error."""
+    counts = {"checks": [], "failures": []}
+    for line in text.splitlines():
         match = COUNT.match(line.strip())
         if match:
-            counts[match.group(1)] = int(match.group(2))
-    if set(counts) != {"checks", "failures"}:
-        raise BenchError(f"{name}: the testbench printed no checks and failures lines")
-    if counts["checks"] == 0:
+            counts[match.group(1)].append(int(match.group(2)))
+    if len(counts["checks"]) != 1 or len(counts["failures"]) != 1:
+        raise BenchError(f"{name}: the testbench printed {len(counts['checks'])} checks lines and "
+                         f"{len(counts['failures'])} failures lines, not one each")
+    if counts["checks"][0] == 0:
         raise BenchError(f"{name}: the testbench made no checks")
-    messages = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
-    return counts["checks"], counts["failures"], messages
+    return counts["checks"][0], counts["failures"][0]
 
 
 def run_folder(argv, bench):

@@ -590,7 +590,6 @@ def tankstop(args, vdd):
         raise MeasureError("; ".join(failed))
 
 
-
 def fine_words(table, at, vdd):
     """The fine units' logic levels at the given times, one row a time; a word that is not a thermometer
     code (unit k on with unit k - 1 off) raises."""

@@ -89,8 +89,9 @@ def baseband(codes, frequencies, reference_hz, step_s=None):
 
 
 def peak_power(signal, step_s, rbw_hz=RBW_HZ):
-    """Largest share of the signal's power in any band of width rbw_hz, and the spectrum itself as
-    (offset in Hz, power share per bin), through a Hann window."""
+    """Largest share of the signal's power in any band of width rbw_hz, and as (offset in Hz, share) the power
+    in a band of rbw_hz about each frequency bin, through a Hann window. Bands at the record's ends are cut
+    short, so they never exceed a whole band."""
     window = np.hanning(signal.size)
     power = np.abs(np.fft.fftshift(np.fft.fft(signal * window))) ** 2
     total = power.sum()
@@ -103,8 +104,10 @@ def peak_power(signal, step_s, rbw_hz=RBW_HZ):
     if width < 8:
         raise SpectrumError(f"the record resolves {resolution:.4g} Hz, too coarse for a {rbw_hz:.4g} Hz band")
     summed = np.concatenate(([0.0], np.cumsum(power)))
-    bands = summed[width:] - summed[:-width]
-    return float(bands.max()), offsets, power
+    low = np.clip(np.arange(power.size) - width // 2, 0, power.size)
+    high = np.clip(np.arange(power.size) - width // 2 + width, 0, power.size)
+    bands = summed[high] - summed[low]
+    return float(bands.max()), offsets, bands
 
 
 def tank_frequencies(folder):
@@ -147,16 +150,13 @@ def triangle_rises(codes, depth):
     return rises
 
 
-def write_spectrum(path, offsets, power, rbw_hz=RBW_HZ):
-    """Power in a band of rbw_hz about each offset within 100 MHz, in dB of the whole signal."""
-    resolution = offsets[1] - offsets[0]
-    width = int(round(rbw_hz / resolution))
-    band = np.convolve(power, np.ones(width), mode="same")
+def write_spectrum(path, offsets, bands, rbw_hz=RBW_HZ):
+    """Each band's power within 100 MHz of the reference, in dB of the whole signal, every tenth of a band."""
     keep = np.abs(offsets) <= 100e6
-    step = max(1, int(round(0.1 * rbw_hz / resolution)))
+    step = max(1, int(round(0.1 * rbw_hz / (offsets[1] - offsets[0]))))
     with open(path, "w") as handle:
         handle.write("offset_mhz power_db\n")
-        for offset, value in zip(offsets[keep][::step], band[keep][::step]):
+        for offset, value in zip(offsets[keep][::step], bands[keep][::step]):
             handle.write(f"{offset / 1e6:.4f} {10 * math.log10(max(value, 1e-30)):.3f}\n")
 
 
@@ -178,8 +178,8 @@ def main(argv=None):
             codes = rtl_codes(folder, ssc, clocks)
             rises = triangle_rises(codes, depth)
             signal, step_s = baseband(codes, frequencies, frequencies[FTRIM])
-            peak, offsets, power = peak_power(signal, step_s)
-            write_spectrum(os.path.join(folder, f"spectrum_ssc{ssc}.txt"), offsets, power)
+            peak, offsets, bands = peak_power(signal, step_s)
+            write_spectrum(os.path.join(folder, f"spectrum_ssc{ssc}.txt"), offsets, bands)
             print(f"reduction_db_ssc{ssc} = {-10 * math.log10(peak):.3f}")
             if depth:
                 durations = TANK_CYCLES_PER_CLOCK / frequencies[codes]

@@ -10,6 +10,7 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import logic  # noqa: E402
 import model  # noqa: E402
 
 OUT = os.path.join(ROOT, "build", "verilator")
@@ -100,15 +101,13 @@ def logic_bench(bench, top):
     sources = [os.path.join(ROOT, "rtl", "trimseq.sv"), os.path.join(ROOT, bench)]
     binary = verilate("trimseq", top, sources, ["--timescale", "1ns/1ps"])
     text = simulated("trimseq_verilator", [binary])
-    checks = re.findall(r"(?m)^\s*checks\s*=\s*(\d+)\s*$", text)
-    failures = re.findall(r"(?m)^\s*failures\s*=\s*(\d+)\s*$", text)
-    if len(checks) != 1 or len(failures) != 1:
-        raise CheckError(f"{bench} printed {len(checks)} checks lines and {len(failures)} failures lines, not one each")
-    print(f"{top}: checks = {checks[0]}, failures = {failures[0]}")
-    if int(checks[0]) == 0:
-        raise CheckError(f"{bench} ran no checks")
-    if int(failures[0]) != 0:
-        raise CheckError(f"{bench} reports {failures[0]} failures")
+    try:
+        checks, failures = logic.testbench_counts(text, bench)
+    except logic.BenchError as error:
+        raise CheckError(str(error))
+    print(f"{top}: checks = {checks}, failures = {failures}")
+    if failures:
+        raise CheckError(f"{bench} reports {failures} failures")
 
 
 def main(argv=None):
