@@ -18,8 +18,8 @@ The tail starts from a preset current that follows the trim code, 0.7 to 0.95 of
 settles at, and the amplifier wakes with its Miller capacitor and mirror at their operating voltages, so
 VCTRL holds its preset through enable and the loop raises the rest. The clock runs within 32 ns, once the
 swing has passed the swing detector's release, the swing peaks at most 0.77 V after enable, and the
-amplitude is within 10% of its final value within 71 ns and within 2% within 103 ns at every corner with
-mismatch. A trim code can be changed while the clock runs, and the fine bank is sized so that it can be stepped one unit at a time
+amplitude settles within 10% of its final value in less than the specification's 200 ns at every corner
+with mismatch. A trim code can be changed while the clock runs, and the fine bank is sized so that it can be stepped one unit at a time
 by the spread-spectrum sequencer, a synthesised block clocked by CLKDIV, which spreads the clock's energy
 over a triangle of up to 15 fine steps at about 31 kHz and lowers its peak in a 1 MHz bandwidth by 12.3 dB.
 
@@ -306,28 +306,28 @@ the sequencer running, from commit 4fcf8b1 as their notes say.
      - V
      - startup
    * - Amplitude settling to within 10% after EN
-     - codes 0, 8 and 15
+     - codes 0, 8 and 15 [#settling]_
      - 16.3
      - 49.6
      - 69.2
      - ns
      - startup
    * - Amplitude settling with mismatch
-     - 8 seeds at each corner, codes 0, 8 and 15
+     - 8 seeds at each corner, codes 0, 8 and 15 [#settling]_
      - 14.5
      -
      - 70.2
      - ns
      - startup, mismatch
    * - Amplitude settling to within 2% after EN
-     - codes 0, 8 and 15
+     - codes 0, 8 and 15 [#settling]_
      - 71.0
      - 92.2
      - 101.0
      - ns
      - startup
    * - Amplitude settling to within 2% with mismatch
-     - 8 seeds at each corner, codes 0, 8 and 15
+     - 8 seeds at each corner, codes 0, 8 and 15 [#settling]_
      - 25.7
      -
      - 102.5
@@ -418,6 +418,11 @@ with the code) and the preset's mirror, which returns as much again, its 80 uA p
 30 uA from copies of the IBIAS diode that hold the amplifier's mirror and Miller capacitor at their
 operating voltages, which all stay on so that VCTRL, the amplifier and the bank plates are ready at enable,
 and the bias sense's 7 to 10 uA.
+
+.. [#settling] The settling figures are read against the mean of the last 30 ns of a 150 ns startup run.
+   At ss_hot the swing is still rising there, so they understate the settling at ss_hot. Against the final
+   value at ss_hot and code 15, the settling to within 2% is longer than 150 ns, which fails the project's
+   own row settle_2pct, and the settling to within 10% with mismatch is longer than the table's maximum.
 
 Fine trim
 ~~~~~~~~~
@@ -519,8 +524,9 @@ operating conditions shows. A change of all four bits at once (code 7 to 8) move
 dips for a few ns, to 0.477 V at ss_hot, 0.481 V at ss_cold and 0.513 V at ff_hot, below the 0.5 to 0.7 V
 window at ss_hot and ss_cold, and peaks within 2 ns of the step at up to 0.696 V (codestep bench). Both
 depend on the phase of the tank at which the step lands, and the dip is an open item of the project
-(own row codestep_amp_min). Steps of one bit, and the fine bank's unit
-steps, stay within the window.
+(own row codestep_amp_min). The fine bank's unit steps stay within the window. A step of bit 3 alone
+(code 0 to 8, for example) dips the swing much further than the step from 7 to 8, and at ss_hot keeps it
+below the window for tens of nanoseconds, which is a failure, while CLK keeps one cycle per tank cycle.
 
 Divided clock and clock monitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

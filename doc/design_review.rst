@@ -265,9 +265,9 @@ yet and stands in ``signoff/pending``.
    * - H5
      - The startup bench read the amplitude while the envelope still moved, 0.27 mV/ns at ss_cold and code 15.
      - Minor
-     - The loop settles within 2% by about 105 ns, and the startup bench ends at 150 ns and prints the drift
-       in its reading window (``drift_pct``).
-     - Own row ``settle_2pct``.
+     - The startup bench ends at 150 ns and prints the drift in its reading window (``drift_pct``). At ss_hot
+       the swing still rises there, so the settling figures understate ss_hot, as the datasheet states.
+     - Own row ``settle_2pct``; open against the final value at ss_hot and code 15.
    * - P1
      - Neither planned way of detecting a stopped tank works: VDET sits above VREP at zero swing with VREF at
        VBD, and 77 of 158 edges after the tank died at ff_hot were full swing.

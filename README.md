@@ -89,7 +89,7 @@ The project's own rows:
 
 | row | limit | worst | netlist |
 |---|---|---|---|
-| settling within 2% after enable, codes 0, 8, 15 (settle_2pct) | at most 150 ns | 101.0 ns (ff_hot code 8); 102.5 ns with mismatch | extracted core |
+| settling within 2% after enable, codes 0, 8, 15 (settle_2pct) | at most 150 ns | 101.0 ns (ff_hot code 8); 102.5 ns with mismatch; read against the mean of the last 30 ns of a 150 ns run, where the swing at ss_hot is still rising, so these figures understate ss_hot; **against the final value at ss_hot and code 15, longer than 150 ns, pending** | extracted core |
 | start-up peak, codes 0, 8, 15 (startup_peak) | at most 0.8 V | 0.763 V (ff_hot code 15) | extracted core |
 | clock at codes 0 and 15 (clock_code_ends) | 0.99 to 1.01 | 1.0000 | extracted core |
 | CLKDIV cycles per 16 tank cycles (divider) | 0.99 to 1.01 | 0.9999 to 1.0000 | extracted core |
